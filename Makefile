@@ -1,0 +1,44 @@
+CONFIG := signoff/ovedsm.toml
+SIM := signoff sim $(CONFIG)
+PYTHON ?= python3
+
+CORNER ?= tt
+VDD ?= 1.8
+TEMP ?= 27
+
+BENCHES := switch sampler ota1 settle loops comparator clocks modulator
+
+# a process maps to the locked corner that carries its resistor and capacitor skew
+corner_tt := tt
+corner_ss := ss_cold
+corner_ff := ff_hot
+NAMED := $(corner_$(CORNER))
+
+.PHONY: typ corners mc test measure-test signoff core model sinc $(addprefix corner-,$(BENCHES))
+
+typ:
+	$(SIM) modulator --corner tt
+
+corners: $(addprefix corner-,$(BENCHES))
+
+$(addprefix corner-,$(BENCHES)): corner-%:
+	@if [ -z "$(NAMED)" ]; then \
+	  echo "make corners: unknown corner '$(CORNER)' (use tt, ss or ff)" >&2; exit 2; fi
+	$(SIM) $* --corner $(NAMED) --at vdd=$(VDD) --at temp=$(TEMP)
+
+mc:
+	$(SIM) comparator --corner ss_cold --samples 100
+
+test: measure-test signoff
+
+measure-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+	signoff run $(CONFIG)
+
+core model sinc:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1

@@ -1,0 +1,71 @@
+"""Datasheet plots from the runs of the last `signoff run signoff/ovedsm.toml`.
+
+Run from the project root as `python3 doc/plots.py`; it writes doc/plots/*.png, which are committed.
+It needs matplotlib, which CI does not install.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.edges import crossings, sample  # noqa: E402
+from measure.waves import read_table  # noqa: E402
+
+RUNS = Path("build/signoff/ovedsm/spec")
+OUT = Path("doc/plots")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+
+def switch_resistance():
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in CORNERS:
+        table = read_table(RUNS / "switch" / f"{corner}_vdd_1.6" / "ron.txt")
+        axes.plot(table["level"], table["ron"], marker="o", markersize=3, label=corner)
+    axes.set_xlabel("input level (V)")
+    axes.set_ylabel("on-resistance (Ω)")
+    axes.set_title("Bootstrapped switch at 1.6 V (schematic)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "switch_ron.png")
+
+
+def modulator_startup():
+    table = read_table(RUNS / "modulator" / "tt" / "modulator.txt")
+    times = table["time"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    step = max(1, times.size // 20000)
+    top.plot(times[::step] * 1e6, table["supply"][::step], label="vdd")
+    top.plot(times[::step] * 1e6, (table["v1p"][::step] + table["v1n"][::step]) / 2, label="OTA1 common mode")
+    top.plot(times[::step] * 1e6, (table["v2p"][::step] + table["v2n"][::step]) / 2, label="OTA2 common mode")
+    top.set_ylabel("V")
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3)
+
+    falls = crossings(times, table["clock"], 0.9, -1)
+    falls = falls[falls > 1e-6]
+    v1 = sample(times, table["v1p"] - table["v1n"], falls)
+    v2 = sample(times, table["v2p"] - table["v2n"], falls)
+    bits = np.where(sample(times, table["level"], falls) > 0.9, 1, -1)
+    bottom.step(falls * 1e6, v1, where="post", label="V1")
+    bottom.step(falls * 1e6, v2, where="post", label="V2")
+    bottom.step(falls * 1e6, 0.1 * bits - 0.8, where="post", label="bit (scaled)")
+    bottom.set_xlabel("time (µs)")
+    bottom.set_ylabel("V, end of phi1")
+    bottom.legend(fontsize=8, ncol=3)
+    bottom.grid(alpha=0.3)
+    top.set_title("Modulator from the supply ramp, +0.5 full scale, tt (schematic)")
+    figure.tight_layout()
+    figure.savefig(OUT / "modulator_tt.png")
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    switch_resistance()
+    modulator_startup()

@@ -1,0 +1,82 @@
+"""Figures of the modulator loop from its cycle-by-cycle samples."""
+
+import numpy as np
+
+from . import MeasureError
+
+
+def bits_from_levels(levels, threshold):
+    levels = np.asarray(levels, dtype=float)
+    return np.where(levels > threshold, 1.0, -1.0)
+
+
+def dc_estimate(bits, v1_first, v1_last, a1):
+    """x = mean(y) + (V1[N] - V1[0]) / (a1 N), with y = +-1 and V1 in units of the reference."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size == 0:
+        raise MeasureError("no bits in the window")
+    if not np.all(np.isin(bits, (-1.0, 1.0))):
+        raise MeasureError("bits must be +1 or -1")
+    if a1 <= 0:
+        raise MeasureError("a1 must be positive")
+    return bits.mean() + (v1_last - v1_first) / (a1 * bits.size)
+
+
+def fit_integrator(state, drives):
+    """Least-squares fit of state[n+1] - state[n] = sum(c_k drive_k[n]) - leakage state[n] + offset.
+
+    Returns the drive coefficients, the leakage, the offset and the rms residual.
+    """
+    state = np.asarray(state, dtype=float)
+    count = state.size - 1
+    if count < 8:
+        raise MeasureError(f"{state.size} cycles are too few to fit an integrator")
+    columns = []
+    for drive in drives:
+        drive = np.asarray(drive, dtype=float)
+        if drive.size < count:
+            raise MeasureError("a drive is shorter than the state")
+        columns.append(drive[:count])
+    columns += [-state[:count], np.ones(count)]
+    matrix = np.column_stack(columns)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError("the drives do not vary enough to fit the integrator")
+    target = np.diff(state)
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = target - matrix @ solution
+    return solution[:-2], solution[-2], solution[-1], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def startup_time(times, common_modes, target, tolerance):
+    """First time after which every common-mode record stays within tolerance of target."""
+    times = np.asarray(times, dtype=float)
+    last_outside = -1
+    for record in common_modes:
+        record = np.asarray(record, dtype=float)
+        if record.shape != times.shape:
+            raise MeasureError("a common-mode record differs in length from its times")
+        outside = np.nonzero(np.abs(record - target) > tolerance)[0]
+        if outside.size:
+            last_outside = max(last_outside, outside[-1])
+    if last_outside + 1 >= times.size:
+        raise MeasureError("the common modes never settle within the record")
+    return times[last_outside + 1] if last_outside >= 0 else times[0]
+
+
+def average_power(times, volts, amperes, start, stop):
+    """Mean of volts times amperes over [start, stop], by the trapezoid rule."""
+    times = np.asarray(times, dtype=float)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError("the power window lies outside the record")
+    inside = (times >= start) & (times <= stop)
+    product = np.asarray(volts, dtype=float) * np.asarray(amperes, dtype=float)
+    return np.trapezoid(product[inside], times[inside]) / (times[inside][-1] - times[inside][0])
+
+
+def ron_ratio(resistances):
+    resistances = np.asarray(resistances, dtype=float)
+    if resistances.size < 2:
+        raise MeasureError("a ratio needs two or more resistances")
+    if np.any(~np.isfinite(resistances)) or np.any(resistances <= 0):
+        raise MeasureError("on-resistances must be positive and finite")
+    return resistances.max() / resistances.min()

@@ -1,0 +1,212 @@
+"""The whole modulator from a supply ramp, converting a DC input.
+
+Run by sign-off as a command bench (python3 -m measure.modulator) from the project root. It writes
+the deck into SIGNOFF_DIR, runs ngspice with no operating point, and prints the figures of the
+256-cycle window. The model's estimate is not run here yet, so difference_fs is not printed.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .edges import crossings, sample
+from .loop import average_power, bits_from_levels, dc_estimate, fit_integrator, startup_time
+from .waves import column, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["spice/ovedsm_int1.sp", "spice/ovedsm_int2.sp", "spice/ovedsm_modulator.sp"]
+
+CLOCK_HZ = 12.288e6
+PERIOD = 1 / CLOCK_HZ
+RAMP = 1e-6
+WINDOW_START = 5e-6
+WINDOW_CYCLES = 256
+EDGE = 200e-12
+A1 = 0.2
+
+VCM = 0.8
+VCMI = 0.4
+VREFP = 1.3
+VREFN = 0.3
+BIAS = 10e-6
+INPUT_FS = 0.5
+CM_TOLERANCE = 0.02
+
+# bench sources: name, pin, level, series resistance
+SOURCES = [
+    ("vrefp", "vrefp", VREFP, 10),
+    ("vrefn", "vrefn", VREFN, 10),
+    ("vcm", "vcm", VCM, 10),
+    ("vcmi", "vcmi", VCMI, 10),
+    ("vinp", "vinp", VCM + INPUT_FS * (VREFP - VREFN) / 2, 100),
+    ("vinn", "vinn", VCM - INPUT_FS * (VREFP - VREFN) / 2, 100),
+]
+
+
+def ramp(level):
+    return f"pwl(0 0 {RAMP:.6g} {level:.6g})"
+
+
+def clock_pwl(vdd, stop):
+    """Bench clock with 200 ps edges whose high level follows the supply ramp."""
+    points = [(0.0, 0.0)]
+    start = 0.25 * PERIOD
+    cycles = int(np.ceil((stop - start) / PERIOD)) + 1
+    for k in range(cycles):
+        rise = start + k * PERIOD
+        fall = rise + PERIOD / 2
+        for time, high in ((rise, False), (rise + EDGE, True), (fall, True), (fall + EDGE, False)):
+            level = vdd * min(1.0, time / RAMP) if high else 0.0
+            points.append((time, level))
+    return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")", start
+
+
+def write_deck(folder, header, netlist, vdd, stop, max_step):
+    clock, first_rise = clock_pwl(vdd, stop)
+    lines = [
+        "* ovedsm modulator from a supply ramp",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += [
+        "",
+        "* supply and references ramp together",
+        f"vvdd vdd 0 {ramp(vdd)}",
+    ]
+    for name, pin, level, resistance in SOURCES:
+        lines.append(f"v{name} {name}_source 0 {ramp(level)}")
+        lines.append(f"r{name} {name}_source {pin} {resistance}")
+    lines += [
+        f"ibias1 0 ibias1 {ramp(BIAS)}",
+        f"ibias2 0 ibias2 {ramp(BIAS)}",
+        f"vclk clk_source 0 {clock}",
+        "rclk clk_source clk 50",
+        "",
+        "xdut vinp vinn vrefp vrefn vcm vcmi ibias1 ibias2 clk bit bitb vdd 0 ovedsm_modulator",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save clk bit vdd vrefp vrefn vcm vcmi ibias1 ibias2 xdut.v1p xdut.v1n xdut.v2p xdut.v2n "
+        "vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch vclk#branch",
+        f"tran 0.1n {stop:.6e} 0 {max_step:.3e} uic",
+        "let v1p = v(xdut.v1p)",
+        "let v1n = v(xdut.v1n)",
+        "let v2p = v(xdut.v2p)",
+        "let v2n = v(xdut.v2n)",
+        "let clock = v(clk)",
+        "let level = v(bit)",
+        "let supply = v(vdd)",
+        "let i_vdd = -i(vvdd)",
+        "let i_vrefp = -i(vvrefp)",
+        "let i_vrefn = -i(vvrefn)",
+        "let i_vcm = -i(vvcm)",
+        "let i_vcmi = -i(vvcmi)",
+        "let i_clk = -i(vclk)",
+        "let p_bias = v(ibias1) * 10u + v(ibias2) * 10u",
+        "let p_pins = supply * i_vdd + v(vrefp) * i_vrefp + v(vrefn) * i_vrefn + v(vcm) * i_vcm"
+        " + v(vcmi) * i_vcmi + clock * i_clk",
+        "wrdata modulator.txt v1p v1n v2p v2n clock level supply i_vrefp i_vrefn p_pins p_bias",
+        ".endc",
+        ".end",
+    ]
+    path = folder / "modulator.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, first_rise
+
+
+def run_ngspice(deck, folder):
+    log = folder / "modulator.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    for marker in ("Error", "error:", "Timestep too small", "doAnalyses", "simulation(s) aborted"):
+        if marker in text:
+            line = next(line for line in text.splitlines() if marker in line)
+            raise MeasureError(f"ngspice failed ({line.strip()}); see {log}")
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}; see {log}")
+
+
+def figures(table, vdd, first_rise, path):
+    times = column(table, "time", path)
+    clock = column(table, "clock", path)
+    falls = crossings(times, clock, vdd / 2, -1)
+    falls = falls[falls > RAMP]
+    rises = crossings(times, clock, vdd / 2, +1)
+    rises = rises[rises > RAMP]
+
+    # ends of phi1, where V1, V2 and the bit are read
+    window = falls[falls >= WINDOW_START]
+    if window.size < WINDOW_CYCLES + 1:
+        raise MeasureError(f"{path}: {window.size} cycles after the window opens, need {WINDOW_CYCLES + 1}")
+    window = window[:WINDOW_CYCLES + 1]
+    v1 = sample(times, column(table, "v1p", path) - column(table, "v1n", path), window) / (VREFP - VREFN)
+    v2 = sample(times, column(table, "v2p", path) - column(table, "v2n", path), window) / (VREFP - VREFN)
+    bits = bits_from_levels(sample(times, column(table, "level", path), window), vdd / 2)
+
+    estimate = dc_estimate(bits[:WINDOW_CYCLES], v1[0], v1[WINDOW_CYCLES], A1)
+    result = {
+        "mean": bits[:WINDOW_CYCLES].mean(),
+        "estimate": estimate,
+        "error_fs": abs(estimate - INPUT_FS),
+    }
+
+    # settled common modes at the end of every phase
+    ends = np.sort(np.concatenate([falls, rises]))
+    ends = ends[ends < times[-1]]
+    cm1 = sample(times, (column(table, "v1p", path) + column(table, "v1n", path)) / 2, ends)
+    cm2 = sample(times, (column(table, "v2p", path) + column(table, "v2n", path)) / 2, ends)
+    result["startup_us"] = startup_time(ends, [cm1, cm2], VCM, CM_TOLERANCE) * 1e6
+
+    pins = column(table, "p_pins", path) + column(table, "p_bias", path)
+    result["power_mw"] = average_power(times, pins, np.ones_like(pins), window[0], window[-1]) * 1e3
+
+    during = times <= RAMP
+    result["ref_peak_ma"] = 1e3 * max(np.abs(column(table, "i_vrefp", path)[during]).max(),
+                                      np.abs(column(table, "i_vrefn", path)[during]).max())
+
+    # integrator coefficients as built, from the loop's own cycles
+    (a3,), leak1, _, residual1 = fit_integrator(v1, [-bits])
+    (a2, a4), leak2, _, residual2 = fit_integrator(v2, [v1, -bits])
+    result.update({
+        "int1_a3": a3, "int1_leak": leak1, "int1_residual": residual1,
+        "int2_a2": a2, "int2_a4": a4, "int2_leak": leak2, "int2_residual": residual2,
+        "v1_peak": np.abs(v1).max(), "v2_peak": np.abs(v2).max(),
+    })
+    return result
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"measure.modulator: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    max_step = float(os.environ.get("OVEDSM_MAX_STEP", "0.25e-9"))
+    try:
+        stop = WINDOW_START + (WINDOW_CYCLES + 2) * PERIOD
+        deck, first_rise = write_deck(folder, header, netlist, vdd, stop, max_step)
+        run_ngspice(deck, folder)
+        path = folder / "modulator.txt"
+        result = figures(read_table(path), vdd, first_rise, path)
+    except MeasureError as error:
+        print(f"measure.modulator: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+"""Figures that the bench decks leave to Python, printed as name = value.
+
+Run from the project root as `python3 -m measure.post BENCH` after the deck, with SIGNOFF_DIR and
+SIGNOFF_VDD set. Any missing or garbled input ends the run with a message and a non-zero exit.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+from .edges import crossings, sample
+from .loop import ron_ratio
+from .margin import phase_margin
+from .settling import settle_time
+from .thd import thd_dbc
+from .waves import column, read_table
+
+TONE_HZ = 20e3
+FIT_SPAN_S = 1 / TONE_HZ
+SAMPLE_DELAY_S = 0.2e-9
+LOOPS = [f"{level}_{mode}_{phase}" for level in ("int1", "int2")
+         for mode in ("dm", "cm") for phase in ("phi1", "phi2")]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def sampler(folder, vdd):
+    path = folder / "sampler.txt"
+    table = read_table(path)
+    times = column(table, "time", path)
+    held = column(table, "vs", path)
+    strobe = column(table, "strobe", path)
+    edges = crossings(times, strobe, vdd / 2, -1) + SAMPLE_DELAY_S
+    edges = edges[edges <= times[-1]]
+    edges = edges[edges >= times[-1] - FIT_SPAN_S]
+    if edges.size < 100:
+        raise MeasureError(f"{path}: only {edges.size} strobe edges in the last {FIT_SPAN_S * 1e6:.0f} us")
+    values = sample(times, held, edges)
+    return {"thd_dbc": thd_dbc(edges, values, TONE_HZ), "samples": edges.size}
+
+
+def settle(folder, vdd):
+    path = folder / "settle.txt"
+    table = read_table(path)
+    times = column(table, "time", path)
+    starts = crossings(times, column(table, "phi2", path), vdd / 2, +1)
+    if starts.size == 0:
+        raise MeasureError(f"{path}: phi2 never rises")
+    return {"settle_ns": settle_time(times, column(table, "v1", path), starts[-1]) * 1e9}
+
+
+def loops(folder, vdd):
+    figures = {}
+    for name in LOOPS:
+        path = folder / f"loop_{name}.txt"
+        table = read_table(path)
+        figures[f"{name}_pm_deg"] = phase_margin(column(table, "frequency", path), column(table, "L", path))
+    for level in ("int1", "int2"):
+        figures[f"{level}_pm_deg"] = min(value for key, value in figures.items() if key.startswith(level + "_"))
+    return figures
+
+
+def switch(folder, vdd):
+    path = folder / "ron.txt"
+    table = read_table(path)
+    resistances = column(table, "ron", path)
+    return {"ron_ratio": ron_ratio(resistances), "ron_max_ohm": resistances.max(),
+            "ron_min_ohm": resistances.min()}
+
+
+BENCHES = {"sampler": sampler, "settle": settle, "loops": loops, "switch": switch}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        vdd = float(environment("SIGNOFF_VDD"))
+        figures = BENCHES[arguments[0]](folder, vdd)
+    except (MeasureError, ValueError) as error:
+        print(f"measure.post {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,62 @@
+* ovedsm_int1
+
+.subckt ovedsm_int1 vinp vinn v1p v1n vrefp vrefn vcm vcmi ibias phi1 phi1b phi1e phi1eb
++ phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vdd vss
+
+* input sampling switches
+xs1p vinp cs1ap phi1 phi1b vdd vss ovedsm_bootswitch
+xs1n vinn cs1an phi1 phi1b vdd vss ovedsm_bootswitch
+
+* sampling capacitors, 1.0 pF a side, bottom plate on the input side
+Xcs1p cs1bp cs1ap sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xcs1n cs1bn cs1an sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* plate switches on the opamp side
+* 10/0.15: 100 to 200 ohm at 0.4 V, small against the summing node
+Xcmp cs1bp phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xcmn cs1bn phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsump cs1bp phi2e sumn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsumn cs1bn phi2e sump vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* reference switches, bit 1 puts vrefp on the p side
+* 24/0.35 lvt pmos at 1.3 V and 10/0.15 nmos at 0.3 V: about 300 ohm at
+* ss_hot, small against the opamp's time constant
+* a regular pmos has too little overdrive at 1.3 V and ss_cold
+Xfbpp cs1ap fb1b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xfbpn cs1ap fb0 vrefn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xfbnp cs1an fb0b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xfbnn cs1an fb1 vrefn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* integrating capacitors, 5.0 pF a side, bottom plate on the output
+Xci1p1 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1p2 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1p3 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1p4 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1p5 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1n1 sump v1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1n2 sump v1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1n3 sump v1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1n4 sump v1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+Xci1n5 sump v1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+* opamp
+xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota1
+
+* wiring, estimates
+* the opamp outputs keep their own nets behind the wire resistance, where
+* the loop testbench breaks the differential loop
+Rv1p otap v1p 10
+Rv1n otan v1n 10
+Csump sump vss 10f
+Csumn sumn vss 10f
+Ccs1bp cs1bp vss 8f
+Ccs1bn cs1bn vss 8f
+Cv1p v1p vss 20f
+Cv1n v1n vss 20f
+* mim bottom plates, met3 to substrate, 25 fF a unit
+Cbcs1p cs1ap vss 25f
+Cbcs1n cs1an vss 25f
+Cbci1p v1p vss 125f
+Cbci1n v1n vss 125f
+
+.ends ovedsm_int1
