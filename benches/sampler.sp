@@ -20,9 +20,9 @@ Vinn innsrc 0 sin(0.8 -0.5 20k)
 Rinn innsrc inn 100
 
 * phases, phi2 in the first half of every cycle and phi1 in the second
-* phi1e leads phi1 by 1 ns so that the strobe point, 0.5 ns after phi1e falls,
-* comes before the switch opens. After that the bottom plate carries the
-* turn-off charge and vs no longer equals the charge held on cs1.
+* phi1e leads phi1 by 1 ns so that the strobe point, 0.2 ns after phi1e falls,
+* comes well before the input switch opens. After that the bottom plate carries
+* the turn-off charge and vs no longer equals the charge held on cs1.
 Vphi1 phi1src 0 pulse(0 {vdd} {half+gap} {edge} {edge} {width} {period})
 Rphi1 phi1src phi1 50
 Vphi1b phi1bsrc 0 pulse({vdd} 0 {half+gap} {edge} {edge} {width} {period})
@@ -153,12 +153,12 @@ Rvgn vcmi vgn 700
 * p side
 Xswitchp inp botp phi1 phi1b vdd vss ovedsm_bootswitch
 Xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* 4/0.15: plate and summing switches at vcmi
-Xplatep topp phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsump topp phi2e vgp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 6/0.15 and 3/0.15: feedback switches, a few hundred ohms
-Xrefpp botp fb1b vrefp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xrefnp botp fb0 vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 10/0.15: plate and summing switches as in the first integrator
+Xplatep topp phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsump topp phi2e vgp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* feedback switches as in the first integrator
+Xrefpp botp fb1b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xrefnp botp fb0 vrefn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * plate wiring, estimates
 Ctopp topp vss 10f
 Cbotp botp vss 10f
@@ -166,12 +166,12 @@ Cbotp botp vss 10f
 * n side
 Xswitchn inn botn phi1 phi1b vdd vss ovedsm_bootswitch
 Xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-* 4/0.15: plate and summing switches at vcmi
-Xplaten topn phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsumn topn phi2e vgn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 6/0.15 and 3/0.15: feedback switches, a few hundred ohms
-Xrefpn botn fb0b vrefp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xrefnn botn fb1 vrefn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 10/0.15: plate and summing switches as in the first integrator
+Xplaten topn phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xsumn topn phi2e vgn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* feedback switches as in the first integrator
+Xrefpn botn fb0b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xrefnn botn fb1 vrefn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * plate wiring, estimates
 Ctopn topn vss 10f
 Cbotn botn vss 10f

@@ -122,3 +122,21 @@ Runs
 ----
 
 Runs outside CI that a finding asks for are recorded here with the command that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Finding
+     - Command
+     - Result
+   * - R1
+     - ``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49``, and the same with
+       ``duty=0.51``
+     - 21.67 ns at both, the same as at 50% duty (schematic). The settle bench stretches the
+       measured phi2 to more than 200 ns, so duty moves only the preceding phi1. At 51% duty
+       phi2 loses 0.8 ns, which leaves about 37 ns of phi2 at ss_cold against 21.7 ns of settling.
+   * - R8
+     - ``signoff sim signoff/ovedsm.toml modulator --corner tt``, and ``bash .ci/run`` in a clean
+       clone
+     - 444 s of CPU for the modulator run, and the CI wall time recorded in the README.

@@ -2,3 +2,86 @@ Design failures
 ===============
 
 Each failure met while building the modulator, with its cause and the fix taken.
+
+Bootstrapped switch
+-------------------
+
+Well overshoot at turn-on
+   With a 1 µm body switch, the isolated p-well of the main device overshot to 2.13 V at ff_hot
+   and 1.98 V while the gate was boosted. The body switch could not pull the well to the source
+   fast enough. It was widened to 3 µm, which keeps every junction and oxide within about vdd.
+
+Time step too small in the well diode
+   The kit's sky130_fd_pr__diode_pw2nd_05v5 takes its series resistance from an expression that
+   comes out near 1e-11 Ω when the area is given in µm², and ngspice stopped with "timestep too
+   small". The resistance is set to zero on the instance (rs_int=0), as the kit's own ESD diode
+   does.
+
+Sampling instant on the late edge
+   The first sampler runs read the held charge 0.5 ns after phi1e fell, which with a 0.5 ns
+   early-to-late skew is the moment phi1 itself falls. The plate then carried the input switch's
+   turn-off charge, and THD read −94 dBc at ff_hot from a third harmonic that the held charge
+   does not have. The charge is now read 0.2 ns after phi1e falls, and the sampler bench runs
+   phi1e 1 ns ahead of phi1.
+
+Planted fault not caught
+   The slip of leaving the main device's body on vss raises the on-resistance ratio to only
+   1.23 at ss_cold, under the 1.25 limit, because the boosted gate drive of about 0.9 vdd leaves
+   body effect a smaller share of the overdrive than the plan's estimate of 1.4 times assumed.
+   The switch was not weakened to catch it. The fault stays as a listed miss, and a second
+   fault of the same cell (the gate-drive PMOS well on vdd, ratio 1.87) is caught by the same row.
+
+OTAs and integrators
+--------------------
+
+Slow settling tail through the vrefp switch
+   A regular-threshold PMOS switch to vrefp (1.3 V) had too little overdrive at ss_cold and
+   1.6 V, and the first integrator's step settled with a slow tail. The feedback switches to
+   vrefp are low-threshold PMOS of 24/0.35.
+
+Common-mode loop of OTA2 in phi1
+   With the sampling capacitors off the summing node in phi1, OTA2's common-mode loop had only
+   61° at tt. 0.2 pF of output compensation a side brought the lowest int2 margin to 66° or more
+   at every corner.
+
+Output common mode off vcm
+   Systematic mirror mismatch left the phase-end output common mode up to a few tens of
+   millivolts from vcm. The fixed bottom current sources were resized (+3% in OTA1, −12% in
+   OTA2), and the common mode now sits within ±11 mV of vcm at the four corners.
+
+Held operating point pulled by leakage
+   In the ota1 and loops benches, about 29 pA of junction leakage through the 1 GΩ hold
+   resistors moved the held output common mode by 14 to 15 mV at 125 °C. Each bench now runs a
+   second pass that corrects the hold sources, so the held point agrees with the clocked run
+   within 1.3 mV.
+
+Comparator
+----------
+
+Hysteresis from the SR latch
+   Feeding the NAND SR latch straight from the StrongARM outputs loaded them by the stored bit,
+   which gave ±6 mV of hysteresis at tt. Two inverters a side now isolate the latch, and the
+   hysteresis is below the 0.5 mV resolution of the ramp test.
+
+Benches
+-------
+
+Equal step and maximum step
+   ngspice stopped with "timestep too small" at a PWL breakpoint when the transient step equalled
+   the maximum step (20 ps and 20 ps). The benches use a maximum step larger than the step.
+
+Wrong source name in the modulator deck
+   The first modulator run ended after 7 minutes of simulation because the deck read the current
+   of a clock source under a wrong name. The deck now names it correctly.
+
+Open
+----
+
+Transient fallback in the loops bench at ff_hot
+   The operating point that starts the loops bench's clocked run does not converge at ff_hot by
+   gmin or source stepping, and ngspice reaches it through its transient fallback, which
+   sign-off notes. The summing nodes and CMFB control nodes have no DC path in that run. The
+   clocked run then settles over 12 cycles, and the held-phase operating points that the margins
+   are taken about converge by gmin stepping and agree with the clocked run within 1.4 mV. Starting
+   the clocked run from zero with uic instead stopped at the first time step on the input node at
+   tt, so the bench keeps its operating-point start for now.

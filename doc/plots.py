@@ -1,6 +1,6 @@
 """Datasheet plots from the runs of the last `signoff run signoff/ovedsm.toml`.
 
-Run from the project root as `python3 doc/plots.py`; it writes doc/plots/*.png, which are committed.
+Run from the project root as `python3 doc/plots.py [RUN_FOLDER]`; it writes doc/plots/*.png, which are committed.
 It needs matplotlib, which CI does not install.
 """
 
@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.edges import crossings, sample  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
-RUNS = Path("build/signoff/ovedsm/spec")
+RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ovedsm") / "spec"
 OUT = Path("doc/plots")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -41,9 +41,12 @@ def modulator_startup():
     times = table["time"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
     step = max(1, times.size // 20000)
+    edges = np.sort(np.concatenate([crossings(times, table["clock"], 0.9, -1),
+                                    crossings(times, table["clock"], 0.9, +1)]))
     top.plot(times[::step] * 1e6, table["supply"][::step], label="vdd")
-    top.plot(times[::step] * 1e6, (table["v1p"][::step] + table["v1n"][::step]) / 2, label="OTA1 common mode")
-    top.plot(times[::step] * 1e6, (table["v2p"][::step] + table["v2n"][::step]) / 2, label="OTA2 common mode")
+    for name, label in (("v1", "OTA1 common mode"), ("v2", "OTA2 common mode")):
+        common = (table[name + "p"] + table[name + "n"]) / 2
+        top.plot(edges * 1e6, sample(times, common, edges), label=label + ", end of each phase")
     top.set_ylabel("V")
     top.legend(fontsize=8)
     top.grid(alpha=0.3)

@@ -1,0 +1,113 @@
+ovedsm datasheet
+================
+
+ovedsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator
+on SKY130 1.8 V devices. It converts ±1 V differential about 0.8 V at 12.288 MHz with an
+oversampling ratio of 256. The figures here are from the schematic, with junction areas and
+estimated wire loads. Each names the run that made it. The row figures of every corner are
+in the results table of the README, from ``signoff run signoff/ovedsm.toml``.
+
+Operation
+---------
+
+Both integrators sample in phi1 and integrate in phi2. The comparator decides at the start of
+phi1 on the second integrator's held output, and its SR latch holds the bit through the
+following phi2, when the feedback switches put vrefp or vrefn on Cs1 and Cs2b. The bit is high
+when the modulator's output is +1. The DC estimate over N cycles is
+x = mean(y) + (V1[N] − V1[0]) / (0.2·N), with V1 the first integrator's differential output at
+the end of phi1 in units of vrefp − vrefn.
+
+.. image:: plots/modulator_tt.png
+
+The modulator starts from a supply ramp of 1 µs with no operating point. Both output common
+modes settle within 20 mV of vcm 1.24 to 1.32 µs after the ramp starts, at the four corners. At
+a +0.5 full-scale input the 256-cycle estimate is within 1.1e-4 of full scale at every corner
+(``signoff run``, modulator bench, schematic).
+
+Supply sequencing
+-----------------
+
+Every reference, common-mode level, input and bias current must ramp with vdd and never stand
+more than 0.3 V above it. A reference ahead of the supply forward-biases the n-wells of the PMOS
+feedback switches. With all sources ramping together over 1 µs, the peak reference current
+during the ramp is 1.5 mA at tt (``signoff sim signoff/ovedsm.toml modulator --corner tt``,
+figure ref_peak_ma).
+
+Sampling switch
+---------------
+
+The input switch is an 8/0.15 NMOS in an isolated p-well. A 0.40 pF MIM boost capacitor,
+precharged to vdd in phi2, lifts its gate to the input plus about 0.9 vdd in phi1, and a 3/0.15
+body switch ties the well to the input while on. The well is pulled to vss while off, so no
+junction forward-biases when the plate is driven to a reference. The same cell samples v1 onto
+Cs2a.
+
+.. image:: plots/switch_ron.png
+
+The on-resistance at 1.6 V is 103 to 165 Ω across the corners and varies by at most 3.4% across
+0.3 to 1.3 V (``signoff run``, switch bench, 11 levels). The held charge of a full-scale 20 kHz
+tone, with every phi1 starting from vrefp or vrefn, has THD of −124.5 dBc at ff_hot and below
+−139 dBc at the other corners (sampler bench, harmonics 2 to 9).
+
+OTAs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Property
+     - OTA1
+     - OTA2
+   * - Topology
+     - folded cascode, low-Vt PMOS input pair, switched-capacitor CMFB
+     - the same
+   * - Input pair
+     - 140/0.7 in 14 fingers (98 µm² a device)
+     - scaled for 100 µA of tail
+   * - Tail current
+     - 240 µA
+     - 100 µA
+   * - Supply current
+     - 482 to 528 µA (ota1 bench, four corners)
+     - 180 to 210 µA
+   * - CMFB capacitors
+     - 0.2 pF and 0.2 pF a side
+     - 0.1 pF and 0.1 pF a side, 0.2 pF output compensation a side
+   * - DC gain
+     - 64.4 dB at ss_hot (ota1 bench)
+     - about 60 to 63 dB
+   * - Lowest phase margin
+     - 72.7° (tt, common mode in phi1)
+     - 66.5° (tt and ss_hot, common mode in phi1)
+
+The OTA2 current and gain come from scratch runs of the block during design, outside the
+project's benches, and are not rows. The first integrator settles from a
+half-scale step (0.3 V differential) to 0.05% in 18.4 ns at ss_cold and 21.7 ns at ss_hot
+(settle bench). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged
+(21.67 ns, ``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49`` and
+``duty=0.51``).
+
+Comparator and clocks
+---------------------
+
+The comparator is a StrongARM latch with a 6/0.5 low-Vt input pair, two inverters a side and a
+NAND SR latch. It resolves ±30 mV in at most 0.86 ns in 100 mismatch samples at ss_cold
+(comparator bench). It draws 1.4 to 3.2 µA.
+
+The clock generator makes non-overlapping phases from the bench clock, with early copies that
+fall about 0.5 ns ahead, and gates phi2 with the bit for the feedback lines. The least
+non-overlap is 1.22 ns (ff_hot) and the early lead at least 0.48 ns (clocks bench). It draws
+about 107 µA at tt with its bench loads.
+
+Power
+-----
+
+The modulator takes 1.38 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
+bias currents and the clock, averaged over the 256-cycle window (modulator bench).
+
+Limitations
+-----------
+
+No layout is drawn, so every figure is from the schematic. The model, the decimator and the
+noise estimate are not built yet, so SNDR is not measured. Offset is not trimmed and not
+reported yet.

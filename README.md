@@ -23,7 +23,60 @@ cap_mim_m3_1 units written out one by one.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/ovedsm.toml` (`make test`) on the
+schematic netlists, with junction areas and estimated wire loads, at the four locked corners
+(tt at 1.8 V and 27 °C, ss_cold and ss_hot at 1.6 V with resistors and capacitors high, ff_hot at
+1.98 V and 125 °C with them low). No layout is drawn yet, so no figure comes from an extracted
+layout, and the rows that the specification judges after extraction are judged on the schematic
+until then. The model rows and the decimator rows are not measured yet. A cell shows the worst
+value at that corner (the worst of 100 mismatch samples for comparator_resolve), and an empty
+cell is a corner where the row does not apply.
+
+<!-- results: written by doc/results.py -->
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
+|---|---|---|---|---|---|---|---|
+| switch_ron_ratio | ≤ 1.25 |  | 1.028 | 1.028 | 1.025 | 1.033 | schematic |
+| switch_thd | ≤ -84 | dBc | -144.5 | -140.6 | -139.6 | -124.5 | schematic |
+| switch_thd_stretch (stretch) | ≤ -92 | dBc | -144.5 | -140.6 | -139.6 | -124.5 | schematic |
+| ota1_dc_gain | ≥ 60 | dB |  |  | 64.38 |  | schematic |
+| int1_settling | ≤ 35 | ns |  | 18.36 | 21.67 |  | schematic |
+| comparator_resolve | ≤ 10 | ns |  | 0.8623 |  |  | schematic |
+| sndr | ≥ 88 | dB |  |  |  |  | not measured yet |
+| sndr_stretch (stretch) | ≥ 94 | dB |  |  |  |  | not measured yet |
+| power | ≤ 2.5 | mW | 1.378 |  |  |  | schematic |
+| conversion_typ | ≤ 0.002 |  | 6.094e-05 |  |  |  | schematic |
+| conversion | ≤ 0.005 |  | 6.094e-05 | 3.538e-05 | 0.0001051 | 5.409e-05 | schematic |
+| startup | ≤ 4 | us | 1.323 | 1.241 | 1.323 | 1.282 | schematic |
+| int1_phase_margin | ≥ 60 | deg | 72.74 | 78.26 | 78.52 | 73.71 | schematic |
+| int2_phase_margin | ≥ 60 | deg | 66.47 | 68.53 | 66.47 | 69.46 | schematic |
+| model_agreement | ≤ 0.005 |  |  |  |  |  | not measured yet |
+| sinc_bench_failures | ≤ 0 |  |  |  |  |  | not measured yet |
+| sinc_bench_checked | ≥ 1000 |  |  |  |  |  | not measured yet |
+| sinc_reset_unknown | ≤ 0 |  |  |  |  |  | not measured yet |
+| sinc_setup_slow | ≥ 0 | ns |  |  |  |  | not measured yet |
+| sinc_hold_slow | ≥ 0 | ns |  |  |  |  | not measured yet |
+| sinc_setup_fast | ≥ 0 | ns |  |  |  |  | not measured yet |
+| sinc_hold_fast | ≥ 0 | ns |  |  |  |  | not measured yet |
+| sinc_route_violations | ≤ 0 |  |  |  |  |  | not measured yet |
+| ota1_operating_point | ≤ 5 | mV | 0.08424 | 0.05363 | 0.06191 | 0.08258 | schematic |
+| loops_operating_point | ≤ 5 | mV | 0.9181 | 1.056 | 1.314 | 0.982 | schematic |
+| int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.4989 | 0.4989 | 0.4991 | schematic |
+| int2_a4 | ≥ 0.19 and ≤ 0.21 |  | 0.1996 | 0.1996 | 0.1996 | 0.1995 | schematic |
+| int2_leakage | ≤ 0.005 |  | 0.0005138 | 0.0004656 | 0.0005382 | 0.0006472 | schematic |
+| int2_residual | ≤ 0.005 |  | 8.53e-07 | 6.529e-06 | 2.809e-06 | 1.243e-05 | schematic |
+| clock_gap | ≥ 0.3 | ns | 1.51 | 2.33 | 2.21 | 1.22 | schematic |
+| clock_skew | ≥ 0.2 | ns | 0.54 | 0.76 | 0.85 | 0.48 | schematic |
+| clock_feedback_gap | ≥ 0.3 | ns | 1.5 | 2.32 | 2.21 | 1.22 | schematic |
+<!-- end of results -->
+
+The rows from ota1_operating_point down are the project's own. They guard the held-phase
+operating points of the ota1 and loops benches, the second integrator as built (fitted over the
+modulator's own 256 cycles), and the clock generator's timing. Open items, with their reasons,
+are listed in signoff/pending.
+
+One modulator run at tt takes 444 s of CPU on one thread (`signoff sim signoff/ovedsm.toml
+modulator --corner tt`), within the 12 minutes planned. One whole CI run (`bash .ci/run` in a clean
+clone, empty HOME) took 639 s of wall time and 3297 s of CPU on 8 cores.
 
 ## Blocks
 
