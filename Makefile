@@ -24,7 +24,7 @@ corners: $(addprefix corner-,$(BENCHES))
 $(addprefix corner-,$(BENCHES)): corner-%:
 	@if [ -z "$(NAMED)" ]; then \
 	  echo "make corners: unknown corner '$(CORNER)' (use tt, ss or ff)" >&2; exit 2; fi
-	$(SIM) $* --corner $(NAMED) --at vdd=$(VDD) --at temp=$(TEMP)
+	$(SIM) $* --corner $(NAMED) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
 mc:
 	$(SIM) comparator --corner ss_cold --samples 100

@@ -5,14 +5,13 @@ the deck into SIGNOFF_DIR, runs ngspice with no operating point, and prints the 
 256-cycle window. The model's estimate is not run here yet, so difference_fs is not printed.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, environment, print_figures
 from .edges import crossings, sample
 from .loop import average_power, bits_from_levels, dc_estimate, fit_integrator, startup_time
 from .waves import column, read_table
@@ -26,6 +25,7 @@ RAMP = 1e-6
 WINDOW_START = 5e-6
 WINDOW_CYCLES = 256
 EDGE = 200e-12
+MAX_STEP = 0.25e-9
 A1 = 0.2
 
 VCM = 0.8
@@ -62,11 +62,11 @@ def clock_pwl(vdd, stop):
         for time, high in ((rise, False), (rise + EDGE, True), (fall, True), (fall + EDGE, False)):
             level = vdd * min(1.0, time / RAMP) if high else 0.0
             points.append((time, level))
-    return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")", start
+    return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
 
 
 def write_deck(folder, header, netlist, vdd, stop, max_step):
-    clock, first_rise = clock_pwl(vdd, stop)
+    clock = clock_pwl(vdd, stop)
     lines = [
         "* ovedsm modulator from a supply ramp",
         f".include {header}",
@@ -118,7 +118,7 @@ def write_deck(folder, header, netlist, vdd, stop, max_step):
     ]
     path = folder / "modulator.sp"
     path.write_text("\n".join(lines) + "\n")
-    return path, first_rise
+    return path
 
 
 def run_ngspice(deck, folder):
@@ -135,7 +135,7 @@ def run_ngspice(deck, folder):
         raise MeasureError(f"ngspice exited with {result.returncode}; see {log}")
 
 
-def figures(table, vdd, first_rise, path):
+def figures(table, vdd, path):
     times = column(table, "time", path)
     clock = column(table, "clock", path)
     falls = crossings(times, clock, vdd / 2, -1)
@@ -186,25 +186,19 @@ def figures(table, vdd, first_rise, path):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"measure.modulator: {missing.args[0]} is not set", file=sys.stderr)
-        return 2
-    max_step = float(os.environ.get("OVEDSM_MAX_STEP", "0.25e-9"))
-    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        vdd = float(environment("SIGNOFF_VDD"))
         stop = WINDOW_START + (WINDOW_CYCLES + 2) * PERIOD
-        deck, first_rise = write_deck(folder, header, netlist, vdd, stop, max_step)
+        deck = write_deck(folder, header, netlist, vdd, stop, MAX_STEP)
         run_ngspice(deck, folder)
         path = folder / "modulator.txt"
-        result = figures(read_table(path), vdd, first_rise, path)
-    except MeasureError as error:
+        result = figures(read_table(path), vdd, path)
+    except (MeasureError, ValueError) as error:
         print(f"measure.modulator: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

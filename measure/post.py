@@ -4,13 +4,12 @@ Run from the project root as `python3 -m measure.post BENCH` after the deck, wit
 SIGNOFF_VDD set. Any missing or garbled input ends the run with a message and a non-zero exit.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, environment, print_figures
 from .edges import crossings, sample
 from .loop import ron_ratio
 from .margin import phase_margin
@@ -23,13 +22,6 @@ FIT_SPAN_S = 1 / TONE_HZ
 SAMPLE_DELAY_S = 0.2e-9
 LOOPS = [f"{level}_{mode}_{phase}" for level in ("int1", "int2")
          for mode in ("dm", "cm") for phase in ("phi1", "phi2")]
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
 
 
 def sampler(folder, vdd):
@@ -90,8 +82,7 @@ def main(arguments):
     except (MeasureError, ValueError) as error:
         print(f"measure.post {arguments[0]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

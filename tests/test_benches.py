@@ -118,7 +118,7 @@ def modulator_record(x, vdd=1.8, settle_at=2e-6):
 
 def test_modulator_figures_on_the_ideal_loop(tmp_path):
     path = tmp_path / "modulator.txt"
-    result = modulator.figures(modulator_record(0.5), 1.8, 0.0, path)
+    result = modulator.figures(modulator_record(0.5), 1.8, path)
     assert result["error_fs"] < 1e-9
     assert result["estimate"] == pytest.approx(0.5, abs=1e-9)
     assert result["startup_us"] == pytest.approx(2.0, abs=0.05)
@@ -130,7 +130,7 @@ def test_modulator_figures_on_the_ideal_loop(tmp_path):
 
 
 def test_modulator_figures_follow_a_negative_input(tmp_path):
-    result = modulator.figures(modulator_record(-0.25), 1.8, 0.0, tmp_path / "modulator.txt")
+    result = modulator.figures(modulator_record(-0.25), 1.8, tmp_path / "modulator.txt")
     assert result["estimate"] == pytest.approx(-0.25, abs=1e-9)
     assert result["error_fs"] == pytest.approx(0.75, abs=1e-9)
 
@@ -139,4 +139,4 @@ def test_modulator_figures_need_the_whole_window(tmp_path):
     record = modulator_record(0.5)
     short = {name: values[: len(values) // 2] for name, values in record.items()}
     with pytest.raises(MeasureError, match="cycles"):
-        modulator.figures(short, 1.8, 0.0, tmp_path / "modulator.txt")
+        modulator.figures(short, 1.8, tmp_path / "modulator.txt")
