@@ -16,22 +16,30 @@ NAMED := $(corner_$(CORNER))
 
 .PHONY: typ corners mc test measure-test signoff core model sinc $(addprefix corner-,$(BENCHES))
 
-typ:
+PACKAGES := build/python-packages.stamp
+
+typ: $(PACKAGES)
 	$(SIM) modulator --corner tt
 
 corners: $(addprefix corner-,$(BENCHES))
+
+$(addprefix corner-,$(BENCHES)): $(PACKAGES)
 
 $(addprefix corner-,$(BENCHES)): corner-%:
 	@if [ -z "$(NAMED)" ]; then \
 	  echo "make corners: unknown corner '$(CORNER)' (use tt, ss or ff)" >&2; exit 2; fi
 	$(SIM) $* --corner $(NAMED) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	mkdir -p $(dir $@) && touch $@
+
 mc:
 	$(SIM) comparator --corner ss_cold --samples 100
 
 test: measure-test signoff
 
-measure-test:
+measure-test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
