@@ -118,6 +118,11 @@ vg2n gate2n 0 0
 .ic v(v1p)=0.75 v(v1n)=0.85 v(xint1.sump)=0.4 v(xint1.sumn)=0.4
 .ic v(v2p)=0.7625 v(v2n)=0.8375 v(xint2.sump)=0.4 v(xint2.sumn)=0.4
 
+* quantizer latch at bit 1
+* the sr latch holds while phi1 is low, so a free start lands on its
+* metastable point or fails to converge at ff_hot
+.ic v(bitb)=0
+
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
 .tran 0.1n {tend}
 

@@ -70,18 +70,14 @@ Equal step and maximum step
    ngspice stopped with "timestep too small" at a PWL breakpoint when the transient step equalled
    the maximum step (20 ps and 20 ps). The benches use a maximum step larger than the step.
 
+Metastable latch in the loops bench's first operating point
+   The operating point that starts the loops bench's clocked run did not converge at ff_hot by
+   gmin or source stepping, and ngspice reached it through its transient fallback, which ignores
+   the bench's initial conditions. The quantizer's SR latch holds while phi1 is low, so that
+   point is bistable, and the solver sat at the metastable one with bit and bitb near mid-rail.
+   The bench now starts the latch at bit 1, as the phase sources do (.ic on bitb), and every
+   operating point converges without the fallback at the four corners.
+
 Wrong source name in the modulator deck
    The first modulator run ended after 7 minutes of simulation because the deck read the current
    of a clock source under a wrong name. The deck now names it correctly.
-
-Open
-----
-
-Transient fallback in the loops bench at ff_hot
-   The operating point that starts the loops bench's clocked run does not converge at ff_hot by
-   gmin or source stepping, and ngspice reaches it through its transient fallback, which
-   sign-off notes. The summing nodes and CMFB control nodes have no DC path in that run. The
-   clocked run then settles over 12 cycles, and the held-phase operating points that the margins
-   are taken about converge by gmin stepping and agree with the clocked run within 1.4 mV. Starting
-   the clocked run from zero with uic instead stopped at the first time step on the input node at
-   tt, so the bench keeps its operating-point start for now.

@@ -121,7 +121,8 @@ typical corner with a half-scale DC input and prints the bitstream mean among it
 | `make test` | what CI runs: `pytest` on measure/ and `signoff run signoff/ovedsm.toml` |
 | `make core`, `make model`, `make sinc` | not built yet; each says so and exits non-zero |
 
-The project needs ngspice, Python 3 with the packages pinned in requirements.txt, and `signoff`,
+The project needs ngspice, Python 3 with the packages pinned in requirements.txt (the measurement
+code needs numpy alone, so scipy is not installed), `patch` for the planted faults, and `signoff`,
 the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the open list in signoff/pending, which
 `make test` prints first.
