@@ -30,8 +30,8 @@ Supply sequencing
 Every reference, common-mode level, input and bias current must ramp with vdd and never stand
 more than 0.3 V above it. A reference ahead of the supply forward-biases the n-wells of the PMOS
 feedback switches. With all sources ramping together over 1 µs, the peak reference current
-during the ramp is 1.5 mA at tt (``signoff sim signoff/ovedsm.toml modulator --corner tt``,
-figure ref_peak_ma).
+during the ramp is 1.5 mA at tt and 1.2 to 1.9 mA across the four corners (``signoff run``,
+modulator bench, figure ref_peak_ma).
 
 Sampling switch
 ---------------
@@ -46,8 +46,8 @@ Cs2a.
 
 The on-resistance at 1.6 V is 103 to 165 Ω across the corners and varies by at most 3.4% across
 0.3 to 1.3 V (``signoff run``, switch bench, 11 levels). The held charge of a full-scale 20 kHz
-tone, with every phi1 starting from vrefp or vrefn, has THD of −124.5 dBc at ff_hot and below
-−139 dBc at the other corners (sampler bench, harmonics 2 to 9).
+tone, with every phi1 starting from vrefp or vrefn, has THD of −125.5 dBc at ff_hot, −126.8 dBc
+at ss_hot and below −137 dBc at tt and ss_cold (sampler bench, harmonics 2 to 9).
 
 OTAs
 ----

@@ -139,4 +139,4 @@ Runs outside CI that a finding asks for are recorded here with the command that 
    * - R8
      - ``signoff sim signoff/ovedsm.toml modulator --corner tt``, and ``bash .ci/run`` in a clean
        clone
-     - 444 s of CPU for the modulator run, and the CI wall time recorded in the README.
+     - 398 s of CPU for the modulator run, and the CI wall time recorded in the README.

@@ -36,8 +36,8 @@ cell is a corner where the row does not apply.
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | switch_ron_ratio | ≤ 1.25 |  | 1.028 | 1.028 | 1.025 | 1.033 | schematic |
-| switch_thd | ≤ -84 | dBc | -144.5 | -140.6 | -139.6 | -124.5 | schematic |
-| switch_thd_stretch (stretch) | ≤ -92 | dBc | -144.5 | -140.6 | -139.6 | -124.5 | schematic |
+| switch_thd | ≤ -84 | dBc | -138 | -137.2 | -126.8 | -125.5 | schematic |
+| switch_thd_stretch (stretch) | ≤ -92 | dBc | -138 | -137.2 | -126.8 | -125.5 | schematic |
 | ota1_dc_gain | ≥ 60 | dB |  |  | 64.38 |  | schematic |
 | int1_settling | ≤ 35 | ns |  | 18.36 | 21.67 |  | schematic |
 | comparator_resolve | ≤ 10 | ns |  | 0.8623 |  |  | schematic |
@@ -47,8 +47,8 @@ cell is a corner where the row does not apply.
 | conversion_typ | ≤ 0.002 |  | 6.094e-05 |  |  |  | schematic |
 | conversion | ≤ 0.005 |  | 6.094e-05 | 3.538e-05 | 0.0001051 | 5.409e-05 | schematic |
 | startup | ≤ 4 | us | 1.323 | 1.241 | 1.323 | 1.282 | schematic |
-| int1_phase_margin | ≥ 60 | deg | 72.74 | 78.26 | 78.52 | 73.71 | schematic |
-| int2_phase_margin | ≥ 60 | deg | 66.47 | 68.53 | 66.47 | 69.46 | schematic |
+| int1_phase_margin | ≥ 60 | deg | 72.74 | 78.26 | 78.52 | 73.72 | schematic |
+| int2_phase_margin | ≥ 60 | deg | 66.47 | 68.53 | 66.47 | 69.16 | schematic |
 | model_agreement | ≤ 0.005 |  |  |  |  |  | not measured yet |
 | sinc_bench_failures | ≤ 0 |  |  |  |  |  | not measured yet |
 | sinc_bench_checked | ≥ 1000 |  |  |  |  |  | not measured yet |
@@ -59,7 +59,7 @@ cell is a corner where the row does not apply.
 | sinc_hold_fast | ≥ 0 | ns |  |  |  |  | not measured yet |
 | sinc_route_violations | ≤ 0 |  |  |  |  |  | not measured yet |
 | ota1_operating_point | ≤ 5 | mV | 0.08424 | 0.05363 | 0.06191 | 0.08258 | schematic |
-| loops_operating_point | ≤ 5 | mV | 0.9181 | 1.056 | 1.314 | 0.982 | schematic |
+| loops_operating_point | ≤ 5 | mV | 0.9181 | 1.056 | 1.314 | 1.059 | schematic |
 | int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.4989 | 0.4989 | 0.4991 | schematic |
 | int2_a4 | ≥ 0.19 and ≤ 0.21 |  | 0.1996 | 0.1996 | 0.1996 | 0.1995 | schematic |
 | int2_leakage | ≤ 0.005 |  | 0.0005138 | 0.0004656 | 0.0005382 | 0.0006472 | schematic |
@@ -74,9 +74,9 @@ operating points of the ota1 and loops benches, the second integrator as built (
 modulator's own 256 cycles), and the clock generator's timing. Open items, with their reasons,
 are listed in signoff/pending.
 
-One modulator run at tt takes 444 s of CPU on one thread (`signoff sim signoff/ovedsm.toml
+One modulator run at tt takes 398 s of CPU on one thread (`signoff sim signoff/ovedsm.toml
 modulator --corner tt`), within the 12 minutes planned. One whole CI run (`bash .ci/run` in a clean
-clone, empty HOME) took 639 s of wall time and 3297 s of CPU on 8 cores.
+clone, empty HOME) took 571 s of wall time and 3054 s of CPU on 8 cores.
 
 ## Blocks
 
