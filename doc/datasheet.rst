@@ -91,13 +91,14 @@ Comparator and clocks
 ---------------------
 
 The comparator is a StrongARM latch with a 6/0.5 low-Vt input pair, two inverters a side and a
-NAND SR latch. It resolves ±30 mV in at most 0.86 ns in 100 mismatch samples at ss_cold
-(comparator bench). It draws 1.4 to 3.2 µA.
+NAND SR latch. It resolves ±30 mV in at most 0.86 ns in 100 mismatch samples at ss_cold, and
+draws 1.4 µA there (``signoff run``, comparator bench, figures resolve_ns and current_ua).
 
 The clock generator makes non-overlapping phases from the bench clock, with early copies that
 fall about 0.5 ns ahead, and gates phi2 with the bit for the feedback lines. The least
-non-overlap is 1.22 ns (ff_hot) and the early lead at least 0.48 ns (clocks bench). It draws
-about 107 µA at tt with its bench loads.
+non-overlap is 1.22 ns (ff_hot) and the early lead at least 0.48 ns. With its bench loads it
+draws 107 µA at tt, 94 to 96 µA at the slow corners and 153 µA at ff_hot (``signoff run``,
+clocks bench).
 
 Power
 -----

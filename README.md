@@ -142,6 +142,5 @@ off. SIGNOFF OPEN means that every failure is on the open list in signoff/pendin
 
 The modulator bench ramps vdd from 0 V over 1 µs with every other source ramping with it. Its
 256-cycle window opens at 5 µs with a +0.5 full-scale DC input. The DC estimate is the bitstream
-mean corrected by the first integrator's end state, x = mean(y) + (V1[N] − V1[0]) / (a1·N), with V1
-read at the end of phi1. The same run fits the second integrator's coefficients and leakage
+mean corrected by the first integrator's end state, as given in doc/datasheet.rst. The same run fits the second integrator's coefficients and leakage
 from its own cycles, and prints the peak reference current during the ramp.
