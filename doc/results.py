@@ -32,7 +32,10 @@ def limit(row):
 
 
 def worst(row, values):
-    return min(values) if "min" in row and "max" not in row else max(values)
+    """The value with the least margin to the row's bounds."""
+    def margin(value):
+        return min(value - row.get("min", -float("inf")), row.get("max", float("inf")) - value)
+    return min(values, key=margin)
 
 
 def table(run):
