@@ -60,13 +60,14 @@ rfb0b fb0b_s fb0b 50
 * both integrators and the quantizer as the second one's load
 xint1 vinp vinn v1p v1n vrefp vrefn vcm vcmi ibias1 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 + fb1 fb1b fb0 fb0b vdd vss ovedsm_int1
+.include $ROOT/spice/ovedsm_int1_loads.sp
 xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmi ibias2 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 + fb1 fb1b fb0 fb0b vdd vss ovedsm_int2
 xquant v2p v2n phi1 bit bitb vdd vss ovedsm_comparator
 
 * loop breaks
-* differential loops are broken at the opamp outputs behind the output wire
-* resistance, common-mode loops at the cmfb gate lines
+* differential loops are broken at the opamp outputs across the output straps,
+* common-mode loops at the cmfb gate lines
 * every source is 0 V at dc, so the operating point is unchanged
 vbreak1p v1p xint1.otap dc 0 ac 0
 vbreak1n v1n xint1.otan dc 0 ac 0
@@ -127,6 +128,11 @@ vg2n gate2n 0 0
 .tran 0.1n {tend}
 
 .control
+* the kit's well junction takes its series resistance per m^2 with the area in
+* um^2, about 1e-11 ohm, which stalls the time step, so it is zeroed here
+foreach model xint1wellp xint1welln xint2.xwellp xint2.xwelln
+  altermod $model:diodeint rs=0
+end
 run
 set wr_singlescale
 set wr_vecnames

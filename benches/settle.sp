@@ -1,6 +1,7 @@
 first integrator, half-scale step settling
 .include $ROOT/spice/ovedsm_int1.sp
 .include $ROOT/spice/ovedsm_int2.sp
+.include $ROOT/spice/ovedsm_ota2.sp
 
 * phase timing of the slow corner
 * duty is the clock's high share of the period, which phi1 lies within
@@ -88,6 +89,7 @@ rfb1b fb1b_s fb1b 50
 * first integrator, loaded by the second
 xint1 vinp vinn v1p v1n vrefp vrefn vcm vcmi ibias1 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 + fb1 fb1b fb0 fb0b vdd vss ovedsm_int1
+.include $ROOT/spice/ovedsm_int1_loads.sp
 xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmi ibias2 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 + fb1 fb1b fb0 fb0b vdd vss ovedsm_int2
 
@@ -105,6 +107,11 @@ rhold2 xint2.xota.ctrl ibias2 1g
 .tran 20p {tstop}
 
 .control
+* the kit's well junction takes its series resistance per m^2 with the area in
+* um^2, about 1e-11 ohm, which stalls the time step, so it is zeroed here
+foreach model xint1wellp xint1welln xint2.xwellp xint2.xwelln
+  altermod $model:diodeint rs=0
+end
 run
 let v1 = v(v1p) - v(v1n)
 let phi2 = v(phi2)

@@ -95,6 +95,11 @@ def write_deck(folder, header, netlist, vdd, stop, max_step):
         "set wr_vecnames",
         "save clk bit vdd vrefp vrefn vcm vcmi ibias1 ibias2 xdut.v1p xdut.v1n xdut.v2p xdut.v2n "
         "vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch vclk#branch",
+        "* the kit's well junction has a series resistance near 1e-11 ohm, which stalls",
+        "* the time step, so it is zeroed",
+        "foreach model xdut.xint1wellp xdut.xint1welln xdut.xint2.xwellp xdut.xint2.xwelln",
+        "  altermod $model:diodeint rs=0",
+        "end",
         f"tran 0.1n {stop:.6e} 0 {max_step:.3e} uic",
         "let v1p = v(xdut.v1p)",
         "let v1n = v(xdut.v1n)",

@@ -14,16 +14,9 @@ Xwellon well gate in well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * 1/0.15: 40 ns to discharge
 Xwelloff well phib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* p-well to deep n-well on vdd, 90 um^2 estimate
-* The kit's series resistance comes out near 1e-11 ohm with area in um^2 and
-* stalls the time step, so it is zeroed here as in the kit's own esd diode.
-Xwelldiode well vdd sky130_fd_pr__diode_pw2nd_05v5 area=90 perim=38 rs_int=0
-
 * boost capacitor
 * mim 0.40 pF: linear, no well to bias, drawn over the devices; vgs 0.9 vdd
 Xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* met3 plate to substrate, estimate
-Cbottom bottom vss 8f
 
 * precharge in the off phase
 * 2/0.15: refills the boost capacitor well inside the phase
@@ -45,10 +38,5 @@ Xkickon kick phi bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 Xkickhold kick gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2/0.15: lifts the capacitor to vin, same well as the main switch
 Xinput in gate bottom well sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wiring, estimates
-Cgate gate vss 4f
-Ctop top vss 3f
-Cout out vss 3f
 
 .ends ovedsm_bootswitch

@@ -42,21 +42,9 @@ Xci1n5 sump v1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * opamp
 xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota1
 
-* wiring, estimates
-* the opamp outputs keep their own nets behind the wire resistance, where
-* the loop testbench breaks the differential loop
-Rv1p otap v1p 10
-Rv1n otan v1n 10
-Csump sump vss 10f
-Csumn sumn vss 10f
-Ccs1bp cs1bp vss 8f
-Ccs1bn cs1bn vss 8f
-Cv1p v1p vss 20f
-Cv1n v1n vss 20f
-* mim bottom plates, met3 to substrate, 25 fF a unit
-Cbcs1p cs1ap vss 25f
-Cbcs1n cs1an vss 25f
-Cbci1p v1p vss 125f
-Cbci1n v1n vss 125f
+* output straps, 100 um of metal 3 drawn as kit resistors, about 5 ohm
+* the loops testbench breaks the differential and common-mode loops here
+Rv1p otap v1p sky130_fd_pr__res_generic_m3 w=1 l=100
+Rv1n otan v1n sky130_fd_pr__res_generic_m3 w=1 l=100
 
 .ends ovedsm_int1

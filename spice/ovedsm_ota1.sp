@@ -101,20 +101,8 @@ Xrfbpp ibias phi2b csip vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as
 Xrfbnn ibias phi2 csin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xrfbnp ibias phi2b csin vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wiring, estimates
-* the gate line keeps its own net behind the wire resistance, where the loop
-* testbench breaks the common-mode loop
-Rctrl ctrl ctrlg 20
-Cctrl ctrlg vss 10f
-Cfoldp foldp vss 10f
-Cfoldn foldn vss 10f
-Ctail tail vss 10f
-Coutp outp vss 15f
-Coutn outn vss 15f
-* mim bottom plates on the driven side, met3 to substrate
-Cbccp outp vss 6f
-Cbccn outn vss 6f
-Cbcsp csop vss 6f
-Cbcsn cson vss 6f
+* control line to the gates, 20 um of metal 1 drawn as a kit resistor
+* the loops testbench breaks the common-mode loop here
+Rctrl ctrl ctrlg sky130_fd_pr__res_generic_m1 w=0.5 l=20
 
 .ends ovedsm_ota1

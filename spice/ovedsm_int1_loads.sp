@@ -1,0 +1,45 @@
+* ovedsm_int1 loads: estimated wiring and well junctions of an instance named xint1
+* The drawn core holds kit devices only, so what its layout adds and what
+* extraction cannot give is attached here, by hierarchical node name, wherever a
+* testbench or level places xint1, with its outputs on nets v1p and v1n. Include
+* it right after the instance.
+
+* p-well to deep n-well of each input switch, area and perimeter estimated
+Xint1wellp xint1.xs1p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=90 perim=38
+Xint1welln xint1.xs1n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=90 perim=38
+
+* input switches
+Cint1gatep xint1.xs1p.gate vss 4f
+Cint1gaten xint1.xs1n.gate vss 4f
+Cint1topp xint1.xs1p.top vss 3f
+Cint1topn xint1.xs1n.top vss 3f
+Cint1boostp xint1.xs1p.bottom vss 8f
+Cint1boostn xint1.xs1n.bottom vss 8f
+Cint1outp xint1.cs1ap vss 3f
+Cint1outn xint1.cs1an vss 3f
+
+* opamp, folding and control nodes
+Cint1ctrl xint1.xota.ctrlg vss 10f
+Cint1foldp xint1.xota.foldp vss 10f
+Cint1foldn xint1.xota.foldn vss 10f
+Cint1tail xint1.xota.tail vss 10f
+Cint1otap xint1.otap vss 15f
+Cint1otan xint1.otan vss 15f
+* cmfb mim bottom plates
+Cint1ccp xint1.otap vss 6f
+Cint1ccn xint1.otan vss 6f
+Cint1csp xint1.xota.csop vss 6f
+Cint1csn xint1.xota.cson vss 6f
+
+* summing nodes and plates
+Cint1sump xint1.sump vss 10f
+Cint1sumn xint1.sumn vss 10f
+Cint1platep xint1.cs1bp vss 8f
+Cint1platen xint1.cs1bn vss 8f
+Cint1v1p v1p vss 20f
+Cint1v1n v1n vss 20f
+* mim bottom plates, met3 to substrate, 25 fF a unit
+Cint1bcsp xint1.cs1ap vss 25f
+Cint1bcsn xint1.cs1an vss 25f
+Cint1bcip v1p vss 125f
+Cint1bcin v1n vss 125f
