@@ -1,4 +1,5 @@
 ovedsm sampler distortion, full-scale 20 kHz tone on the cs1 pair
+.include $ROOT/benches/well_junction.sp
 
 .param period=81.38n half=40.69n gap=0.75n edge=0.2n early=1n
 .param width={half-2*gap-edge}
@@ -152,6 +153,13 @@ Rvgn vcmi vgn 700
 
 * p side
 Xswitchp inp botp phi1 phi1b vdd vss ovedsm_bootswitch
+* drawn p-well to deep n-well junction, which the extraction leaves out
+Xwellp xswitchp.well vdd well_junction area=22.25 perim=18.94
+* switch wiring, estimates for the schematic
+Cswgatep xswitchp.gate vss 4f
+Cswtopp xswitchp.top vss 3f
+Cswbottomp xswitchp.bottom vss 8f
+Cswoutp botp vss 3f
 Xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 10/0.15: plate and summing switches as in the first integrator
 Xplatep topp phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -165,6 +173,13 @@ Cbotp botp vss 10f
 
 * n side
 Xswitchn inn botn phi1 phi1b vdd vss ovedsm_bootswitch
+* drawn p-well to deep n-well junction, which the extraction leaves out
+Xwelln xswitchn.well vdd well_junction area=22.25 perim=18.94
+* switch wiring, estimates for the schematic
+Cswgaten xswitchn.gate vss 4f
+Cswtopn xswitchn.top vss 3f
+Cswbottomn xswitchn.bottom vss 8f
+Cswoutn botn vss 3f
 Xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 10/0.15: plate and summing switches as in the first integrator
 Xplaten topn phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,4 +1,5 @@
 ovedsm bootstrapped switch on-resistance across the input range
+.include $ROOT/benches/well_junction.sp
 
 .param period=81.38n half=40.69n gap=0.75n edge=0.2n early=0.5n
 .param ton={half+gap} width={half-2*gap-edge}
@@ -26,6 +27,14 @@ Rphie phiesrc phie 50
 
 * switch, cs1 and plate switch
 Xswitch in out phi phib vdd vss ovedsm_bootswitch
+* The extraction gives capacitance only, so the drawn p-well to deep n-well
+* junction of the switch (4.32 by 5.15 um of isolated p-well) is added here.
+Xwell xswitch.well vdd well_junction area=22.25 perim=18.94
+* switch wiring, estimates for the schematic
+Cswgate xswitch.gate vss 4f
+Cswtop xswitch.top vss 3f
+Cswbottom xswitch.bottom vss 8f
+Cswout out vss 3f
 Xcs1 top out sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 4/0.15: plate switch to vcmi
 Xplate top phie vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

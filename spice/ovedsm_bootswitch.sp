@@ -4,7 +4,8 @@
 
 * main switch in isolated p-well
 * 8/0.15: 100 to 165 ohm at 1.6 V over the corners
-Xmain in gate out well sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* drawn as two fingers of 4 with out on the shared middle strip
+Xmain in gate out well sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58
 
 * body switch
 * The well follows the input while on and is held at vss while off, so no
@@ -14,16 +15,9 @@ Xwellon well gate in well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * 1/0.15: 40 ns to discharge
 Xwelloff well phib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* p-well to deep n-well on vdd, 90 um^2 estimate
-* The kit's series resistance comes out near 1e-11 ohm with area in um^2 and
-* stalls the time step, so it is zeroed here as in the kit's own esd diode.
-Xwelldiode well vdd sky130_fd_pr__diode_pw2nd_05v5 area=90 perim=38 rs_int=0
-
 * boost capacitor
 * mim 0.40 pF: linear, no well to bias, drawn over the devices; vgs 0.9 vdd
 Xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* met3 plate to substrate, estimate
-Cbottom bottom vss 8f
 
 * precharge in the off phase
 * 2/0.15: refills the boost capacitor well inside the phase
@@ -37,18 +31,13 @@ Xgatecasc gate vdd mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 Xgateoff mid phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boosted gate drive
-* 4/0.15: gate up in about 0.3 ns
-Xgateon gate kick top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.15: gate up in about 0.3 ns, drawn as two fingers of 2 around gate
+Xgateon gate kick top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * 1/0.15: minimum, kick node only
 Xkickoff kick phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkickon kick phi bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkickhold kick gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 2/0.15: lifts the capacitor to vin, same well as the main switch
 Xinput in gate bottom well sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wiring, estimates
-Cgate gate vss 4f
-Ctop top vss 3f
-Cout out vss 3f
 
 .ends ovedsm_bootswitch

@@ -1,0 +1,438 @@
+"""Layout of the first integrator of ovedsm and of its leaf cells, drawn with klayout.db."""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+GRID = 0.005
+OUTPUT = os.path.join("build", "gds")
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# contacted source or drain strip, gate pitch of a finger
+STRIP = 0.29
+CONTACT = 0.17
+IMPLANT = 0.125
+PAD_GAP = 0.17
+PAD = 0.33
+
+# cut size and spacing, and the square pad of each metal around a single cut
+CUTS = {"mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.20, 0.20), "via3": (0.20, 0.20)}
+VIA_PADS = {"mcon": {"li": 0.17, "met1": 0.29}, "via": {"met1": 0.32, "met2": 0.32},
+            "via2": {"met2": 0.37, "met3": 0.40}, "via3": {"met3": 0.40, "met4": 0.40}}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Box:
+    def __init__(self, left, bottom, right, top):
+        self.left, self.bottom, self.right, self.top = left, bottom, right, top
+
+    @property
+    def cx(self):
+        return (self.left + self.right) / 2
+
+    @property
+    def cy(self):
+        return (self.bottom + self.top) / 2
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+
+    def __repr__(self):
+        return f"Box({self.left:.3f}, {self.bottom:.3f}, {self.right:.3f}, {self.top:.3f})"
+
+
+class Drawing:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, name, left, bottom, right, top):
+        box = db.DBox(snap(left), snap(bottom), snap(right), snap(top))
+        self.cell.shapes(self.layer(name)).insert(box)
+        return Box(box.left, box.bottom, box.right, box.top)
+
+    def rect(self, name, box):
+        return self.box(name, box.left, box.bottom, box.right, box.top)
+
+    def region(self, name, region):
+        self.cell.shapes(self.layer(name)).insert(region)
+
+    def label(self, metal, text, x, y):
+        index = self.layout.layer(*LABELS[metal])
+        self.cell.shapes(index).insert(db.DText(text, snap(x), snap(y)))
+
+    def wire(self, metal, points, width):
+        """Manhattan wire through points, squared off at both ends."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            half = width / 2
+            self.box(metal, min(x1, x2) - half, min(y1, y2) - half,
+                     max(x1, x2) + half, max(y1, y2) + half)
+
+    def cuts(self, cut, area):
+        """Largest array of cuts centred in area; returns the number placed."""
+        size, space = CUTS[cut]
+        pitch = size + space
+        columns = max(1, int((area.right - area.left - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((area.top - area.bottom - size) / pitch + 1e-6) + 1)
+        x0 = snap(area.cx - ((columns - 1) * pitch + size) / 2)
+        y0 = snap(area.cy - ((rows - 1) * pitch + size) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                x, y = x0 + i * pitch, y0 + j * pitch
+                self.box(cut, x, y, x + size, y + size)
+        return Box(x0, y0, x0 + (columns - 1) * pitch + size, y0 + (rows - 1) * pitch + size)
+
+    def via(self, x, y, lower, upper):
+        """Stack of single cuts from metal lower up to metal upper, centred at x, y."""
+        for metal in STACK[STACK.index(lower):STACK.index(upper)]:
+            cut = CUT_ABOVE[metal]
+            size = CUTS[cut][0]
+            self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            for layer, pad in VIA_PADS[cut].items():
+                self.box(layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+# devices
+
+def mos(drawing, x, y, width, gates, kind="n", length=0.15, pads=None):
+    """MOS row with one gate for each entry of gates (a net name) and a contacted strip between.
+
+    Consecutive gates on one net share a poly bar. pads gives "top" or "bottom" for each gate.
+    Returns the li strips of the sources and drains and the li pads of the gates.
+    """
+    count = len(gates)
+    pads = pads or ["top"] * count
+    pitch = STRIP + length
+    right = x + (count + 1) * STRIP + count * length
+    diffusion = drawing.box("diff", x, y, right, y + width)
+    drawing.rect("nsdm" if kind == "n" else "psdm", diffusion.grown(IMPLANT))
+
+    strips = []
+    for i in range(count + 1):
+        centre = x + STRIP / 2 + i * pitch
+        contacts = Box(centre - CONTACT / 2, y + 0.06, centre + CONTACT / 2, y + width - 0.06)
+        placed = cut_column(drawing, "licon", contacts)
+        strips.append(drawing.box("li", centre - CONTACT / 2, placed.bottom - 0.08,
+                                  centre + CONTACT / 2, placed.top + 0.08))
+
+    gate_boxes = []
+    for i in range(count):
+        left = x + STRIP + i * pitch
+        gate_boxes.append(drawing.box("poly", left, y - 0.13, left + length, y + width + 0.13))
+
+    pads_out = [None] * count
+    i = 0
+    while i < count:
+        j = i
+        while j + 1 < count and gates[j + 1] == gates[i] and pads[j + 1] == pads[i]:
+            j += 1
+        first, last = gate_boxes[i], gate_boxes[j]
+        if pads[i] == "top":
+            low, high = y + width + PAD_GAP, y + width + PAD_GAP + PAD
+            for gate in gate_boxes[i:j + 1]:
+                drawing.box("poly", gate.left, y + width, gate.right, low)
+        else:
+            low, high = y - PAD_GAP - PAD, y - PAD_GAP
+            for gate in gate_boxes[i:j + 1]:
+                drawing.box("poly", gate.left, high, gate.right, y)
+        drawing.box("poly", first.cx - 0.135, low, last.cx + 0.135, high)
+        for gate in gate_boxes[i:j + 1]:
+            drawing.box("licon", gate.cx - CONTACT / 2, low + 0.08, gate.cx + CONTACT / 2, high - 0.08)
+        drawing.box("npc", first.cx - 0.185, low - 0.02, last.cx + 0.185, high + 0.02)
+        pad = drawing.box("li", first.cx - 0.165, low + 0.08, last.cx + 0.165, high - 0.08)
+        for k in range(i, j + 1):
+            pads_out[k] = pad
+        i = j + 1
+    return {"strips": strips, "gates": pads_out, "diff": diffusion}
+
+
+def cut_column(drawing, cut, area, pitch=0.34, size=0.17):
+    """Column of contacts along the long side of area; returns their extent."""
+    length = area.top - area.bottom
+    count = max(1, int((length - size) / pitch + 1e-6) + 1)
+    start = snap(area.cy - ((count - 1) * pitch + size) / 2)
+    for k in range(count):
+        bottom = start + k * pitch
+        drawing.box(cut, area.cx - size / 2, bottom, area.cx + size / 2, bottom + size)
+    return Box(area.cx - size / 2, start, area.cx + size / 2, start + (count - 1) * pitch + size)
+
+
+def cut_row(drawing, cut, area, pitch=0.34, size=0.17):
+    length = area.right - area.left
+    count = max(1, int((length - size) / pitch + 1e-6) + 1)
+    start = snap(area.cx - ((count - 1) * pitch + size) / 2)
+    for k in range(count):
+        left = start + k * pitch
+        drawing.box(cut, left, area.cy - size / 2, left + size, area.cy + size / 2)
+    return Box(start, area.cy - size / 2, start + (count - 1) * pitch + size, area.cy + size / 2)
+
+
+def tap(drawing, box, kind="p"):
+    """Contacted tap strip; returns its li."""
+    drawing.rect("tap", box)
+    drawing.rect("psdm" if kind == "p" else "nsdm", box.grown(IMPLANT))
+    inner = box.grown(-0.12)
+    if box.top - box.bottom >= box.right - box.left:
+        placed = cut_column(drawing, "licon", inner)
+        return drawing.box("li", box.cx - CONTACT / 2, placed.bottom - 0.08, box.cx + CONTACT / 2, placed.top + 0.08)
+    placed = cut_row(drawing, "licon", inner)
+    return drawing.box("li", placed.left - 0.08, box.cy - CONTACT / 2, placed.right + 0.08, box.cy + CONTACT / 2)
+
+
+def tap_ring(drawing, outer, width, kind="n"):
+    """Contacted tap ring of the given width inside outer; returns the centre line of its li."""
+    inner = outer.grown(-width)
+    ring = region_of(outer) - region_of(inner)
+    drawing.region("tap", ring)
+    drawing.region("psdm" if kind == "p" else "nsdm", ring.sized(int(IMPLANT * 1000)))
+    middle = outer.grown(-width / 2)
+    lane = CONTACT / 2
+    inset = width + 0.1
+    cut_row(drawing, "licon", Box(outer.left + inset, middle.bottom - lane, outer.right - inset, middle.bottom + lane))
+    cut_row(drawing, "licon", Box(outer.left + inset, middle.top - lane, outer.right - inset, middle.top + lane))
+    cut_column(drawing, "licon", Box(middle.left - lane, outer.bottom + inset, middle.left + lane, outer.top - inset))
+    cut_column(drawing, "licon", Box(middle.right - lane, outer.bottom + inset, middle.right + lane, outer.top - inset))
+    drawing.region("li", region_of(middle.grown(lane)) - region_of(middle.grown(-lane)))
+    return middle
+
+
+def region_of(box):
+    return db.Region(db.DBox(box.left, box.bottom, box.right, box.top).to_itype(0.001))
+
+
+def mim(drawing, x, y, width, length):
+    """MIM unit with its capm at x, y; returns the met3 bottom plate and the met4 top plate."""
+    capm = drawing.box("capm", x, y, x + width, y + length)
+    bottom = drawing.rect("met3", capm.grown(0.14))
+    inner = capm.grown(-0.3)
+    drawing.cuts("via3", inner)
+    top = drawing.rect("met4", capm.grown(-0.2))
+    return bottom, top
+
+
+# wiring
+
+WIRE = 0.26
+
+
+def drop(drawing, strip, target, via=True):
+    """Contacts li strip up to met1 and runs the met1 to height target, with a via to met2 there."""
+    placed = cut_column(drawing, "mcon", Box(strip.left, strip.bottom, strip.right, strip.top), pitch=0.36)
+    bottom = min(placed.bottom - 0.06, target - 0.16)
+    top = max(placed.top + 0.06, target + 0.16)
+    drawing.box("met1", strip.cx - 0.115, bottom, strip.cx + 0.115, top)
+    if via:
+        drawing.via(strip.cx, target, "met1", "met2")
+    return strip.cx
+
+
+def rise(drawing, pad, x, target, via=True):
+    """Contacts a gate pad at x up to met1 and runs the met1 to height target."""
+    drawing.via(x, pad.cy, "li", "met1")
+    drawing.wire("met1", [(x, pad.cy), (x, target)], WIRE)
+    if via:
+        drawing.via(x, target, "met1", "met2")
+    return x
+
+
+def track(drawing, y, left, right, metal="met2"):
+    drawing.wire(metal, [(left, y), (right, y)], WIRE)
+
+
+def bridge(drawing, first, second, y):
+    """li link below two li strips, at height y (the link's top)."""
+    for strip in (first, second):
+        drawing.box("li", strip.left, y - CONTACT, strip.right, strip.bottom)
+    drawing.box("li", min(first.left, second.left), y - CONTACT, max(first.right, second.right), y)
+
+
+# cells
+
+def bootswitch(layout):
+    """ovedsm_bootswitch: switch devices in an isolated p-well, boost capacitor over the devices."""
+    drawing = Drawing(layout, "ovedsm_bootswitch")
+
+    # isolated well: deep n-well, n-tap ring on vdd, p-tap to the well net
+    deep = drawing.box("dnwell", 0.5, 0.5, 6.88, 7.71)
+    ring = region_of(deep.grown(0.4)) - region_of(deep.grown(-1.03))
+    drawing.region("nwell", ring)
+    ring_li = tap_ring(drawing, deep.grown(-0.05), 0.41, "n")
+    well_tap = tap(drawing, Box(1.66, 2.08, 2.07, 6.08), "p")
+    wellon = mos(drawing, 2.34, 3.08, 3, ["gate"])
+    main = mos(drawing, 3.34, 2.08, 4, ["gate", "gate"])
+    boost_in = mos(drawing, 4.78, 4.08, 2, ["gate"])
+    drawing.box("nsdm", 2.195, 1.955, 5.635, 6.205)
+
+    # devices on the substrate
+    welloff = mos(drawing, 1.72, 9.6, 1, ["phib"])
+    cascode = mos(drawing, 2.72, 9.6, 2, ["vdd"])
+    pulldown = mos(drawing, 3.72, 9.6, 2, ["phib", "phib"])
+    kickon = mos(drawing, 6.0, 9.6, 1, ["phi"])
+    kickhold = mos(drawing, 7.3, 9.6, 1, ["gate"])
+    drawing.box("nsdm", 1.595, 9.475, 8.155, 11.725)
+    substrate_tap = tap(drawing, Box(8.7, 9.6, 9.11, 10.6), "p")
+
+    # pmos on the boosted rail
+    drawing.box("nwell", 11.62, 3.82, 14.83, 6.18)
+    charge = mos(drawing, 11.8, 4.0, 2, ["gate"], kind="p")
+    gateon = mos(drawing, 12.8, 4.0, 2, ["kick", "kick"], kind="p")
+    drawing.box("psdm", 11.675, 3.875, 14.095, 6.125)
+    top_tap = tap(drawing, Box(14.24, 4.0, 14.65, 6.0), "n")
+
+    # pmos on vdd
+    drawing.box("nwell", 11.42, 9.42, 13.19, 10.78)
+    kickoff = mos(drawing, 11.6, 9.6, 1, ["phi"], kind="p")
+    kickoff_tap = tap(drawing, Box(12.6, 9.6, 13.01, 10.6), "n")
+
+    # boost capacitor over the devices, bottom plate tab and top plate island outside the capm
+    plate, top_plate = mim(drawing, 0.6, 1.5, 14, 14)
+    drawing.box("met3", 5.165, 0.9, 5.565, plate.bottom)
+    drawing.via(5.365, 1.1, "met2", "met3")
+    drawing.via(16.2, 3.3, "met2", "met4")
+    drawing.box("met3", 15.95, 3.05, 16.45, 3.55)
+    drawing.wire("met4", [(16.2, 3.3), (top_plate.right - 0.2, 3.3)], 0.4)
+
+    # in: every strip down to one met1 bar, out: up to met2
+    in_y = 1.7
+    for strip in (wellon["strips"][1], main["strips"][0], main["strips"][2], boost_in["strips"][0]):
+        drop(drawing, strip, in_y, via=False)
+    track(drawing, in_y, 0.13, boost_in["strips"][0].cx, "met1")
+    out_y = 6.9
+    drop(drawing, main["strips"][1], out_y)
+    track(drawing, out_y, main["strips"][1].cx, 16.47)
+
+    # well
+    drawing.box("li", well_tap.left, 3.3, wellon["strips"][0].right, 3.47)
+    well_x = drop(drawing, well_tap, 6.0, via=False)
+    drop(drawing, welloff["strips"][0], 6.0, via=False)
+
+    # gate
+    gate_bar = drawing.box("li", wellon["gates"][0].left, wellon["gates"][0].bottom,
+                           boost_in["gates"][0].right, boost_in["gates"][0].top)
+    gate_x = cascode["strips"][0].cx
+    drawing.via(gate_x, gate_bar.cy, "li", "met1")
+    drawing.wire("met1", [(gate_x, gate_bar.cy), (gate_x, 9.1)], WIRE)
+    drop(drawing, cascode["strips"][0], 9.1)
+    gate_column = 5.665
+    track(drawing, 9.1, gate_x, gate_column)
+    drawing.wire("met1", [(gate_column, 9.1), (gate_column, 13.9)], WIRE)
+    drawing.via(gate_column, 9.1, "met1", "met2")
+    drawing.via(gate_column, 13.9, "met1", "met2")
+    rise(drawing, kickhold["gates"][0], kickhold["gates"][0].cx, 13.9)
+    gate_right = 11.1
+    track(drawing, 13.9, gate_column, gate_right)
+    drawing.via(gate_right, 13.9, "met1", "met2")
+    drawing.wire("met1", [(gate_right, 2.8), (gate_right, 13.9)], WIRE)
+    drawing.via(gate_right, 2.8, "met1", "met2")
+    drawing.via(gate_right, 7.4, "met1", "met2")
+    track(drawing, 2.8, gate_right, gateon["strips"][1].cx)
+    drop(drawing, gateon["strips"][1], 2.8)
+    rise(drawing, charge["gates"][0], charge["gates"][0].cx, 7.4)
+    track(drawing, 7.4, gate_right, charge["gates"][0].cx)
+
+    # mid, between the cascode and the pull-down
+    bridge(drawing, cascode["strips"][1], pulldown["strips"][0], 9.3)
+
+    # bottom plate
+    bottom_y = 8.1
+    drop(drawing, boost_in["strips"][1], bottom_y)
+    drawing.via(boost_in["strips"][1].cx, 4.3, "met1", "met2")
+    drawing.wire("met2", [(boost_in["strips"][1].cx, 4.3), (boost_in["strips"][1].cx, 1.1)], WIRE)
+    for strip in (pulldown["strips"][2], kickon["strips"][0], kickhold["strips"][1]):
+        drop(drawing, strip, bottom_y)
+    track(drawing, bottom_y, pulldown["strips"][2].cx, kickhold["strips"][1].cx)
+
+    # kick
+    kick_y = 8.6
+    drop(drawing, kickon["strips"][1], kick_y)
+    drop(drawing, kickhold["strips"][0], kick_y)
+    kick_x = drop(drawing, kickoff["strips"][0], 7.9)
+    drawing.via(kick_x, kick_y, "met1", "met2")
+    track(drawing, kick_y, kickon["strips"][1].cx, kick_x)
+    kick_pad_x = (gateon["gates"][0].left + gateon["gates"][0].right) / 2
+    rise(drawing, gateon["gates"][0], kick_pad_x, 7.9)
+    track(drawing, 7.9, kick_x, kick_pad_x)
+
+    # top
+    top_y = 3.3
+    for strip in (charge["strips"][1], gateon["strips"][0], gateon["strips"][2], top_tap):
+        drop(drawing, strip, top_y)
+    track(drawing, top_y, charge["strips"][1].cx, 16.2)
+
+    # vss
+    vss_y = 7.6
+    for strip in (welloff["strips"][1], pulldown["strips"][1], substrate_tap):
+        drop(drawing, strip, vss_y)
+    track(drawing, vss_y, 0.13, substrate_tap.cx)
+
+    # vdd
+    vdd_y = 12.9
+    ring_x = ring_li.left
+    drawing.via(ring_x, ring_li.top, "li", "met1")
+    drawing.wire("met1", [(ring_x, ring_li.top), (ring_x, vdd_y)], WIRE)
+    drawing.via(ring_x, vdd_y, "met1", "met2")
+    rise(drawing, cascode["gates"][0], cascode["gates"][0].cx, vdd_y)
+    vdd_column = 10.6
+    drawing.wire("met1", [(vdd_column, 2.3), (vdd_column, vdd_y)], WIRE)
+    drawing.via(vdd_column, vdd_y, "met1", "met2")
+    drawing.via(vdd_column, 2.3, "met1", "met2")
+    drawing.via(vdd_column, 9.1, "met1", "met2")
+    track(drawing, vdd_y, 0.13, vdd_column)
+    drop(drawing, charge["strips"][0], 2.3)
+    track(drawing, 2.3, vdd_column, charge["strips"][0].cx)
+    drop(drawing, kickoff["strips"][1], 9.1)
+    drop(drawing, kickoff_tap, 9.1)
+    track(drawing, 9.1, vdd_column, kickoff_tap.cx)
+
+    # clocks
+    phib_y, phi_y = 12.4, 13.4
+    rise(drawing, welloff["gates"][0], welloff["gates"][0].cx, phib_y)
+    rise(drawing, pulldown["gates"][0], pulldown["gates"][0].cx, phib_y)
+    track(drawing, phib_y, 0.13, pulldown["gates"][0].cx)
+    rise(drawing, kickon["gates"][0], kickon["gates"][0].cx, phi_y)
+    rise(drawing, kickoff["gates"][0], kickoff["gates"][0].cx, phi_y)
+    track(drawing, phi_y, 0.13, kickoff["gates"][0].cx)
+
+    # ports
+    drawing.label("met1", "in", 0.2, in_y)
+    drawing.label("met2", "out", 16.4, out_y)
+    drawing.label("met2", "phi", 0.2, phi_y)
+    drawing.label("met2", "phib", 0.2, phib_y)
+    drawing.label("met2", "vdd", 0.2, vdd_y)
+    drawing.label("met2", "vss", 0.2, vss_y)
+    return drawing.cell
+
+
+def main():
+    os.makedirs(OUTPUT, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = bootswitch(layout)
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(os.path.join(OUTPUT, "ovedsm_bootswitch.gds"), options)
+
+
+if __name__ == "__main__":
+    main()
