@@ -194,11 +194,54 @@ Cbotn botn vss 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save topp botp topn botn phi1e
+save topp botp topn botn phi1e inp inn phi1 phi1b vdd
+save xswitchp.gate xswitchp.well xswitchp.top xswitchp.bottom xswitchp.kick xswitchp.mid
+save xswitchn.gate xswitchn.well xswitchn.top xswitchn.bottom xswitchn.kick xswitchn.mid
 tran 0.1n 65u 0 0.2n
 let vs = (v(topp) - v(botp)) - (v(topn) - v(botn))
 let strobe = v(phi1e)
 wrdata sampler.txt vs strobe
+
+* worst junction and device of both switches at every time point
+define larger(a, b) (a + b + abs(a - b)) / 2
+let forward = 0 * time - 10
+let stress = 0 * time
+foreach side p n
+  let well = v(xswitch{$side}.well)
+  let in = v(in{$side})
+  let out = v(bot{$side})
+  let gate = v(xswitch{$side}.gate)
+  let top = v(xswitch{$side}.top)
+  let bottom = v(xswitch{$side}.bottom)
+  let kick = v(xswitch{$side}.kick)
+  let mid = v(xswitch{$side}.mid)
+  let phi = v(phi1)
+  let phib = v(phi1b)
+  let supply = v(vdd)
+
+* n+ of in, out and bottom in the well, deep n-well on vdd, and the
+* discharge device's n+ of the well in the substrate
+  let forward = larger(forward, larger(well - in, well - out))
+  let forward = larger(forward, larger(well - bottom, well - supply))
+  let forward = larger(forward, -well)
+
+* Gate-source and gate-drain also bound each oxide, because a channel at
+* the source or drain potential shields it from the body.
+  let stress = larger(stress, larger(abs(gate - in), abs(gate - out)))
+  let stress = larger(stress, larger(abs(in - out), abs(gate - well)))
+  let stress = larger(stress, larger(abs(well - in), abs(phib - well)))
+  let stress = larger(stress, larger(abs(phib), abs(well)))
+  let stress = larger(stress, larger(abs(gate - supply), abs(gate - top)))
+  let stress = larger(stress, larger(abs(top - supply), abs(phib - bottom)))
+  let stress = larger(stress, larger(abs(bottom), abs(supply - mid)))
+  let stress = larger(stress, larger(abs(gate - mid), abs(phib - mid)))
+  let stress = larger(stress, larger(abs(mid), abs(kick - top)))
+  let stress = larger(stress, larger(abs(kick - gate), abs(phi - supply)))
+  let stress = larger(stress, larger(abs(phi - kick), abs(kick - supply)))
+  let stress = larger(stress, larger(abs(phi - bottom), abs(kick - bottom)))
+  let stress = larger(stress, larger(abs(gate - bottom), abs(in - bottom)))
+end
+wrdata junctions.txt forward stress
 .endc
 
 .end

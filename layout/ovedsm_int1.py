@@ -280,8 +280,8 @@ def bootswitch(layout):
     ring_li = tap_ring(drawing, deep.grown(-0.05), 0.41, "n")
     well_tap = tap(drawing, Box(1.66, 2.08, 2.07, 6.08), "p")
     wellon = mos(drawing, 2.34, 3.08, 3, ["gate"])
-    main = mos(drawing, 3.34, 2.08, 4, ["gate", "gate"])
-    boost_in = mos(drawing, 4.78, 4.08, 2, ["gate"])
+    boost_in = mos(drawing, 3.34, 4.08, 2, ["gate"])
+    main = mos(drawing, 4.34, 2.08, 4, ["gate", "gate"])
     drawing.box("nsdm", 2.195, 1.955, 5.635, 6.205)
 
     # devices on the substrate
@@ -307,17 +307,18 @@ def bootswitch(layout):
 
     # boost capacitor over the devices, bottom plate tab and top plate island outside the capm
     plate, top_plate = mim(drawing, 0.6, 1.5, 14, 14)
-    drawing.box("met3", 5.165, 0.9, 5.565, plate.bottom)
-    drawing.via(5.365, 1.1, "met2", "met3")
+    bottom_x = boost_in["strips"][0].cx
+    drawing.box("met3", bottom_x - 0.2, 0.9, bottom_x + 0.2, plate.bottom)
+    drawing.via(bottom_x, 1.1, "met2", "met3")
     drawing.via(16.2, 3.3, "met2", "met4")
     drawing.box("met3", 15.95, 3.05, 16.45, 3.55)
     drawing.wire("met4", [(16.2, 3.3), (top_plate.right - 0.2, 3.3)], 0.4)
 
     # in: every strip down to one met1 bar, out: up to met2
     in_y = 1.7
-    for strip in (wellon["strips"][1], main["strips"][0], main["strips"][2], boost_in["strips"][0]):
+    for strip in (boost_in["strips"][1], main["strips"][0], main["strips"][2]):
         drop(drawing, strip, in_y, via=False)
-    track(drawing, in_y, 0.13, boost_in["strips"][0].cx, "met1")
+    track(drawing, in_y, 0.13, main["strips"][2].cx, "met1")
     out_y = 6.9
     drop(drawing, main["strips"][1], out_y)
     track(drawing, out_y, main["strips"][1].cx, 16.47)
@@ -329,7 +330,7 @@ def bootswitch(layout):
 
     # gate
     gate_bar = drawing.box("li", wellon["gates"][0].left, wellon["gates"][0].bottom,
-                           boost_in["gates"][0].right, boost_in["gates"][0].top)
+                           main["gates"][1].right, main["gates"][1].top)
     gate_x = cascode["strips"][0].cx
     drawing.via(gate_x, gate_bar.cy, "li", "met1")
     drawing.wire("met1", [(gate_x, gate_bar.cy), (gate_x, 9.1)], WIRE)
@@ -356,12 +357,15 @@ def bootswitch(layout):
 
     # bottom plate
     bottom_y = 8.1
-    drop(drawing, boost_in["strips"][1], bottom_y)
-    drawing.via(boost_in["strips"][1].cx, 4.3, "met1", "met2")
-    drawing.wire("met2", [(boost_in["strips"][1].cx, 4.3), (boost_in["strips"][1].cx, 1.1)], WIRE)
+    plate_side = boost_in["strips"][0]
+    drawing.box("li", wellon["strips"][1].left, 3.6, plate_side.right, 3.77)
+    drawing.box("li", plate_side.left, 3.6, plate_side.right, plate_side.bottom)
+    drop(drawing, plate_side, bottom_y)
+    drawing.via(bottom_x, 4.3, "met1", "met2")
+    drawing.wire("met2", [(bottom_x, 4.3), (bottom_x, 1.1)], WIRE)
     for strip in (pulldown["strips"][2], kickon["strips"][0], kickhold["strips"][1]):
         drop(drawing, strip, bottom_y)
-    track(drawing, bottom_y, pulldown["strips"][2].cx, kickhold["strips"][1].cx)
+    track(drawing, bottom_y, bottom_x, kickhold["strips"][1].cx)
 
     # kick
     kick_y = 8.6

@@ -30,3 +30,15 @@ def sample(times, values, at):
     if at.size and (at.min() < times[0] or at.max() > times[-1]):
         raise MeasureError("sample time outside the record")
     return np.interp(at, times, values)
+
+
+def peak_after(times, values, start):
+    """Largest value at or after time start; the record must reach past start."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.size == 0:
+        raise MeasureError("peak needs two equal, non-empty vectors")
+    late = times >= start
+    if not late.any():
+        raise MeasureError(f"the record ends at {times[-1]:.4g} s, before {start:.4g} s")
+    return float(values[late].max())

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, environment, print_figures
-from .edges import crossings, sample
+from .edges import crossings, peak_after, sample
 from .loop import ron_ratio
 from .margin import phase_margin
 from .settling import settle_time
@@ -20,6 +20,8 @@ from .waves import column, read_table
 TONE_HZ = 20e3
 FIT_SPAN_S = 1 / TONE_HZ
 SAMPLE_DELAY_S = 0.2e-9
+# the bench's own start (operating point, first precharge) is left out of the stress figures
+STRESS_FROM_S = 1e-6
 LOOPS = [f"{level}_{mode}_{phase}" for level in ("int1", "int2")
          for mode in ("dm", "cm") for phase in ("phi1", "phi2")]
 
@@ -36,7 +38,14 @@ def sampler(folder, vdd):
     if edges.size < 100:
         raise MeasureError(f"{path}: only {edges.size} strobe edges in the last {FIT_SPAN_S * 1e6:.0f} us")
     values = sample(times, held, edges)
-    return {"thd_dbc": thd_dbc(edges, values, TONE_HZ), "samples": edges.size}
+    figures = {"thd_dbc": thd_dbc(edges, values, TONE_HZ), "samples": edges.size}
+
+    path = folder / "junctions.txt"
+    table = read_table(path)
+    times = column(table, "time", path)
+    figures["well_forward_v"] = peak_after(times, column(table, "forward", path), STRESS_FROM_S)
+    figures["device_stress_v"] = peak_after(times, column(table, "stress", path), STRESS_FROM_S)
+    return figures
 
 
 def settle(folder, vdd):

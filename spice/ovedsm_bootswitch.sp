@@ -8,10 +8,13 @@
 Xmain in gate out well sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58
 
 * body switch
-* The well follows the input while on and is held at vss while off, so no
-* junction forward-biases when out is driven to vrefp or vrefn in the off phase.
-* 3/0.15: well settles within 0.2 ns of the gate, keeps vgd under vdd
-Xwellon well gate in well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The well is held at vss while off, so no junction forward-biases when out is
+* driven to vrefp or vrefn in the off phase. While on it follows the boost
+* capacitor's bottom plate, which settles to the input. That plate trails the
+* input as the switch closes and is discharged first as it opens, so the well
+* never leads the n+ of in, out or bottom by more than about 0.2 V.
+* 3/0.15: well settles within 0.2 ns of the plate, keeps vgd under vdd
+Xwellon well gate bottom well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1/0.15: 40 ns to discharge
 Xwelloff well phib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -25,7 +25,7 @@ def write_columns(path, columns):
 
 # sampler
 
-def test_sampler_post_fits_the_held_samples(tmp_path):
+def write_sampler(folder):
     vdd, rate, tone = 1.8, 12.288e6, 20e3
     period = 1 / rate
     cycles = 800
@@ -42,9 +42,33 @@ def test_sampler_post_fits_the_held_samples(tmp_path):
             times.append(time)
             held.append(level)
             strobe.append(on)
-    write_columns(tmp_path / "sampler.txt", {"time": times, "vs": held, "strobe": strobe})
-    figures = post.sampler(tmp_path, vdd)
+    write_columns(folder / "sampler.txt", {"time": times, "vs": held, "strobe": strobe})
+
+    # peaks inside the first microsecond must be left out
+    times = np.linspace(0, 3e-6, 3001)
+    forward = np.where(times < 1e-6, 0.7, -0.2) + np.where(np.abs(times - 2e-6) < 1e-9, 0.45, 0.0)
+    stress = np.where(times < 1e-6, 2.5, 1.8) + np.where(np.abs(times - 1.5e-6) < 1e-9, 0.15, 0.0)
+    write_columns(folder / "junctions.txt", {"time": times, "forward": forward, "stress": stress})
+
+
+def test_sampler_post_fits_the_held_samples(tmp_path):
+    write_sampler(tmp_path)
+    figures = post.sampler(tmp_path, 1.8)
     assert figures["thd_dbc"] == pytest.approx(20 * np.log10(np.hypot(0.002, 0.001)), abs=0.05)
+
+
+def test_sampler_post_takes_junction_peaks_after_the_start(tmp_path):
+    write_sampler(tmp_path)
+    figures = post.sampler(tmp_path, 1.8)
+    assert figures["well_forward_v"] == pytest.approx(0.25)
+    assert figures["device_stress_v"] == pytest.approx(1.95)
+
+
+def test_sampler_post_without_junctions_fails(tmp_path):
+    write_sampler(tmp_path)
+    (tmp_path / "junctions.txt").unlink()
+    with pytest.raises(MeasureError, match="junctions.txt"):
+        post.sampler(tmp_path, 1.8)
 
 
 def test_sampler_post_without_data_fails(tmp_path):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.edges import crossings, sample
+from measure.edges import crossings, peak_after, sample
 from measure.loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, ron_ratio,
                           startup_time)
 from measure.margin import phase_margin, unity_frequency
@@ -73,6 +73,21 @@ def test_crossings_tell_rising_from_falling():
 def test_sample_outside_record_fails():
     with pytest.raises(MeasureError):
         sample([0, 1], [0, 1], [1.5])
+
+
+def test_peak_after_leaves_out_the_start():
+    times = np.linspace(0, 2e-6, 2001)
+    wave = np.where(times < 1e-6, 0.9, 0.2 - 0.1 * np.cos(2 * np.pi * 3e6 * times))
+    assert peak_after(times, wave, 1e-6) == pytest.approx(0.3, abs=1e-3)
+    assert peak_after(times, -wave, 1e-6) == pytest.approx(-0.1, abs=1e-3)
+    assert peak_after(times, wave, 0) == pytest.approx(0.9)
+
+
+def test_peak_after_the_record_fails():
+    with pytest.raises(MeasureError, match="before"):
+        peak_after([0, 1e-6], [0.1, 0.2], 2e-6)
+    with pytest.raises(MeasureError):
+        peak_after([0, 1e-6], [0.1], 0)
 
 
 # distortion
