@@ -31,6 +31,22 @@ Planted fault not caught
    The switch was not weakened to catch it. The fault stays as a listed miss, and a second
    fault of the same cell (the gate-drive PMOS well on vdd, ratio 1.87) is caught by the same row.
 
+Time step too small in the p-well junction
+   Once drawn, the switch's well junction is the isolated p-well to its deep n-well, the kit's
+   sky130_fd_pr__model__parasitic__diode_pw2dn. Its series resistance of 900e-12 Ω, divided by
+   the 22 µm² of well, stopped the switch bench with "timestep too small" at 955 ns, and no
+   solver option helped. The benches use a copy of the kit's model card with the series
+   resistance set to zero, as was done for the n+ to p-well diode before.
+
+Well ahead of the bottom plate at turn-off
+   With the body switch to the input, the extracted switch forward-biased the n+ of the boost
+   capacitor's bottom plate against the well by 0.49 V at ff_hot and 0.39 V at tt (sampler
+   bench). As the switch opens, the discharge device pulls the plate down while the gate is
+   still high and the well still follows the input. The body switch now ties the well to the
+   bottom plate, which trails the input as the switch closes and is discharged first as it
+   opens. The peak forward bias of any well junction is 0.18 to 0.24 V at the four corners
+   (`signoff sim` of the sampler bench on the extracted switch).
+
 OTAs and integrators
 --------------------
 
