@@ -1,8 +1,6 @@
 """Layout of the first integrator of ovedsm and of its leaf cells, drawn with klayout.db."""
 
-import math
 import os
-import sys
 
 import klayout.db as db
 
@@ -17,7 +15,7 @@ LAYERS = {
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
-# contacted source or drain strip, gate pitch of a finger
+# source or drain strip, contact, implant margin, and the gate pad's gap to diffusion and size
 STRIP = 0.29
 CONTACT = 0.17
 IMPLANT = 0.125
@@ -87,7 +85,7 @@ class Drawing:
                      max(x1, x2) + half, max(y1, y2) + half)
 
     def cuts(self, cut, area):
-        """Largest array of cuts centred in area; returns the number placed."""
+        """Largest array of cuts centred in area; returns their extent."""
         size, space = CUTS[cut]
         pitch = size + space
         columns = max(1, int((area.right - area.left - size) / pitch + 1e-6) + 1)
@@ -108,9 +106,6 @@ class Drawing:
             self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
             for layer, pad in VIA_PADS[cut].items():
                 self.box(layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-
-    def write(self, path):
-        self.layout.write(path)
 
 
 # devices
@@ -293,7 +288,7 @@ def bootswitch(layout):
     drawing.box("nsdm", 1.595, 9.475, 8.155, 11.725)
     substrate_tap = tap(drawing, Box(8.7, 9.6, 9.11, 10.6), "p")
 
-    # pmos on the boosted rail
+    # pmos on the boosted rail, 4.5 um clear of the deep n-well
     drawing.box("nwell", 11.62, 3.82, 14.83, 6.18)
     charge = mos(drawing, 11.8, 4.0, 2, ["gate"], kind="p")
     gateon = mos(drawing, 12.8, 4.0, 2, ["kick", "kick"], kind="p")
@@ -305,7 +300,9 @@ def bootswitch(layout):
     kickoff = mos(drawing, 11.6, 9.6, 1, ["phi"], kind="p")
     kickoff_tap = tap(drawing, Box(12.6, 9.6, 13.01, 10.6), "n")
 
-    # boost capacitor over the devices, bottom plate tab and top plate island outside the capm
+    # boost capacitor over the devices
+    # Vias to the plates sit outside the capm, the top plate's on a met3 island
+    # 1.34 um clear of it, since no via2 may lie under a capm.
     plate, top_plate = mim(drawing, 0.6, 1.5, 14, 14)
     bottom_x = boost_in["strips"][0].cx
     drawing.box("met3", bottom_x - 0.2, 0.9, bottom_x + 0.2, plate.bottom)
@@ -314,7 +311,7 @@ def bootswitch(layout):
     drawing.box("met3", 15.95, 3.05, 16.45, 3.55)
     drawing.wire("met4", [(16.2, 3.3), (top_plate.right - 0.2, 3.3)], 0.4)
 
-    # in: every strip down to one met1 bar, out: up to met2
+    # in down to a met1 bar, out up to met2
     in_y = 1.7
     for strip in (boost_in["strips"][1], main["strips"][0], main["strips"][2]):
         drop(drawing, strip, in_y, via=False)
@@ -325,7 +322,7 @@ def bootswitch(layout):
 
     # well
     drawing.box("li", well_tap.left, 3.3, wellon["strips"][0].right, 3.47)
-    well_x = drop(drawing, well_tap, 6.0, via=False)
+    drop(drawing, well_tap, 6.0, via=False)
     drop(drawing, welloff["strips"][0], 6.0, via=False)
 
     # gate
@@ -374,7 +371,7 @@ def bootswitch(layout):
     kick_x = drop(drawing, kickoff["strips"][0], 7.9)
     drawing.via(kick_x, kick_y, "met1", "met2")
     track(drawing, kick_y, kickon["strips"][1].cx, kick_x)
-    kick_pad_x = (gateon["gates"][0].left + gateon["gates"][0].right) / 2
+    kick_pad_x = gateon["gates"][0].cx
     rise(drawing, gateon["gates"][0], kick_pad_x, 7.9)
     track(drawing, 7.9, kick_x, kick_pad_x)
 
@@ -428,14 +425,18 @@ def bootswitch(layout):
     return drawing.cell
 
 
+CELLS = {"ovedsm_bootswitch": bootswitch}
+
+
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = bootswitch(layout)
-    options = db.SaveLayoutOptions()
-    options.add_cell(cell.cell_index())
-    layout.write(os.path.join(OUTPUT, "ovedsm_bootswitch.gds"), options)
+    for name, draw in CELLS.items():
+        cell = draw(layout)
+        options = db.SaveLayoutOptions()
+        options.add_cell(cell.cell_index())
+        layout.write(os.path.join(OUTPUT, f"{name}.gds"), options)
 
 
 if __name__ == "__main__":
