@@ -45,7 +45,8 @@ Well ahead of the bottom plate at turn-off
    still high and the well still follows the input. The body switch now ties the well to the
    bottom plate, which trails the input as the switch closes and is discharged first as it
    opens. The peak forward bias of any well junction is 0.18 to 0.24 V at the four corners
-   (`signoff sim` of the sampler bench on the extracted switch).
+   (`signoff sim` of the sampler bench at each corner, with the switch's layout key, so on the
+   extracted switch).
 
 OTAs and integrators
 --------------------
