@@ -1,4 +1,5 @@
 ovedsm sampler distortion, full-scale 20 kHz tone on the cs1 pair
+.include $ROOT/benches/well_junction.sp
 
 .param period=81.38n half=40.69n gap=0.75n edge=0.2n early=1n
 .param width={half-2*gap-edge}
@@ -152,6 +153,13 @@ Rvgn vcmi vgn 700
 
 * p side
 Xswitchp inp botp phi1 phi1b vdd vss ovedsm_bootswitch
+* drawn p-well to deep n-well junction, which the extraction leaves out
+Xwellp xswitchp.well vdd well_junction area=22.25 perim=18.94
+* switch wiring, estimates for the schematic
+Cswgatep xswitchp.gate vss 4f
+Cswtopp xswitchp.top vss 3f
+Cswbottomp xswitchp.bottom vss 8f
+Cswoutp botp vss 3f
 Xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 10/0.15: plate and summing switches as in the first integrator
 Xplatep topp phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -165,6 +173,13 @@ Cbotp botp vss 10f
 
 * n side
 Xswitchn inn botn phi1 phi1b vdd vss ovedsm_bootswitch
+* drawn p-well to deep n-well junction, which the extraction leaves out
+Xwelln xswitchn.well vdd well_junction area=22.25 perim=18.94
+* switch wiring, estimates for the schematic
+Cswgaten xswitchn.gate vss 4f
+Cswtopn xswitchn.top vss 3f
+Cswbottomn xswitchn.bottom vss 8f
+Cswoutn botn vss 3f
 Xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 10/0.15: plate and summing switches as in the first integrator
 Xplaten topn phi1e vcmi vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -179,11 +194,54 @@ Cbotn botn vss 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save topp botp topn botn phi1e
+save topp botp topn botn phi1e inp inn phi1 phi1b vdd
+save xswitchp.gate xswitchp.well xswitchp.top xswitchp.bottom xswitchp.kick xswitchp.mid
+save xswitchn.gate xswitchn.well xswitchn.top xswitchn.bottom xswitchn.kick xswitchn.mid
 tran 0.1n 65u 0 0.2n
 let vs = (v(topp) - v(botp)) - (v(topn) - v(botn))
 let strobe = v(phi1e)
 wrdata sampler.txt vs strobe
+
+* worst junction and device of both switches at every time point
+define larger(a, b) (a + b + abs(a - b)) / 2
+let forward = 0 * time - 10
+let stress = 0 * time
+foreach side p n
+  let well = v(xswitch{$side}.well)
+  let in = v(in{$side})
+  let out = v(bot{$side})
+  let gate = v(xswitch{$side}.gate)
+  let top = v(xswitch{$side}.top)
+  let bottom = v(xswitch{$side}.bottom)
+  let kick = v(xswitch{$side}.kick)
+  let mid = v(xswitch{$side}.mid)
+  let phi = v(phi1)
+  let phib = v(phi1b)
+  let supply = v(vdd)
+
+* n+ of in, out and bottom in the well, deep n-well on vdd, and the
+* discharge device's n+ of the well in the substrate
+  let forward = larger(forward, larger(well - in, well - out))
+  let forward = larger(forward, larger(well - bottom, well - supply))
+  let forward = larger(forward, -well)
+
+* Gate-source and gate-drain also bound each oxide, because a channel at
+* the source or drain potential shields it from the body.
+  let stress = larger(stress, larger(abs(gate - in), abs(gate - out)))
+  let stress = larger(stress, larger(abs(in - out), abs(gate - well)))
+  let stress = larger(stress, larger(abs(well - in), abs(phib - well)))
+  let stress = larger(stress, larger(abs(phib), abs(well)))
+  let stress = larger(stress, larger(abs(gate - supply), abs(gate - top)))
+  let stress = larger(stress, larger(abs(top - supply), abs(phib - bottom)))
+  let stress = larger(stress, larger(abs(bottom), abs(supply - mid)))
+  let stress = larger(stress, larger(abs(gate - mid), abs(phib - mid)))
+  let stress = larger(stress, larger(abs(mid), abs(kick - top)))
+  let stress = larger(stress, larger(abs(kick - gate), abs(phi - supply)))
+  let stress = larger(stress, larger(abs(phi - kick), abs(kick - supply)))
+  let stress = larger(stress, larger(abs(phi - bottom), abs(kick - bottom)))
+  let stress = larger(stress, larger(abs(gate - bottom), abs(in - bottom)))
+end
+wrdata junctions.txt forward stress
 .endc
 
 .end

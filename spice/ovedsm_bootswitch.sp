@@ -4,13 +4,17 @@
 
 * main switch in isolated p-well
 * 8/0.15: 100 to 165 ohm at 1.6 V over the corners
-Xmain in gate out well sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* drawn as two fingers of 4 with out on the shared middle strip
+Xmain in gate out well sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58
 
 * body switch
-* The well follows the input while on and is held at vss while off, so no
-* junction forward-biases when out is driven to vrefp or vrefn in the off phase.
-* 3/0.15: well settles within 0.2 ns of the gate, keeps vgd under vdd
-Xwellon well gate in well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The well is held at vss while off, so no junction forward-biases when out is
+* driven to vrefp or vrefn in the off phase. While on it follows the boost
+* capacitor's bottom plate, which settles to the input. That plate trails the
+* input as the switch closes and is discharged first as it opens, so the well
+* never leads the n+ of in, out or bottom by more than about 0.2 V.
+* 3/0.15: well settles within 0.2 ns of the plate, keeps vgd under vdd
+Xwellon well gate bottom well sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * 1/0.15: 40 ns to discharge
 Xwelloff well phib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -30,8 +34,8 @@ Xgatecasc gate vdd mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 Xgateoff mid phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boosted gate drive
-* 4/0.15: gate up in about 0.3 ns
-Xgateon gate kick top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4/0.15: gate up in about 0.3 ns, drawn as two fingers of 2 around gate
+Xgateon gate kick top top sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * 1/0.15: minimum, kick node only
 Xkickoff kick phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkickon kick phi bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
