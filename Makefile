@@ -14,7 +14,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 NAMED := $(corner_$(CORNER))
 
-.PHONY: typ corners mc test measure-test signoff core model sinc $(addprefix corner-,$(BENCHES))
+.PHONY: typ corners crossings mc test measure-test signoff core model sinc $(addprefix corner-,$(BENCHES))
 
 PACKAGES := build/python-packages.stamp
 
@@ -29,6 +29,21 @@ $(addprefix corner-,$(BENCHES)): corner-%:
 	@if [ -z "$(NAMED)" ]; then \
 	  echo "make corners: unknown corner '$(CORNER)' (use tt, ss or ff)" >&2; exit 2; fi
 	$(SIM) $* --corner $(NAMED) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
+
+# each block's shortest benches once at the crossings of the specification's ranges
+CROSSINGS := ss_cold_high ff_hot_low ff_cold_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := switch sampler ota1 settle loops comparator clocks
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
+
+crossings: $(CROSSING_RUNS)
+	@grep -h "^row" $(CROSSING_RUNS)
+
+build/crossings/%.log: $(PACKAGES)
+	@mkdir -p $(dir $@)
+	signoff sim corners/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
+	  --samples 0 --out build/crossings/$* > $@.part 2>&1; status=$$?; \
+	  grep -q "^row" $@.part || status=1; \
+	  if [ $$status -eq 0 ]; then mv $@.part $@; else mv $@.part $@.failed; cat $@.failed; exit 1; fi
 
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -1,5 +1,4 @@
 ovedsm sampler distortion, full-scale 20 kHz tone on the cs1 pair
-.include $ROOT/benches/well_junction.sp
 
 .param period=81.38n half=40.69n gap=0.75n edge=0.2n early=1n
 .param width={half-2*gap-edge}
@@ -154,11 +153,7 @@ Rvgn vcmi vgn 700
 * p side
 Xswitchp inp botp phi1 phi1b vdd vss ovedsm_bootswitch
 * drawn p-well to deep n-well junction, which the extraction leaves out
-Xwellp xswitchp.well vdd well_junction area=22.25 perim=18.94
-* switch wiring, estimates for the schematic
-Cswgatep xswitchp.gate vss 4f
-Cswtopp xswitchp.top vss 3f
-Cswbottomp xswitchp.bottom vss 8f
+Xwellp xswitchp.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
 Cswoutp botp vss 3f
 Xcs1p topp botp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 10/0.15: plate and summing switches as in the first integrator
@@ -174,11 +169,7 @@ Cbotp botp vss 10f
 * n side
 Xswitchn inn botn phi1 phi1b vdd vss ovedsm_bootswitch
 * drawn p-well to deep n-well junction, which the extraction leaves out
-Xwelln xswitchn.well vdd well_junction area=22.25 perim=18.94
-* switch wiring, estimates for the schematic
-Cswgaten xswitchn.gate vss 4f
-Cswtopn xswitchn.top vss 3f
-Cswbottomn xswitchn.bottom vss 8f
+Xwelln xswitchn.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
 Cswoutn botn vss 3f
 Xcs1n topn botn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 10/0.15: plate and summing switches as in the first integrator
@@ -192,6 +183,10 @@ Ctopn topn vss 10f
 Cbotn botn vss 10f
 
 .control
+* the kit's well junction takes its series resistance per m^2 with the area in
+* um^2, about 4e-11 ohm, which stalls the time step, so it is zeroed here
+altermod xwellp:diodeint rs=0
+altermod xwelln:diodeint rs=0
 set wr_singlescale
 set wr_vecnames
 save topp botp topn botn phi1e inp inn phi1 phi1b vdd

@@ -1,5 +1,4 @@
 ovedsm bootstrapped switch on-resistance across the input range
-.include $ROOT/benches/well_junction.sp
 
 .param period=81.38n half=40.69n gap=0.75n edge=0.2n early=0.5n
 .param ton={half+gap} width={half-2*gap-edge}
@@ -29,12 +28,7 @@ Rphie phiesrc phie 50
 Xswitch in out phi phib vdd vss ovedsm_bootswitch
 * The extraction gives capacitance only, so the drawn p-well to deep n-well
 * junction of the switch (4.32 by 5.15 um of isolated p-well) is added here.
-Xwell xswitch.well vdd well_junction area=22.25 perim=18.94
-* switch wiring, estimates for the schematic
-Cswgate xswitch.gate vss 4f
-Cswtop xswitch.top vss 3f
-Cswbottom xswitch.bottom vss 8f
-Cswout out vss 3f
+Xwell xswitch.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
 Xcs1 top out sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * 4/0.15: plate switch to vcmi
 Xplate top phie vcmi vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -47,6 +41,9 @@ Ipos vss out pulse(0 {itest} {ton+8n} 1n 1n 9n {period})
 Ineg vss out pulse(0 {-itest} {ton+20n} 1n 1n 9n {period})
 
 .control
+* the kit's well junction takes its series resistance per m^2 with the area in
+* um^2, about 4e-11 ohm, which stalls the time step, so it is zeroed here
+altermod xwell:diodeint rs=0
 set wr_singlescale
 set wr_vecnames
 tran 0.05n 976.56n 0 0.1n

@@ -4,17 +4,11 @@
 * testbench or level places xint1, with its outputs on nets v1p and v1n. Include
 * it right after the instance.
 
-* p-well to deep n-well of each input switch, area and perimeter estimated
-Xint1wellp xint1.xs1p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=90 perim=38
-Xint1welln xint1.xs1n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=90 perim=38
+* p-well to deep n-well of each input switch, as drawn (4.32 by 5.15 um)
+Xint1wellp xint1.xs1p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
+Xint1welln xint1.xs1n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
 
-* input switches
-Cint1gatep xint1.xs1p.gate vss 4f
-Cint1gaten xint1.xs1n.gate vss 4f
-Cint1topp xint1.xs1p.top vss 3f
-Cint1topn xint1.xs1n.top vss 3f
-Cint1boostp xint1.xs1p.bottom vss 8f
-Cint1boostn xint1.xs1n.bottom vss 8f
+* switch outputs
 Cint1outp xint1.cs1ap vss 3f
 Cint1outn xint1.cs1an vss 3f
 

@@ -82,17 +82,11 @@ Xci2n10 sump v2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * opamp
 xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota2
 
-* p-well to deep n-well of each sampling switch, area and perimeter estimated
-Xwellp xs2p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=90 perim=38
-Xwelln xs2n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=90 perim=38
+* p-well to deep n-well of each sampling switch, as drawn (4.32 by 5.15 um)
+Xwellp xs2p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
+Xwelln xs2n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
 
 * wiring, estimates
-Cgatep xs2p.gate vss 4f
-Cgaten xs2n.gate vss 4f
-Ctopp xs2p.top vss 3f
-Ctopn xs2n.top vss 3f
-Cboostp xs2p.bottom vss 8f
-Cboostn xs2n.bottom vss 8f
 Coutp cs2ap vss 3f
 Coutn cs2an vss 3f
 * the opamp outputs keep their own nets behind the wire resistance, where
