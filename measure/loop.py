@@ -22,6 +22,17 @@ def dc_estimate(bits, v1_first, v1_last, a1):
     return bits.mean() + (v1_last - v1_first) / (a1 * bits.size)
 
 
+def repeat_period(bits, longest):
+    """Shortest period, up to longest, with which the whole record repeats; 0 if none."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size < 2 * longest:
+        raise MeasureError(f"{bits.size} bits are too few to look for a period up to {longest}")
+    for period in range(1, longest + 1):
+        if np.array_equal(bits[period:], bits[:-period]):
+            return period
+    return 0
+
+
 def fit_integrator(state, drives):
     """Least-squares fit of state[n+1] - state[n] = sum(c_k drive_k[n]) - leakage state[n] + offset.
 

@@ -3,8 +3,10 @@
 Run by sign-off as a command bench (python3 -m measure.modulator) from the project root. It writes
 the deck into SIGNOFF_DIR, runs ngspice with no operating point, and prints the figures of the
 256-cycle window. The model's estimate is not run here yet, so difference_fs is not printed.
+SIGNOFF_INPUT_FS, when set (signoff sim ... --at input_fs=0.5), replaces the DC input level.
 """
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +15,8 @@ import numpy as np
 
 from . import MeasureError, environment, print_figures
 from .edges import crossings, sample
-from .loop import average_power, bits_from_levels, dc_estimate, fit_integrator, startup_time
+from .loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, repeat_period,
+                   startup_time)
 from .waves import column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,29 +25,59 @@ LEVELS = ["spice/ovedsm_int1.sp", "spice/ovedsm_int2.sp", "spice/ovedsm_modulato
 CLOCK_HZ = 12.288e6
 PERIOD = 1 / CLOCK_HZ
 RAMP = 1e-6
-WINDOW_START = 5e-6
+WINDOW_START = 3e-6
 WINDOW_CYCLES = 256
 EDGE = 200e-12
-MAX_STEP = 0.25e-9
 A1 = 0.2
+
+# start-up must end this long before the window opens
+SETTLED_LEAD = 0.5e-6
+
+# no tight step cap: every corner of the clock pwl is a breakpoint, so each edge
+# gets short steps from truncation error alone, and 2 ns only bounds the quiet
+# stretches. a 0.25 ns cap cost about 410 steps a cycle against about 160.
+STEP = 1e-9
+MAX_STEP = 2e-9
 
 VCM = 0.8
 VCMI = 0.4
 VREFP = 1.3
 VREFN = 0.3
 BIAS = 10e-6
-INPUT_FS = 0.5
 CM_TOLERANCE = 0.02
 
-# bench sources: name, pin, level, series resistance
-SOURCES = [
-    ("vrefp", "vrefp", VREFP, 10),
-    ("vrefn", "vrefn", VREFN, 10),
-    ("vcm", "vcm", VCM, 10),
-    ("vcmi", "vcmi", VCMI, 10),
-    ("vinp", "vinp", VCM + INPUT_FS * (VREFP - VREFN) / 2, 100),
-    ("vinn", "vinn", VCM - INPUT_FS * (VREFP - VREFN) / 2, 100),
-]
+# the ideal loop at 0.4725 repeats with no period over the window, and 256 x =
+# 120.96 sits next to an odd count of ones, so V1 must end about one a1 step
+# from where it began and the estimate leans on a1. exactly 0.5 locks the loop
+# into a short limit cycle (+1 +1 +1 -1 on the transistors), which brings V1
+# back to its start and leaves the int1 fit a handful of distinct points.
+INPUT_FS = 0.4725
+LONGEST_CYCLE = 128
+
+
+def sources(input_fs):
+    """Bench sources: name, pin, level, series resistance."""
+    return [
+        ("vrefp", "vrefp", VREFP, 10),
+        ("vrefn", "vrefn", VREFN, 10),
+        ("vcm", "vcm", VCM, 10),
+        ("vcmi", "vcmi", VCMI, 10),
+        ("vinp", "vinp", VCM + input_fs * (VREFP - VREFN) / 2, 100),
+        ("vinn", "vinn", VCM - input_fs * (VREFP - VREFN) / 2, 100),
+    ]
+
+
+def input_level():
+    text = os.environ.get("SIGNOFF_INPUT_FS")
+    if text is None:
+        return INPUT_FS
+    try:
+        level = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_INPUT_FS={text!r} is not a number") from None
+    if not -1 < level < 1:
+        raise MeasureError(f"SIGNOFF_INPUT_FS={text} lies outside full scale")
+    return level
 
 
 def ramp(level):
@@ -65,29 +98,39 @@ def clock_pwl(vdd, stop):
     return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
 
 
-def write_deck(folder, header, netlist, vdd, stop, max_step):
-    clock = clock_pwl(vdd, stop)
+def stimulus(vdd, stop, input_fs):
+    """Supply ramp, references, input, bias and clock, with the modulator as xdut."""
+    lines = [
+        "* supply and references ramp together",
+        f"vvdd vdd 0 {ramp(vdd)}",
+    ]
+    for name, pin, level, resistance in sources(input_fs):
+        lines.append(f"v{name} {name}_source 0 {ramp(level)}")
+        lines.append(f"r{name} {name}_source {pin} {resistance}")
+    lines += [
+        f"ibias1 0 ibias1 {ramp(BIAS)}",
+        f"ibias2 0 ibias2 {ramp(BIAS)}",
+        f"vclk clk_source 0 {clock_pwl(vdd, stop)}",
+        "rclk clk_source clk 50",
+        "",
+        "xdut vinp vinn vrefp vrefn vcm vcmi ibias1 ibias2 clk bit bitb vdd 0 ovedsm_modulator",
+    ]
+    return lines
+
+
+def transient(stop):
+    return f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"
+
+
+def write_deck(folder, header, netlist, vdd, stop, input_fs):
     lines = [
         "* ovedsm modulator from a supply ramp",
         f".include {header}",
         f".include {netlist}",
     ]
     lines += [f".include {ROOT / level}" for level in LEVELS]
+    lines += [""] + stimulus(vdd, stop, input_fs)
     lines += [
-        "",
-        "* supply and references ramp together",
-        f"vvdd vdd 0 {ramp(vdd)}",
-    ]
-    for name, pin, level, resistance in SOURCES:
-        lines.append(f"v{name} {name}_source 0 {ramp(level)}")
-        lines.append(f"r{name} {name}_source {pin} {resistance}")
-    lines += [
-        f"ibias1 0 ibias1 {ramp(BIAS)}",
-        f"ibias2 0 ibias2 {ramp(BIAS)}",
-        f"vclk clk_source 0 {clock}",
-        "rclk clk_source clk 50",
-        "",
-        "xdut vinp vinn vrefp vrefn vcm vcmi ibias1 ibias2 clk bit bitb vdd 0 ovedsm_modulator",
         "",
         ".control",
         "set num_threads=1",
@@ -95,7 +138,8 @@ def write_deck(folder, header, netlist, vdd, stop, max_step):
         "set wr_vecnames",
         "save clk bit vdd vrefp vrefn vcm vcmi ibias1 ibias2 xdut.v1p xdut.v1n xdut.v2p xdut.v2n "
         "vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch vclk#branch",
-        f"tran 0.1n {stop:.6e} 0 {max_step:.3e} uic",
+        transient(stop),
+        "rusage all",
         "let v1p = v(xdut.v1p)",
         "let v1n = v(xdut.v1n)",
         "let v2p = v(xdut.v2p)",
@@ -122,7 +166,7 @@ def write_deck(folder, header, netlist, vdd, stop, max_step):
 
 
 def run_ngspice(deck, folder):
-    log = folder / "modulator.log"
+    log = deck.with_suffix(".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
@@ -135,7 +179,7 @@ def run_ngspice(deck, folder):
         raise MeasureError(f"ngspice exited with {result.returncode}; see {log}")
 
 
-def figures(table, vdd, path):
+def figures(table, vdd, path, input_fs=INPUT_FS):
     times = column(table, "time", path)
     clock = column(table, "clock", path)
     falls = crossings(times, clock, vdd / 2, -1)
@@ -156,7 +200,8 @@ def figures(table, vdd, path):
     result = {
         "mean": bits[:WINDOW_CYCLES].mean(),
         "estimate": estimate,
-        "error_fs": abs(estimate - INPUT_FS),
+        "error_fs": abs(estimate - input_fs),
+        "limit_cycle": repeat_period(bits[:WINDOW_CYCLES], LONGEST_CYCLE),
     }
 
     # settled common modes at the end of every phase
@@ -164,7 +209,11 @@ def figures(table, vdd, path):
     ends = ends[ends < times[-1]]
     cm1 = sample(times, (column(table, "v1p", path) + column(table, "v1n", path)) / 2, ends)
     cm2 = sample(times, (column(table, "v2p", path) + column(table, "v2n", path)) / 2, ends)
-    result["startup_us"] = startup_time(ends, [cm1, cm2], VCM, CM_TOLERANCE) * 1e6
+    startup = startup_time(ends, [cm1, cm2], VCM, CM_TOLERANCE)
+    if startup > WINDOW_START - SETTLED_LEAD:
+        raise MeasureError(f"{path}: start-up ends at {startup * 1e6:.3g} us, too close to the window "
+                           f"at {WINDOW_START * 1e6:.3g} us")
+    result["startup_us"] = startup * 1e6
 
     pins = column(table, "p_pins", path) + column(table, "p_bias", path)
     result["power_mw"] = average_power(times, pins, np.ones_like(pins), window[0], window[-1]) * 1e3
@@ -190,11 +239,12 @@ def main():
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
+        input_fs = input_level()
         stop = WINDOW_START + (WINDOW_CYCLES + 2) * PERIOD
-        deck = write_deck(folder, header, netlist, vdd, stop, MAX_STEP)
+        deck = write_deck(folder, header, netlist, vdd, stop, input_fs)
         run_ngspice(deck, folder)
         path = folder / "modulator.txt"
-        result = figures(read_table(path), vdd, path)
+        result = figures(read_table(path), vdd, path, input_fs)
     except (MeasureError, ValueError) as error:
         print(f"measure.modulator: {error}", file=sys.stderr)
         return 1

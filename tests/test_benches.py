@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, modulator, post
+from measure import MeasureError, modulator, phase_loads, post
 from test_measure import ideal_loop, settle_record, two_pole_loop
 
 
@@ -118,7 +118,7 @@ def modulator_record(x, vdd=1.8, settle_at=2e-6):
 
 def test_modulator_figures_on_the_ideal_loop(tmp_path):
     path = tmp_path / "modulator.txt"
-    result = modulator.figures(modulator_record(0.5), 1.8, path)
+    result = modulator.figures(modulator_record(0.5), 1.8, path, 0.5)
     assert result["error_fs"] < 1e-9
     assert result["estimate"] == pytest.approx(0.5, abs=1e-9)
     assert result["startup_us"] == pytest.approx(2.0, abs=0.05)
@@ -130,7 +130,7 @@ def test_modulator_figures_on_the_ideal_loop(tmp_path):
 
 
 def test_modulator_figures_follow_a_negative_input(tmp_path):
-    result = modulator.figures(modulator_record(-0.25), 1.8, tmp_path / "modulator.txt")
+    result = modulator.figures(modulator_record(-0.25), 1.8, tmp_path / "modulator.txt", 0.5)
     assert result["estimate"] == pytest.approx(-0.25, abs=1e-9)
     assert result["error_fs"] == pytest.approx(0.75, abs=1e-9)
 
@@ -140,3 +140,139 @@ def test_modulator_figures_need_the_whole_window(tmp_path):
     short = {name: values[: len(values) // 2] for name, values in record.items()}
     with pytest.raises(MeasureError, match="cycles"):
         modulator.figures(short, 1.8, tmp_path / "modulator.txt")
+
+
+def test_default_input_is_off_a_short_limit_cycle(tmp_path):
+    result = modulator.figures(modulator_record(modulator.INPUT_FS), 1.8, tmp_path / "modulator.txt")
+    assert result["limit_cycle"] == 0
+    assert result["error_fs"] < 1e-9
+    # V1 moves by at least 0.19 over the window
+    assert abs(result["mean"] - modulator.INPUT_FS) * modulator.A1 * modulator.WINDOW_CYCLES > 0.19
+    assert result["int1_a3"] == pytest.approx(0.2, abs=1e-9)
+    assert abs(result["int1_leak"]) < 1e-9 and result["int1_residual"] < 1e-9
+
+
+def test_half_scale_sits_on_a_limit_cycle(tmp_path):
+    result = modulator.figures(modulator_record(0.5), 1.8, tmp_path / "modulator.txt", 0.5)
+    assert 0 < result["limit_cycle"] <= 8
+    assert result["mean"] == 0.5
+
+
+def test_modulator_figures_refuse_a_late_startup(tmp_path):
+    record = modulator_record(modulator.INPUT_FS, settle_at=modulator.WINDOW_START - 0.2e-6)
+    with pytest.raises(MeasureError, match="start-up"):
+        modulator.figures(record, 1.8, tmp_path / "modulator.txt")
+
+
+def test_input_level_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_INPUT_FS", raising=False)
+    assert modulator.input_level() == modulator.INPUT_FS
+    monkeypatch.setenv("SIGNOFF_INPUT_FS", "0.5")
+    assert modulator.input_level() == 0.5
+    monkeypatch.setenv("SIGNOFF_INPUT_FS", "-0.25")
+    assert modulator.input_level() == -0.25
+
+
+@pytest.mark.parametrize("text", ["", "half", "1.5", "-1"])
+def test_input_level_rejects_a_bad_value(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_INPUT_FS", text)
+    with pytest.raises(MeasureError, match="SIGNOFF_INPUT_FS"):
+        modulator.input_level()
+
+
+def test_deck_carries_the_input_level(tmp_path):
+    deck = modulator.write_deck(tmp_path, "header.spice", "cells.spice", 1.8, 1e-6, 0.25)
+    text = deck.read_text()
+    assert "vvinp vinp_source 0 pwl(0 0 1e-06 0.925)" in text
+    assert "vvinn vinn_source 0 pwl(0 0 1e-06 0.675)" in text
+
+
+# phase loads
+
+MODULATOR_LEVEL = """.subckt ovedsm_modulator clk bit bitb vdd vss
+xclock clk bit bitb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vdd vss
++ ovedsm_clockgen
+xquant v2p v2n phi1 bit bitb vdd vss ovedsm_comparator
+cw_phi1 phi1 vss 30f
+.ends ovedsm_modulator
+"""
+
+CLOCK_PORTS = ["clk", "q", "qb"] + phase_loads.LINES + ["vdd", "vss"]
+
+
+def test_sensed_level_puts_a_source_in_every_phase_line():
+    text = phase_loads.sensed_level(MODULATOR_LEVEL, CLOCK_PORTS)
+    assert "xclock clk bit bitb phi1_drive phi1b_drive" in text
+    assert "fb0b_drive vdd vss ovedsm_clockgen" in text
+    assert "vsense_phi1 phi1_drive phi1 0" in text
+    assert "vsense_fb0b fb0b_drive fb0b 0" in text
+    assert text.count("vsense_") == 12
+    assert "xquant v2p v2n phi1 bit" in text
+
+
+def test_sensed_level_needs_the_clock_generator():
+    with pytest.raises(MeasureError, match="ovedsm_clockgen"):
+        phase_loads.sensed_level(MODULATOR_LEVEL.replace("+ ovedsm_clockgen", "+ other"), CLOCK_PORTS)
+    with pytest.raises(MeasureError, match="ports"):
+        phase_loads.sensed_level(MODULATOR_LEVEL, CLOCK_PORTS[:-1])
+
+
+def test_ports_of_a_subcircuit():
+    text = ".subckt ovedsm_clockgen_inv a y vdd vss wn=1 wp=2\n.ends\n"
+    assert phase_loads.ports(text, "ovedsm_clockgen_inv") == ["a", "y", "vdd", "vss"]
+    with pytest.raises(MeasureError):
+        phase_loads.ports(text, "ovedsm_clockgen")
+
+
+def edge_record(rise_farads, fall_farads, vdd=1.8):
+    """A line driven high and low through 20 kohm every 40 ns into unequal loads."""
+    times = np.arange(0, 400e-9, 10e-12)
+    volts = np.zeros_like(times)
+    amperes = np.zeros_like(times)
+    for k, start in enumerate(np.arange(20e-9, 380e-9, 40e-9)):
+        rising = k % 2 == 0
+        load = rise_farads if rising else fall_farads
+        after = times - start
+        on = after >= 0
+        tau = 20e3 * load
+        if rising:
+            volts[on] = vdd * (1 - np.exp(-after[on] / tau))
+            amperes[on] = vdd / 20e3 * np.exp(-after[on] / tau)
+        else:
+            volts[on] = vdd * np.exp(-after[on] / tau)
+            amperes[on] = -vdd / 20e3 * np.exp(-after[on] / tau)
+    return times, volts, amperes
+
+
+def test_edge_loads_take_the_heavier_edge_in_either_order():
+    times, volts, amperes = edge_record(100e-15, 40e-15)
+    assert phase_loads.edge_loads(times, volts, amperes, 0) == pytest.approx(100e-15, rel=0.01)
+    times, volts, amperes = edge_record(40e-15, 100e-15)
+    assert phase_loads.edge_loads(times, volts, amperes, 0) == pytest.approx(100e-15, rel=0.01)
+
+
+def test_edge_loads_need_edges_after_the_start():
+    times, volts, amperes = edge_record(100e-15, 100e-15)
+    with pytest.raises(MeasureError, match="edges"):
+        phase_loads.edge_loads(times, volts, amperes, 390e-9)
+    with pytest.raises(MeasureError, match="length"):
+        phase_loads.edge_loads(times, volts, amperes[:-1], 0)
+
+
+def test_phase_load_figures_need_every_line(tmp_path, monkeypatch):
+    monkeypatch.setattr(phase_loads, "SETTLED", 0.0)
+    times, volts, amperes = edge_record(100e-15, 100e-15)
+    table = {"time": times, "xdut.phi1": volts, "v.xdut.vsense_phi1#branch": amperes}
+    with pytest.raises(MeasureError, match="phi1b"):
+        phase_loads.figures(table, tmp_path / "phase_loads.txt")
+
+
+def test_phase_load_figures_in_femtofarads(tmp_path, monkeypatch):
+    monkeypatch.setattr(phase_loads, "SETTLED", 0.0)
+    table = {}
+    for k, line in enumerate(phase_loads.LINES):
+        times, volts, amperes = edge_record(20e-15 * (k + 1), 10e-15)
+        table.update({"time": times, f"xdut.{line}": volts, f"v.xdut.vsense_{line}#branch": amperes})
+    result = phase_loads.figures(table, tmp_path / "phase_loads.txt")
+    assert result["phi1_ff"] == pytest.approx(20, rel=0.02)
+    assert result["fb0b_ff"] == pytest.approx(240, rel=0.02)

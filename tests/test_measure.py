@@ -3,8 +3,8 @@ import pytest
 
 from measure import MeasureError
 from measure.edges import crossings, sample
-from measure.loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, ron_ratio,
-                          startup_time)
+from measure.loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, repeat_period,
+                          ron_ratio, startup_time)
 from measure.margin import phase_margin, unity_frequency
 from measure.settling import settle_time
 from measure.thd import harmonic_amplitudes, thd_dbc
@@ -186,6 +186,24 @@ def test_dc_estimate_rejects_levels_that_are_not_bits():
 
 def test_bits_from_levels():
     assert bits_from_levels([1.7, 0.1, 0.95], 0.9).tolist() == [1.0, -1.0, 1.0]
+
+
+def test_repeat_period_is_the_shortest():
+    assert repeat_period(np.tile([1, 1, 1, -1], 64), 128) == 4
+    assert repeat_period(np.tile([1, -1, 1, 1, -1, -1], 43), 128) == 6
+    assert repeat_period(np.tile([1, 1, 1, -1, 1, 1, -1, -1], 32), 128) == 8
+
+
+def test_repeat_period_of_an_aperiodic_stream_is_zero():
+    _, _, bits = ideal_loop(0.4725, 600)
+    assert repeat_period(bits[300:556], 128) == 0
+    _, _, bits = ideal_loop(0.5, 600)
+    assert repeat_period(bits[300:556], 128) > 0
+
+
+def test_repeat_period_needs_two_periods_of_bits():
+    with pytest.raises(MeasureError, match="too few"):
+        repeat_period(np.ones(100), 64)
 
 
 def test_integrator_fit_recovers_coefficients_and_leakage():
