@@ -35,7 +35,7 @@ SETTLED_LEAD = 0.5e-6
 
 # no tight step cap: every corner of the clock pwl is a breakpoint, so each edge
 # gets short steps from truncation error alone, and 2 ns only bounds the quiet
-# stretches. a 0.25 ns cap cost about 410 steps a cycle against about 160.
+# stretches. a 0.25 ns cap cost about 410 steps a cycle against about 150.
 STEP = 1e-9
 MAX_STEP = 2e-9
 
@@ -134,6 +134,7 @@ def write_deck(folder, header, netlist, vdd, stop, input_fs):
         "",
         ".control",
         "set num_threads=1",
+        "option klu",
         "set wr_singlescale",
         "set wr_vecnames",
         "save clk bit vdd vrefp vrefn vcm vcmi ibias1 ibias2 xdut.v1p xdut.v1n xdut.v2p xdut.v2n "

@@ -119,6 +119,7 @@ def write_deck(folder, header, netlist, vdd):
         "",
         ".control",
         "set num_threads=1",
+        "option klu",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(nets + names),
