@@ -19,7 +19,7 @@ NAMED := $(corner_$(CORNER))
 PACKAGES := build/python-packages.stamp
 
 typ: $(PACKAGES)
-	$(SIM) modulator --corner tt
+	$(SIM) modulator --corner tt --at input_fs=0.5
 
 corners: $(addprefix corner-,$(BENCHES))
 

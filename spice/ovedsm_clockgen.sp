@@ -35,25 +35,23 @@ xd2 a2 a2d vdd vss ovedsm_clockgen_delay l=0.45
 * gating
 * the delayed phase sits on the same stack position in every nand, so all
 * rising edges of a family match
-* 2/2 unless noted
+* 2/2
 xg1e a1 a1d e1n vdd vss ovedsm_clockgen_nand2
-* 6/6: the heavy phi1 driver would otherwise lag phi1e by 0.15 ns
-xg1 vdd a1d l1n vdd vss ovedsm_clockgen_nand2 w=6
+xg1 vdd a1d l1n vdd vss ovedsm_clockgen_nand2
 xg2e a2 a2d e2n vdd vss ovedsm_clockgen_nand2
 xg2 vdd a2d l2n vdd vss ovedsm_clockgen_nand2
 xgf1 qbuf a2d f1n vdd vss ovedsm_clockgen_nand2
 xgf0 qbbuf a2d f0n vdd vss ovedsm_clockgen_nand2
 
 * drivers
-* 24/48 last stage: 1.1 pF of bootstrapped switch inputs
-xo1 l1n phi1 phi1b vdd vss ovedsm_clockgen_drive w1=2 w2=6 w3=24
-* 6/12 last stage: 0.2 pF of plate switches or resets
-xo1e e1n phi1e phi1eb vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=6
-xo2 l2n phi2 phi2b vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=6
-xo2e e2n phi2e phi2eb vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=6
-* 5/10 last stage: 0.15 pF of feedback switches
-xof1 f1n fb1 fb1b vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=5
-xof0 f0n fb0 fb0b vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=5
+* 4/8 last stage: 35 to 80 ff a line, switch gates and wire as measured in the
+* modulator (phase_loads bench)
+xo1 l1n phi1 phi1b vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=4
+xo1e e1n phi1e phi1eb vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=4
+xo2 l2n phi2 phi2b vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=4
+xo2e e2n phi2e phi2eb vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=4
+xof1 f1n fb1 fb1b vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=4
+xof0 f0n fb0 fb0b vdd vss ovedsm_clockgen_drive w1=1 w2=2 w3=4
 
 * wire load estimates
 cwa1 a1 vss 5f

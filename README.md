@@ -115,7 +115,7 @@ typical corner with a half-scale DC input and prints the bitstream mean among it
 
 | Command | What it runs |
 |---|---|
-| `make typ` | the modulator bench at tt, 1.8 V, 27 °C |
+| `make typ` | the modulator bench at tt, 1.8 V, 27 °C, at exactly half scale (`--at input_fs=0.5`) |
 | `make corners CORNER=ss VDD=1.6 TEMP=-40` | every circuit and block bench at one corner (CORNER is tt, ss or ff) |
 | `make mc` | the comparator's 100 fixed-seed mismatch samples at ss_cold |
 | `make test` | what CI runs: `pytest` on measure/ and `signoff run signoff/ovedsm.toml` |
@@ -139,8 +139,20 @@ off. SIGNOFF OPEN means that every failure is on the open list in signoff/pendin
 | comparator | benches/comparator.sp | slower resolve time of ±30 mV, a wrong decision counting as the whole phase |
 | clocks | benches/clocks.sp | non-overlap, early-to-late skew, feedback gap |
 | modulator | measure/modulator.py | the whole modulator from a supply ramp with no operating point |
+| phase_loads | measure/phase_loads.py, run through trial/phase_loads.toml | charge of one edge over its swing on each phase line of the modulator, which sizes the clocks bench's loads |
 
 The modulator bench ramps vdd from 0 V over 1 µs with every other source ramping with it. Its
-256-cycle window opens at 5 µs with a +0.5 full-scale DC input. The DC estimate is the bitstream
-mean corrected by the first integrator's end state, as given in doc/datasheet.rst. The same run fits the second integrator's coefficients and leakage
-from its own cycles, and prints the peak reference current during the ramp.
+256-cycle window opens at 3 µs with a DC input of 0.4725 of full scale. At exactly half scale the
+loop falls into short limit cycles that bring V1 back to its start, so the estimate would not
+depend on a1 and the first integrator's fit would see few distinct states. The ideal loop at
+0.4725 repeats with no period over the window, and because 256 × 0.4725 = 120.96 lies next to an
+odd count, V1 must move by about one a1 step over the window. `--at input_fs=0.5` (or any other
+level) sets the input through SIGNOFF_INPUT_FS, as `make typ` does. The DC estimate is the bitstream
+mean corrected by the first integrator's end state, as given in doc/datasheet.rst. The same run
+fits both integrators' coefficients and leakage from its own cycles, prints the shortest period
+with which the window's bits repeat (limit_cycle, 0 when there is none up to 128 cycles) and the
+peak reference current during the ramp. It fails when start-up ends less than 0.5 µs before the
+window opens.
+
+The deck has no step cap below 2 ns. Every corner of the bench clock's PWL is a breakpoint, so
+the edges get short steps from the truncation-error control, and ngspice solves with KLU.
