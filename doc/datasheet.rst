@@ -20,9 +20,12 @@ the end of phi1 in units of vrefp − vrefn.
 .. image:: plots/modulator_tt.png
 
 The modulator starts from a supply ramp of 1 µs with no operating point. Both output common
-modes settle within 20 mV of vcm 1.24 to 1.32 µs after the ramp starts, at the four corners. At
-a +0.5 full-scale input the 256-cycle estimate is within 1.1e-4 of full scale at every corner
-(``signoff run``, modulator bench, schematic).
+modes settle within 20 mV of vcm 1.28 to 1.32 µs after the ramp starts, at the four corners. At
+0.4725 of full scale, a level off the loop's short limit cycles, the 256-cycle estimate is within
+1.3e-4 of full scale of the input at every corner. Fitted over the same cycles, the first
+integrator has a3 of 0.1997 to 0.1998, a leakage of at most 1.9e-4 a cycle and an rms residual of
+at most 2.1e-5 (``signoff sim signoff/ovedsm.toml modulator --corner CORNER`` at the four corners,
+schematic).
 
 Supply sequencing
 -----------------
@@ -30,8 +33,10 @@ Supply sequencing
 Every reference, common-mode level, input and bias current must ramp with vdd and never stand
 more than 0.3 V above it. A reference ahead of the supply forward-biases the n-wells of the PMOS
 feedback switches. With all sources ramping together over 1 µs, the peak reference current
-during the ramp is 1.5 mA at tt and 1.2 to 1.9 mA across the four corners (``signoff run``,
-modulator bench, figure ref_peak_ma).
+during the ramp is 1.5 mA at tt and 0.9 to 2.7 mA across the four corners (modulator bench,
+figure ref_peak_ma, same runs). The peak depends on the state that the SR latch takes while the
+supply rises, so it can change by a factor of two between runs that differ only in the input
+level or in the simulator's step control.
 
 Sampling switch
 ---------------
@@ -95,16 +100,20 @@ NAND SR latch. It resolves ±30 mV in at most 0.86 ns in 100 mismatch samples at
 draws 1.4 µA there (``signoff run``, comparator bench, figures resolve_ns and current_ua).
 
 The clock generator makes non-overlapping phases from the bench clock, with early copies that
-fall about 0.5 ns ahead, and gates phi2 with the bit for the feedback lines. The least
-non-overlap is 1.22 ns (ff_hot) and the early lead at least 0.48 ns. With its bench loads it
-draws 107 µA at tt, 94 to 96 µA at the slow corners and 153 µA at ff_hot (``signoff run``,
-clocks bench).
+fall about 0.5 ns ahead, and gates phi2 with the bit for the feedback lines. Every phase
+driver ends in a 4/8 inverter, for the 30 to 80 fF that each phase line carries in the modulator
+(phase_loads bench, largest edge charge over the swing at the four corners). The clocks bench
+loads each line with that charge as a MIM unit. The least non-overlap is 0.99 ns (ff_hot) and
+the early lead at least 0.37 ns. The generator draws 28 µA at tt, 26 to 27 µA at the slow
+corners and 50 µA at ff_hot (``signoff sim signoff/ovedsm.toml clocks --corner CORNER``,
+schematic).
 
 Power
 -----
 
-The modulator takes 1.38 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
-bias currents and the clock, averaged over the 256-cycle window (modulator bench).
+The modulator takes 1.36 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
+bias currents and the clock, averaged over the 256-cycle window
+(``signoff sim signoff/ovedsm.toml modulator --corner tt``, schematic).
 
 Limitations
 -----------

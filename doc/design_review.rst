@@ -118,6 +118,48 @@ Second review
        at the fall of phi1e.
      - ``switch_thd`` and ``switch_thd_stretch`` at every corner.
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F2
+     - At exactly +0.5 of full scale the loop runs near short limit cycles. The bitstream mean
+       is exactly 0.5 and V1 ends where it started, so the estimate does not depend on a1 and
+       the first integrator's fit rests on a few distinct states.
+     - serious
+     - The modulator bench converts 0.4725 of full scale, a level at which the ideal loop
+       repeats with no period over the window and V1 must move by about one a1 step. It prints
+       the shortest period with which the window's bits repeat (``limit_cycle``). The level is
+       set through ``--at input_fs=…``, so ``make typ`` still runs exactly half scale.
+     - ``conversion_typ`` and ``conversion`` at 0.4725, and own rows on the fitted
+       ``int1_a3`` (0.19 to 0.21), ``int1_leak`` and ``int1_residual`` (at most 0.005) at
+       every corner.
+   * - F6
+     - One modulator run took 398 s of CPU. The deck capped the step at 0.25 ns, about 410
+       steps a cycle, and opened the window at 5 µs although start-up ends by 1.32 µs.
+     - serious
+     - The deck has no cap below 2 ns and relies on the clock's PWL corners as breakpoints,
+       solves with KLU, and opens the window at 3 µs. It fails when start-up ends less than
+       0.5 µs before the window.
+     - The README's run time, and the comparison under Runs below.
+   * - F7
+     - The clocks bench loaded phi1 and phi1b with 1.1 pF each, and the phi1 driver was sized
+       for it, while the modulator's phase lines carry 30 to 80 fF.
+     - minor
+     - The phase_loads bench measures the charge of every edge on each phase line in the
+       modulator. The clocks bench carries the largest as one MIM unit a line, and every driver
+       ends in a 4/8 inverter.
+     - ``clock_gap``, ``clock_skew`` and ``clock_feedback_gap`` at every corner, and the
+       modulator's ``startup``, ``conversion`` and ``power``.
+
 Runs
 ----
 
@@ -140,3 +182,33 @@ Runs outside CI that a finding asks for are recorded here with the command that 
      - ``signoff sim signoff/ovedsm.toml modulator --corner tt``, and ``bash .ci/run`` in a clean
        clone
      - 398 s of CPU for the modulator run, and the CI wall time recorded in the README.
+   * - F2
+     - The loop's difference equations (a1 = a3 = 0.2, a2 = 0.5, a4 = 0.2, delaying
+       integrators) from rest, over 256-cycle windows opening anywhere from cycle 30 to 300
+     - At 0.4725 no window repeats with a period of 128 or less, every one holds 256 distinct
+       states, and V1 moves by 0.192 to 0.208 over each. At 0.5 every window repeats every 8
+       cycles with 6 distinct states and V1 returns to its start. On the transistors (``signoff sim signoff/ovedsm.toml modulator --corner CORNER``)
+       the fitted int1 a3 is 0.1997 to 0.1998, the leakage 1.1e-4 to 1.9e-4 and the residual
+       3.2e-6 to 2.1e-5 over the four corners (schematic).
+   * - F6
+     - ``/usr/bin/time signoff sim signoff/ovedsm.toml modulator --corner tt`` with the old
+       deck, and with the new deck and ``--at input_fs=0.5``, on the same netlist at the same
+       time. Both decks also at 0.4725 and at ss_cold.
+     - 367 s of CPU before and 146 s after at tt, 363 s and 174 s at ss_cold, 378 s and 178 s
+       at ss_cold and 0.4725. About 100 of the window's 256 bits differ between the decks, as
+       they do between two runs of the new deck that differ only in the linear solver, because
+       the bit sequence carries microvolt differences from start-up. Estimate, startup_us,
+       power and every fitted coefficient, leakage and residual agree within 4e-5
+       (power within 1e-4 mW). ref_peak_ma follows the latch's state during the ramp and moved
+       from 1.26 to 2.61 mA at ss_cold (schematic).
+   * - F7
+     - ``signoff sim trial/phase_loads.toml phase_loads --corner CORNER`` and
+       ``signoff sim signoff/ovedsm.toml clocks --corner CORNER`` at tt, ss_cold, ss_hot and
+       ff_hot
+     - Largest edge charge over the swing, in fF: phi1 63, phi1b 75, phi1e 68, phi1eb 30,
+       phi2 43, phi2b 45, phi2e 67, phi2eb 30, fb1 45, fb1b 79, fb0 46, fb0b 79. With 4/8
+       drivers on those loads the clocks bench gives gap 1.22, 1.89, 1.81 and 0.99 ns, skew
+       0.43, 0.62, 0.67 and 0.37 ns, feedback gap 1.20, 1.84, 1.78 and 0.97 ns, and 28, 26, 27
+       and 50 µA (tt, ss_cold, ss_hot, ff_hot), against 1.51, 2.33, 2.21 and 1.22 ns, 0.54,
+       0.76, 0.85 and 0.48 ns, 1.50, 2.32, 2.21 and 1.22 ns, and 107, 94, 96 and 153 µA with the
+       old loads and drivers (schematic).

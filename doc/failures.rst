@@ -81,3 +81,12 @@ Metastable latch in the loops bench's first operating point
 Wrong source name in the modulator deck
    The first modulator run ended after 7 minutes of simulation because the deck read the current
    of a clock source under a wrong name. The deck now names it correctly.
+
+Bitstream compared bit for bit
+   The faster modulator deck was first checked by comparing the window's 256 bits with those of
+   the old deck on the same netlist, and about 100 of them differed at tt and at ss_cold. The
+   new deck with nothing changed but the linear solver (KLU for Sparse 1.3) moves as many bits.
+   Off a limit cycle, a difference of a few microvolts in V1 at the end of start-up grows into a
+   different bit sequence, so the bitstream is not a property of the circuit at that level. Decks
+   are compared on the printed figures, which agree within 4e-5 for every coefficient, leakage
+   and estimate.

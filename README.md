@@ -74,9 +74,13 @@ operating points of the ota1 and loops benches, the second integrator as built (
 modulator's own 256 cycles), and the clock generator's timing. Open items, with their reasons,
 are listed in signoff/pending.
 
-One modulator run at tt takes 398 s of CPU on one thread (`signoff sim signoff/ovedsm.toml
-modulator --corner tt`), within the 12 minutes planned. One whole CI run (`bash .ci/run` in a clean
-clone, empty HOME) took 571 s of wall time and 3054 s of CPU on 8 cores.
+One modulator run at tt takes 146 s of CPU on one thread (`signoff sim signoff/ovedsm.toml
+modulator --corner tt --at input_fs=0.5`, user and system time from /usr/bin/time), against
+367 s for the deck with a 0.25 ns step cap and the window at 5 µs, run at the same time on the
+same netlist. At ss_cold the run takes 174 s against 363 s. The two decks agree on every printed
+coefficient, leakage and estimate within 4e-5 (Design review, section Review of the first cut,
+F6). One whole CI run (`bash .ci/run` in a clean clone, empty HOME), made before that change,
+took 571 s of wall time and 3054 s of CPU on 8 cores.
 
 ## Blocks
 
