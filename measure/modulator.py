@@ -48,9 +48,9 @@ CM_TOLERANCE = 0.02
 
 # the ideal loop at 0.4725 repeats with no period over the window, and 256 x =
 # 120.96 sits next to an odd count of ones, so V1 must end about one a1 step
-# from where it began and the estimate leans on a1. exactly 0.5 locks the loop
-# into a short limit cycle (+1 +1 +1 -1 on the transistors), which brings V1
-# back to its start and leaves the int1 fit a handful of distinct points.
+# from where it began and the estimate leans on a1. exactly 0.5 holds the loop
+# on or near short limit cycles, which bring V1 back to its start and leave the
+# int1 fit a handful of distinct states.
 INPUT_FS = 0.4725
 LONGEST_CYCLE = 128
 
