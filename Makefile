@@ -1,6 +1,8 @@
 CONFIG := signoff/ovedsm.toml
+CORE := signoff/ovedsm_int1.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CORNER ?= tt
 VDD ?= 1.8
@@ -14,16 +16,16 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 NAMED := $(corner_$(CORNER))
 
-.PHONY: typ corners crossings mc test measure-test signoff core model sinc $(addprefix corner-,$(BENCHES))
+.PHONY: typ corners crossings layout mc test measure-test signoff core model sinc $(addprefix corner-,$(BENCHES))
 
 PACKAGES := build/python-packages.stamp
 
-typ: $(PACKAGES)
-	$(SIM) modulator --corner tt --at input_fs=0.5
+typ: layout $(PACKAGES)
+	$(SIM) modulator --corner tt --samples 0 --at input_fs=0.5
 
 corners: $(addprefix corner-,$(BENCHES))
 
-$(addprefix corner-,$(BENCHES)): $(PACKAGES)
+$(addprefix corner-,$(BENCHES)): layout $(PACKAGES)
 
 $(addprefix corner-,$(BENCHES)): corner-%:
 	@if [ -z "$(NAMED)" ]; then \
@@ -37,31 +39,42 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHE
 
 crossings: $(CROSSING_RUNS)
 	@grep -h "^row" $(CROSSING_RUNS)
+	@! grep -l "^row .*\(missed\|not measured\)" $(CROSSING_RUNS)
 
-build/crossings/%.log: $(PACKAGES)
+# a run that misses a row still leaves its log; one that prints no row failed
+build/crossings/%.log: layout $(PACKAGES)
 	@mkdir -p $(dir $@)
-	signoff sim corners/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
-	  --samples 0 --out build/crossings/$* > $@.part 2>&1; status=$$?; \
-	  grep -q "^row" $@.part || status=1; \
-	  if [ $$status -eq 0 ]; then mv $@.part $@; else mv $@.part $@.failed; cat $@.failed; exit 1; fi
+	signoff sim runs/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
+	  --samples 0 --out build/crossings/$* > $@.part 2>&1; \
+	  if grep -q "^row" $@.part; then mv $@.part $@; else cat $@.part; exit 1; fi
 
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p $(dir $@) && touch $@
 
-mc:
+# drawn cells, written by the layout script
+layout:
+	$(KLAYOUT_PYTHON) layout/ovedsm_int1.py
+
+# every row with mismatch samples
+mc: layout $(PACKAGES)
 	$(SIM) comparator --corner ss_cold --samples 100
+	$(SIM) modulator --corner tt --samples 8
 
 test: measure-test signoff
 
 measure-test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout $(PACKAGES)
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(CORE)
 
-core model sinc:
+core: layout $(PACKAGES)
+	signoff run $(CORE)
+
+model sinc:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
