@@ -202,7 +202,7 @@ Runs outside CI that a finding asks for are recorded here with the command that 
        (power within 1e-4 mW). ref_peak_ma follows the latch's state during the ramp and moved
        from 1.26 to 2.61 mA at ss_cold (schematic).
    * - F7
-     - ``signoff sim trial/phase_loads.toml phase_loads --corner CORNER`` and
+     - ``signoff sim runs/phase_loads.toml phase_loads --corner CORNER`` and
        ``signoff sim signoff/ovedsm.toml clocks --corner CORNER`` at tt, ss_cold, ss_hot and
        ff_hot
      - Largest edge charge over the swing, in fF: phi1 63, phi1b 75, phi1e 68, phi1eb 30,

@@ -143,7 +143,7 @@ off. SIGNOFF OPEN means that every failure is on the open list in signoff/pendin
 | comparator | benches/comparator.sp | slower resolve time of ±30 mV, a wrong decision counting as the whole phase |
 | clocks | benches/clocks.sp | non-overlap, early-to-late skew, feedback gap |
 | modulator | measure/modulator.py | the whole modulator from a supply ramp with no operating point |
-| phase_loads | measure/phase_loads.py, run through trial/phase_loads.toml | charge of one edge over its swing on each phase line of the modulator, which sizes the clocks bench's loads |
+| phase_loads | measure/phase_loads.py, run through runs/phase_loads.toml | charge of one edge over its swing on each phase line of the modulator, which sizes the clocks bench's loads |
 
 The modulator bench ramps vdd from 0 V over 1 µs with every other source ramping with it. Its
 256-cycle window opens at 3 µs with a DC input of 0.4725 of full scale. At exactly half scale the
