@@ -425,7 +425,101 @@ def bootswitch(layout):
     return drawing.cell
 
 
-CELLS = {"ovedsm_bootswitch": bootswitch}
+
+# capacitor array of the first integrator
+
+UNIT = 22.21
+GAP = 4.0
+PITCH = UNIT + GAP
+
+# Cs1 and Ci1 units by column and row, row 3 being the dummies. Each side's Cs1
+# unit lies on the centroid of its five Ci1 units, so a linear gradient of MIM
+# density moves Ci1 and Cs1 alike and leaves the integrator's gain, and the n side
+# is the p side mirrored about the core's axis.
+ARRAY = ["ppnn", "nSsp", "ppnn", "dddd"]
+ROLE = {"p": "ci1p", "n": "ci1n", "S": "cs1p", "s": "cs1n", "d": "dummy"}
+
+
+def mim_array(drawing, x0, y0):
+    """The 4 by 4 array with its plates joined; returns its nets' points of attachment."""
+    units = {}
+    for row, line in enumerate(ARRAY):
+        for column, kind in enumerate(line):
+            x, y = x0 + column * PITCH, y0 + row * PITCH
+            bottom, top = mim(drawing, x, y, UNIT, UNIT)
+            units[column, row] = (ROLE[kind], Box(x, y, x + UNIT, y + UNIT), bottom, top)
+    axis = x0 + 2 * PITCH - GAP / 2
+    half = 0.5
+
+    # neighbours of one role, joined across the gap between them
+    for (column, row), (role, capm, bottom, top) in units.items():
+        right = units.get((column + 1, row))
+        if right and right[0] == role:
+            drawing.box("met3", bottom.right, capm.cy - 4 - half, right[2].left, capm.cy - 4 + half)
+            drawing.box("met4", top.right, capm.cy + 4 - half, right[3].left, capm.cy + 4 + half)
+
+    def outline(points, metal):
+        drawing.wire(metal, points, 2 * half)
+
+    # p side plates: rows 0 and 2 round the left edge, the odd unit through the gap above row 1
+    left = x0 - GAP / 2
+    low, high, odd = units[0, 0][1], units[0, 2][1], units[3, 1][1]
+    for metal in ("met3", "met4"):
+        outline([(low.left, low.cy), (left, low.cy), (left, high.cy), (high.left, high.cy)], metal)
+    lane = odd.top + GAP / 2
+    target = units[1, 2][1]
+    for metal in ("met3", "met4"):
+        outline([(odd.left + 2, odd.top), (odd.left + 2, lane), (target.right - 2, lane), (target.right - 2, target.bottom)], metal)
+
+    # n side plates: the mirror image, the odd unit through the gap below row 1
+    right = 2 * axis - left
+    low, high, odd = units[3, 0][1], units[3, 2][1], units[0, 1][1]
+    for metal in ("met3", "met4"):
+        outline([(low.right, low.cy), (right, low.cy), (right, high.cy), (high.right, high.cy)], metal)
+    lane = odd.bottom - GAP / 2
+    target = units[2, 0][1]
+    for metal in ("met3", "met4"):
+        outline([(odd.right - 2, odd.bottom), (odd.right - 2, lane), (target.left + 2, lane), (target.left + 2, target.top)], metal)
+
+    # Cs1 plates leave by the axis on met2, the top plates down to the plate
+    # switches, the bottom plates up to the input switches
+    points = {}
+    for sign, name in ((-1, "p"), (1, "n")):
+        role, capm, bottom, top = units[(1, 1) if sign < 0 else (2, 1)]
+        edge = top.right if sign < 0 else top.left
+        x = axis + sign * 0.35
+        y = capm.bottom + 3
+        drawing.box("met4", min(edge, x), y - 0.2, max(edge, x), y + 0.2)
+        drawing.via(x, y, "met2", "met4")
+        drawing.box("met3", x - 0.2, y - 0.35, x + 0.2, y + 0.35)
+        points["cs1b" + name] = (x, y)
+        edge = bottom.right if sign < 0 else bottom.left
+        x = axis + sign * 0.45
+        y = capm.top - 3
+        drawing.box("met3", min(edge, axis + sign * 0.15), y - 0.25, max(edge, axis + sign * 0.15), y + 0.25)
+        drawing.via(x, y, "met2", "met3")
+        points["cs1a" + name] = (x, y)
+
+    # dummies: both plates tied, so LVS drops them
+    row = [units[column, 3] for column in range(4)]
+    tie = row[0][1].left - GAP / 2
+    drawing.wire("met4", [(row[0][3].left, row[0][1].cy), (tie, row[0][1].cy)], 1.0)
+    drawing.via(tie, row[0][1].cy, "met3", "met4")
+    drawing.wire("met3", [(row[0][2].left, row[0][1].cy + 2), (tie, row[0][1].cy + 2), (tie, row[0][1].cy)], 1.0)
+    points["dummy"] = (tie, row[0][1].cy)
+
+    points["axis"] = axis
+    points["units"] = units
+    return points
+
+
+def core(layout):
+    drawing = Drawing(layout, "ovedsm_int1")
+    mim_array(drawing, 0, 0)
+    return drawing.cell
+
+
+CELLS = {"ovedsm_bootswitch": bootswitch, "ovedsm_int1": core}
 
 
 def main():
