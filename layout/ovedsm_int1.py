@@ -12,6 +12,7 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "lvtn": (125, 44), "met1_res": (68, 13), "met3_res": (70, 13),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -106,6 +107,10 @@ class Drawing:
             self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
             for layer, pad in VIA_PADS[cut].items():
                 self.box(layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        # met3 and met4 pads inside a stack are under their minimum area
+        for metal in STACK[STACK.index(lower) + 1:STACK.index(upper)]:
+            if metal in ("met3", "met4"):
+                self.box(metal, x - 0.2, y - 0.33, x + 0.2, y + 0.33)
 
 
 # devices
@@ -513,9 +518,102 @@ def mim_array(drawing, x0, y0):
     return points
 
 
+def mirrored(side, axis, x):
+    return x if side == "p" else 2 * axis - x
+
+
+def mos_on(drawing, side, axis, x, y, width, gates, **options):
+    """mos() on the p side at x, or its mirror image on the n side; strips count from the outside in."""
+    if side == "p":
+        return mos(drawing, x, y, width, gates, **options)
+    length = options.get("length", 0.15)
+    extent = (len(gates) + 1) * STRIP + len(gates) * length
+    pads = options.pop("pads", None)
+    row = mos(drawing, 2 * axis - x - extent, y, width, gates[::-1], pads=pads and pads[::-1], **options)
+    return {"strips": row["strips"][::-1], "gates": row["gates"][::-1], "diff": row["diff"]}
+
+
+def strap(drawing, x, bottom, width=1.0, length=100.0):
+    """Vertical met3 resistor of the kit, with 1 um of plain met3 at each end."""
+    drawing.box("met3", x - width / 2, bottom - 1, x + width / 2, bottom + length + 1)
+    drawing.box("met3_res", x - width / 2, bottom, x + width / 2, bottom + length)
+
+
+def int1_devices(drawing, points):
+    """Plate and feedback switches of both sides, and the output straps."""
+    axis = points["axis"]
+    units = points["units"]
+    ends = {}
+    for side in ("p", "n"):
+        at = lambda x: mirrored(side, axis, x)
+        other = "n" if side == "p" else "p"
+
+        # plate switches, to the summing node in phi2 and to vcmi in phi1
+        sum_x = units[1, 0][1].right - 2
+        top = -2.5
+        summing = mos_on(drawing, side, axis, sum_x - STRIP / 2, top - 10, 10, ["phi2e"], pads=["bottom"])
+        common = mos_on(drawing, side, axis, sum_x - STRIP / 2 + 1.4, top - 10, 10, ["phi1e"], pads=["bottom"])
+        drawing.via(at(sum_x), top - 1.5, "li", "met4")
+        drawing.wire("met4", [(at(sum_x), top - 1.5), (at(sum_x), 1.0)], 1.0)
+        plate_y = -1.6
+        for strip in (summing["strips"][1], common["strips"][0]):
+            drop(drawing, strip, plate_y)
+        plate_x = points["cs1b" + side][0]
+        track(drawing, plate_y, summing["strips"][1].cx, plate_x)
+        drawing.wire("met2", [(plate_x, plate_y), (plate_x, points["cs1b" + side][1])], WIRE)
+        drop(drawing, common["strips"][1], -13.9)
+        rise(drawing, summing["gates"][0], summing["gates"][0].cx, -15.0)
+        rise(drawing, common["gates"][0], common["gates"][0].cx, -15.6)
+        ptap = tap(drawing, Box(at(sum_x - 1.5) - 0.205, top - 10, at(sum_x - 1.5) + 0.205, top), "p")
+        ends["plate_tap_" + side] = ptap
+        ends["vcmi_" + side] = common["strips"][1].cx
+        ends["phi2e_" + side] = summing["gates"][0].cx
+        ends["phi1e_" + side] = common["gates"][0].cx
+        ends["sum_" + side] = summing["strips"][0].cx
+
+        # feedback switches, vref to the Cs1 bottom plate in phi2
+        cs_x = points["cs1a" + side][0]
+        base = 104.2
+        nmos = mos_on(drawing, side, axis, cs_x - 3.2, base, 5, ["fb0" if side == "p" else "fb1"] * 2)
+        pmos = mos_on(drawing, side, axis, cs_x - 9.0, base, 12, ["fb1b" if side == "p" else "fb0b"] * 2,
+                      kind="p", length=0.35)
+        well = Box(min(at(cs_x - 10.4), at(cs_x - 4.6)), base - 1.2, max(at(cs_x - 10.4), at(cs_x - 4.6)), base + 13.2)
+        drawing.rect("nwell", well)
+        drawing.rect("lvtn", pmos["diff"].grown(0.3))
+        ntap = tap(drawing, Box(at(cs_x - 5.4) - 0.205, base, at(cs_x - 5.4) + 0.205, base + 12), "n")
+        ptap2 = tap(drawing, Box(at(cs_x - 3.8) - 0.205, base, at(cs_x - 3.8) + 0.205, base + 5), "p")
+        ends["fb_ntap_" + side] = ntap
+        ends["fb_ptap_" + side] = ptap2
+        out_y = base + 13.6
+        for row in (nmos, pmos):
+            drop(drawing, row["strips"][1], out_y)
+        track(drawing, out_y, pmos["strips"][1].cx, cs_x)
+        drawing.wire("met2", [(cs_x, points["cs1a" + side][1]), (cs_x, out_y)], WIRE)
+        ends["cs_top_" + side] = (cs_x, out_y)
+        for row, y in ((pmos, 102.6), (nmos, 103.4)):
+            for strip in (row["strips"][0], row["strips"][2]):
+                drop(drawing, strip, y, via=False)
+                drawing.via(strip.cx, y, "met1", "met3")
+        ends["fb_gates_" + side] = (pmos["gates"][0], nmos["gates"][0])
+
+        # output strap, joined to the plates at the height of row 2
+        edge = units[0, 2][1].left - GAP / 2 - 1.3
+        strap_x = at(edge)
+        join_y = units[0, 2][1].cy
+        strap(drawing, strap_x, join_y - 101)
+        drawing.wire("met3", [(strap_x, join_y), (at(units[0, 2][1].left - GAP / 2), join_y)], 1.0)
+        ends["strap_" + side] = (strap_x, join_y - 101.5)
+
+    # references across the top of the array
+    for y in (102.6, 103.4):
+        drawing.wire("met3", [(ends["strap_p"][0] - 2, y), (ends["strap_n"][0] + 2, y)], 0.5)
+    return ends
+
+
 def core(layout):
     drawing = Drawing(layout, "ovedsm_int1")
-    mim_array(drawing, 0, 0)
+    points = mim_array(drawing, 0, 0)
+    int1_devices(drawing, points)
     return drawing.cell
 
 

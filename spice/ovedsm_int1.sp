@@ -22,10 +22,11 @@ Xsumn cs1bn phi2e sump vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=
 * 24/0.35 lvt pmos at 1.3 V and 10/0.15 nmos at 0.3 V: about 300 ohm at
 * ss_hot, small against the opamp's time constant
 * a regular pmos has too little overdrive at 1.3 V and ss_cold
-Xfbpp cs1ap fb1b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Xfbpn cs1ap fb0 vrefn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xfbnp cs1an fb0b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
-Xfbnn cs1an fb1 vrefn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* each drawn as two fingers with the plate on the shared middle strip
+Xfbpp cs1ap fb1b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16
+Xfbpn cs1ap fb0 vrefn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xfbnp cs1an fb0b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=3.48 as=6.96 pd=24.58 ps=49.16
+Xfbnn cs1an fb1 vrefn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * integrating capacitors, 5.0 pF a side, bottom plate on the output
 Xci1p1 sumn v1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
