@@ -431,6 +431,308 @@ def bootswitch(layout):
 
 
 
+# rows of islands and their wiring
+
+TRACK = 0.6
+
+
+def islands(drawing, x, y, width, groups, kind="n", length=1.0, pads="top", gap=0.5):
+    """Diffusion islands left to right from x; each group alternates strip and gate nets.
+
+    Returns the strips and the gate pads as (net, box) pairs, and the right end.
+    """
+    strips, gates = [], []
+    for group in groups:
+        nets, gate_nets = group[0::2], group[1::2]
+        row = mos(drawing, x, y, width, gate_nets, kind=kind, length=length, pads=[pads] * len(gate_nets))
+        strips += list(zip(nets, row["strips"]))
+        seen = set()
+        for net, pad in zip(gate_nets, row["gates"]):
+            if id(pad) not in seen:
+                seen.add(id(pad))
+                gates.append((net, pad))
+        x = row["diff"].right + gap
+    return strips, gates, x - gap
+
+
+def extent(groups, length=1.0, gap=0.5):
+    total = sum((len(group) // 2 + 1) * STRIP + len(group) // 2 * length for group in groups)
+    return total + gap * (len(groups) - 1)
+
+
+class Wiring:
+    """Horizontal met2 tracks for each net, joined by met3 spines at the sides."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.contacts = {}
+
+    def add(self, net, y, x):
+        self.contacts.setdefault((net, round(y, 3)), []).append(x)
+
+    def strips(self, items, tracks):
+        for net, strip in items:
+            drop(self.drawing, strip, tracks[net])
+            self.add(net, tracks[net], strip.cx)
+
+    def gates(self, items, tracks):
+        for net, pad in items:
+            x = pad.left + 0.165
+            rise(self.drawing, pad, x, tracks[net])
+            self.add(net, tracks[net], x)
+
+    def finish(self, spines):
+        ends = {}
+        for (net, y), xs in self.contacts.items():
+            xs = list(xs)
+            if net in spines:
+                xs.append(spines[net])
+                self.drawing.via(spines[net], y, "met2", "met3")
+                ends.setdefault(net, []).append(y)
+            track(self.drawing, y, min(xs), max(xs))
+        for net, ys in ends.items():
+            self.drawing.wire("met3", [(spines[net], min(ys) - 0.2), (spines[net], max(ys) + 0.2)], 0.4)
+        return ends
+
+
+def tracks_above(top, nets, start=1.0):
+    return {net: top + start + TRACK * i for i, net in enumerate(nets)}
+
+
+def tracks_below(bottom, nets, start=1.0):
+    return {net: bottom - start - TRACK * i for i, net in enumerate(nets)}
+
+
+def interleaved(pattern, first, second):
+    """Interdigitated units; pattern letters A and B pick first or second."""
+    return [first if letter == "A" else second for letter in pattern]
+
+
+def shared_source(source, gate, drains, dummy=None):
+    """Two-finger units on one diffusion, drains between sources, a dummy finger at each end."""
+    dummy = dummy or source
+    group = [dummy, dummy, source]
+    for drain in drains:
+        group += [gate, drain, gate, source]
+    return group + [dummy, dummy]
+
+
+def own_islands(gate, pairs):
+    """One two-finger island a unit, for units whose sources differ; dummies at the ends."""
+    groups = [[source, gate, drain, gate, source] for source, drain in pairs]
+    groups[0] = [groups[0][0]] * 2 + groups[0]
+    groups[-1] = groups[-1] + [groups[-1][-1]] * 2
+    return groups
+
+
+class Rows:
+    """Rows of islands stacked downwards from y, each with its own tracks above and below.
+
+    A tap strip runs along both long sides of every row, joined to the taps at its ends,
+    so no diffusion lies 15 um from a tap.
+    """
+
+    def __init__(self, drawing, wiring, y):
+        self.drawing, self.wiring, self.y = drawing, wiring, y
+
+    def row(self, groups, width, kind="n", length=1.0, pads="top", above=(), below=(), lvt=False,
+            well="vss", gap=0.5, joined=None):
+        drawing = self.drawing
+        start = {"top": 1.6 if pads == "top" else 1.2, "bottom": 1.6 if pads == "bottom" else 1.2}
+        top = self.y - (start["top"] + TRACK * (len(above) - 1) + 0.6 if above else 1.4)
+        if joined:
+            top = min(joined.values()) - start["top"]
+        bottom = top - width
+        x = -extent(groups, length, gap) / 2
+        strips, gates, right = islands(drawing, x, bottom, width, groups, kind, length, pads, gap)
+        drawing.box("nsdm" if kind == "n" else "psdm", x - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+        up = joined or (tracks_above(top, above, start["top"]) if above else {})
+        down = tracks_below(bottom, below, start["bottom"]) if below else {}
+
+        # taps: a strip at each end, joined to strips along both sides
+        tap_kind = "p" if kind == "n" else "n"
+        high = top + (0.8 if pads == "top" else 0.4)
+        low = bottom - (0.8 if pads == "bottom" else 0.4)
+        for side_x in (x - 0.75, right + 0.75):
+            strips.append((well, tap(drawing, Box(side_x - 0.205, low, side_x + 0.205, high + 0.41), tap_kind)))
+            drawing.box("li", side_x - 0.085, low - 0.29, side_x + 0.085, high + 0.29)
+        for y in (low - 0.41, high):
+            strip = drawing.box("tap", x - 0.955, y, right + 0.955, y + 0.41)
+            drawing.rect("psdm" if tap_kind == "p" else "nsdm", strip.grown(IMPLANT))
+            cut_row(drawing, "licon", Box(x - 0.4, y + 0.12, right + 0.4, y + 0.29))
+            drawing.box("li", x - 0.835, y + 0.12, right + 0.835, y + 0.29)
+
+        self.wiring.strips([(n, b) for n, b in strips if n in up], up)
+        self.wiring.strips([(n, b) for n, b in strips if n not in up], down)
+        self.wiring.gates(gates, up if pads == "top" else down)
+        if kind == "p":
+            drawing.box("nwell", x - 1.4, low - 0.8, right + 1.4, high + 0.8)
+        if lvt:
+            drawing.box("lvtn", x - 0.3, bottom - 0.6, right + 0.3, top + 0.6)
+        self.y = (bottom - start["bottom"] - TRACK * (len(below) - 1)) if below else low - 0.41
+        self.y -= 0.8
+        return {"top": top, "bottom": bottom, "left": x, "right": right, "above": up, "below": down,
+                "strips": strips, "gates": gates}
+
+
+SPINES = {"foldp": -23.0, "srcp": -23.9, "outp": -24.8, "tail": -25.7, "pt": -26.6, "ibias": -27.5, "vdd": -28.4,
+          "foldn": 23.0, "srcn": 23.9, "outn": 24.8, "nc": 25.7, "pc": 26.6, "pb": 27.5, "ctrlg": 28.4, "vss": 29.3}
+CMFB_UNIT = 6.92
+
+
+def ota1(layout):
+    """ovedsm_ota1: input pair at the top, nmos and pmos rows below it, cmfb at the bottom."""
+    drawing = Drawing(layout, "ovedsm_ota1")
+    wiring = Wiring(drawing)
+    rows = Rows(drawing, wiring, 0.0)
+
+    # input pair, a common-centroid quad: each row's halves share the middle
+    # tail strip, and its ends are dummies on the drains
+    def pair(left_drain, left_gate, right_drain, right_gate):
+        group = [left_drain] * 3
+        for i in range(7):
+            group += [left_gate, "tail" if i % 2 == 0 else left_drain]
+        for i in range(7):
+            group += [right_gate, right_drain if i % 2 == 0 else "tail"]
+        return [group + [right_drain] * 2]
+
+    pair_tracks = ["foldp", "foldn", "tail", "inn", "inp"]
+    upper = rows.row(pair("foldp", "inn", "foldn", "inp"), 10, "p", 0.7, above=pair_tracks, lvt=True, well="tail")
+    rows.y -= 1.0
+    lower = rows.row(pair("foldn", "inp", "foldp", "inn"), 10, "p", 0.7, above=pair_tracks, lvt=True, well="tail")
+    drawing.box("nwell", lower["left"] - 1.4, lower["bottom"], lower["right"] + 1.4, upper["top"])
+
+    # the summing nodes come down on met4 to both rows' gate tracks
+    for net, x in (("inn", -4.0), ("inp", 4.0)):
+        for placed in (upper, lower):
+            drawing.via(x, placed["above"][net], "met2", "met4")
+            wiring.add(net, placed["above"][net], x)
+        drawing.wire("met4", [(x, lower["above"][net]), (x, upper["above"]["inp"] + 1.0)], 1.0)
+        drawing.label("met4", net, x, upper["above"]["inp"] + 0.5)
+
+    # tail with its diode at the right end
+    rows.y -= 2.0
+    group = ["vdd"] * 3
+    for i in range(24):
+        group += ["pt", "tail" if i % 2 == 0 else "vdd"]
+    rows.row([group + ["pt"] * 4], 10, "p", pads="bottom", above=["tail"], below=["pt", "vdd"], well="vdd")
+
+    # nmos sources: the fixed part, then the part under cmfb control with the bias branch sinks at its ends
+    rows.y -= 1.0
+    rows.row([shared_source("vss", "ibias", interleaved("ABBAABBAABBAAB", "foldp", "foldn"))], 7.75,
+             above=["foldp", "foldn", "ibias", "vss"])
+    control = shared_source("vss", "ctrlg", interleaved("ABBAABBAAB", "foldp", "foldn"))
+    sinks_left = ["pt", "pt", "pt", "ibias", "vss", "ibias", "pc", "pc", "pc"]
+    sinks_right = ["pb", "pb", "pb", "ibias", "vss", "ibias", "ibias", "ibias", "ibias"]
+    rows.row([sinks_left, control, sinks_right], 7.5,
+             above=["foldp", "foldn", "ctrlg", "ibias", "pt", "pc", "pb", "vss"])
+
+    # cascodes, one island a unit since the two sides' sources differ
+    rows.y -= 1.0
+    rows.row(own_islands("nc", interleaved("ABBAABBA", ("foldp", "outp"), ("foldn", "outn"))), 10,
+             above=["foldp", "foldn", "nc", "vss"], below=["outp", "outn"])
+    rows.y -= 1.0
+    rows.row(own_islands("pc", interleaved("ABBAABBAAB", ("srcp", "outp"), ("srcn", "outn"))), 20, "p",
+             pads="bottom", above=["outp", "outn"], below=["pc", "srcp", "srcn", "vdd"], lvt=True, well="vdd")
+
+    # top sources, the mirror diode at the left end and the nmos cascode bias source at the right
+    # drawn as two rows of 15 um fingers, since a 30 um finger's middle lies
+    # more than 15 um from any tap
+    group = ["pb"] * 4 + shared_source("vdd", "pb", interleaved("ABBAABBAABBA", "srcp", "srcn"))[2:-2]
+    group += ["pb", "nc", "nc", "nc"]
+    for half in range(2):
+        rows.y -= 1.0
+        rows.row([group], 15, "p", above=["srcp", "srcn", "pb", "vdd", "nc"], well="vdd")
+
+    # cmfb switches: nmos over pmos, the same islands in both rows, so the strips
+    # of one x meet on one track between them
+    def switches(first, second):
+        return [["vcm", second, "csop", first, "outp"],
+                ["ibias", second, "csip", first, "ctrl", first, "csin", second, "ibias"],
+                ["outn", first, "cson", second, "vcm"]]
+
+    band = ["vcm", "csop", "outp", "ibias", "csip", "ctrl", "csin", "outn", "cson"]
+    rows.y -= 1.0
+    nmos = rows.row(switches("phi1", "phi2"), 0.42, length=0.35, above=["vss", "phi1", "phi2"], below=band,
+                    lvt=True, gap=3.0)
+    pmos = rows.row(switches("phi1b", "phi2b"), 0.84, "p", length=0.35, pads="bottom", below=["vdd", "phi1b", "phi2b"],
+                    lvt=True, well="vdd", gap=3.0, joined=nmos["below"])
+    edge = -31.0
+    for placed, side in ((nmos, "above"), (pmos, "below"), (nmos, "below")):
+        for net, y in placed[side].items():
+            if net.startswith("phi") or net == "vcm":
+                wiring.add(net, y, edge)
+                drawing.label("met2", net, edge + 0.2, y)
+
+    # cmfb capacitors: the sampled pair over the pair on the outputs
+    pitch = CMFB_UNIT + 2.0
+    x0 = -2 * pitch + 1.0
+    cs_y = rows.y - 3.0 - CMFB_UNIT
+    cc_y = cs_y - 2.0 - CMFB_UNIT
+    plates = {}
+    for row_y, bottoms, tops in ((cs_y, ["csop", "csop", "cson", "cson"], ["csip", "csip", "csin", "csin"]),
+                                 (cc_y, ["outp", "outp", "outn", "outn"], ["ctrl"] * 4)):
+        placed = [mim(drawing, x0 + i * pitch, row_y, CMFB_UNIT, CMFB_UNIT) for i in range(4)]
+        for i in range(3):
+            mid = row_y + CMFB_UNIT / 2
+            if bottoms[i] == bottoms[i + 1]:
+                drawing.box("met3", placed[i][0].right, mid - 1.5, placed[i + 1][0].left, mid - 0.5)
+            if tops[i] == tops[i + 1]:
+                drawing.box("met4", placed[i][1].right, mid + 0.5, placed[i + 1][1].left, mid + 1.5)
+        for i, unit in enumerate(placed):
+            plates[bottoms[i], "bottom", i] = unit[0]
+            plates[tops[i], "top", i] = unit[1]
+    band_y = nmos["below"]
+    for net, index in (("csop", 0), ("cson", 3)):
+        plate = plates[net, "bottom", index]
+        drawing.wire("met3", [(plate.cx, plate.top), (plate.cx, band_y[net])], 0.5)
+        drawing.via(plate.cx, band_y[net], "met2", "met3")
+        wiring.add(net, band_y[net], plate.cx)
+    for net, index in (("csip", 1), ("csin", 2)):
+        plate = plates[net, "top", index]
+        drawing.wire("met4", [(plate.cx, plate.top), (plate.cx, band_y[net])], 0.5)
+        drawing.via(plate.cx, band_y[net], "met2", "met4")
+        wiring.add(net, band_y[net], plate.cx)
+    drawing.wire("met4", [(0, cc_y + CMFB_UNIT / 2 + 1.0), (0, band_y["ctrl"])], 0.5)
+    drawing.via(0, band_y["ctrl"], "met2", "met4")
+    for net, index, sign in (("outp", 0, -1), ("outn", 3, 1)):
+        plate = plates[net, "bottom", index]
+        spine = SPINES[net]
+        drawing.wire("met3", [(spine, band_y[net]), (spine, plate.cy), (plate.left if sign < 0 else plate.right, plate.cy)], 0.4)
+
+    # control line, 20 um of met1 drawn as the kit's resistor
+    line_x = SPINES["ctrlg"]
+    low = band_y["ctrl"]
+    wiring.add("ctrl", low, line_x)
+    drawing.via(line_x, low, "met1", "met2")
+    drawing.box("met1", line_x - 0.25, low, line_x + 0.25, low + 21.0)
+    drawing.box("met1_res", line_x - 0.25, low + 0.5, line_x + 0.25, low + 20.5)
+    drawing.via(line_x, low + 20.8, "met1", "met2")
+    wiring.add("ctrlg", low + 20.8, line_x)
+
+    # cascode bias diodes and decoupling, pmos at the left, nmos at the right
+    aux_y = cc_y - 14.0
+    tracks = tracks_above(aux_y + 10, ["nc", "pc", "vdd", "vss"], 1.6)
+    decoupling_p = mos(drawing, -20.0, aux_y, 10, ["pc"], kind="p", length=10)
+    diode_p = mos(drawing, -8.0, aux_y, 2, ["pc"], kind="p", length=1.0)
+    ntap = tap(drawing, Box(-9.0, aux_y, -8.59, aux_y + 10), "n")
+    drawing.box("nwell", -20.4, aux_y - 0.4, -6.0, aux_y + 10.6)
+    drawing.box("lvtn", -20.3, aux_y - 0.3, -6.12, aux_y + 10.6)
+    diode_n = mos(drawing, 6.0, aux_y, 1.2, ["nc"], length=2)
+    ptaps = [tap(drawing, Box(9.1, aux_y, 9.51, aux_y + 10), "p"), tap(drawing, Box(21.3, aux_y, 21.71, aux_y + 10), "p")]
+    decoupling_n = mos(drawing, 10.1, aux_y, 10, ["nc"], length=10)
+    wiring.strips([("vdd", decoupling_p["strips"][0]), ("vdd", decoupling_p["strips"][1]), ("pc", diode_p["strips"][0]),
+                   ("vdd", diode_p["strips"][1]), ("vdd", ntap), ("nc", diode_n["strips"][0]), ("vss", diode_n["strips"][1]),
+                   ("vss", decoupling_n["strips"][0]), ("vss", decoupling_n["strips"][1])] + [("vss", t) for t in ptaps], tracks)
+    wiring.gates([("pc", decoupling_p["gates"][0]), ("pc", diode_p["gates"][0]), ("nc", diode_n["gates"][0]),
+                  ("nc", decoupling_n["gates"][0])], tracks)
+
+    ends = wiring.finish(SPINES)
+    for net in ("outp", "outn", "ibias", "vdd", "vss"):
+        drawing.label("met3", net, SPINES[net], max(ends[net]))
+    return drawing.cell
+
+
 # capacitor array of the first integrator
 
 UNIT = 22.21
@@ -617,7 +919,7 @@ def core(layout):
     return drawing.cell
 
 
-CELLS = {"ovedsm_bootswitch": bootswitch, "ovedsm_int1": core}
+CELLS = {"ovedsm_bootswitch": bootswitch, "ovedsm_ota1": ota1, "ovedsm_int1": core}
 
 
 def main():

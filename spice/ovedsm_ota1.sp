@@ -12,16 +12,16 @@ Xsinkt pt ibias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.18 as=2.18 pd=15.
 Xsinkc pc ibias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
 * pmos mirror diodes
-* 30/1: one finger of the top sources
-Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 30/1: one finger of the top sources, drawn as two of 15 at the ends of their rows
+Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=8.7 as=4.35 pd=61.16 ps=30.58
 * 10/1: one finger of the tail
 Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode gate bias
 * 2/1 lvt: weak diode, top sources keep about 0.1 V over vdsat
 Xdiodec pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 30/1: 10 uA into the nmos cascode bias
-Xsourcen nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 30/1: 10 uA into the nmos cascode bias, drawn like the diode
+Xsourcen nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=2 ad=8.7 as=4.35 pd=61.16 ps=30.58
 * 1.2/2: weak diode, folding nodes 0.25 to 0.35 V
 Xdioden nc nc vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
 
@@ -65,8 +65,10 @@ Xcaspn outn pc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 
 * the bottom sources then carry the whole tail, so no cascode turns off
 * while slewing
 * 360/1: vdsat 0.13 V at ss_hot for the 1.1 V output
-Xtopp srcp pb vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=12 ad=104 as=104 pd=424 ps=424
-Xtopn srcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=12 ad=104 as=104 pd=424 ps=424
+* drawn as 24 fingers of 15 in two rows, since the middle of a 30 um finger
+* lies more than 15 um from a tap
+Xtopp srcp pb vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=24 ad=52.2 as=52.2 pd=366.96 ps=366.96
+Xtopn srcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=24 ad=52.2 as=52.2 pd=366.96 ps=366.96
 
 * switched-capacitor common-mode feedback
 * cc from each output to the control node, cs refreshed between vcm and the
