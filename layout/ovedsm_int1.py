@@ -857,17 +857,19 @@ def int1_devices(drawing, points):
         common = mos_on(drawing, side, axis, sum_x - STRIP / 2 + 1.4, top - 10, 10, ["phi1e"], pads=["bottom"])
         drawing.via(at(sum_x), top - 1.5, "li", "met4")
         drawing.wire("met4", [(at(sum_x), top - 1.5), (at(sum_x), 1.0)], 1.0)
-        plate_y = -1.6
+        plate_y = -1.2
         for strip in (summing["strips"][1], common["strips"][0]):
             drop(drawing, strip, plate_y)
         plate_x = points["cs1b" + side][0]
         track(drawing, plate_y, summing["strips"][1].cx, plate_x)
         drawing.wire("met2", [(plate_x, plate_y), (plate_x, points["cs1b" + side][1])], WIRE)
-        drop(drawing, common["strips"][1], -13.9)
+        drop(drawing, common["strips"][1], -2.0, via=False)
+        drawing.via(common["strips"][1].cx, -2.0, "met1", "met3")
         rise(drawing, summing["gates"][0], summing["gates"][0].cx, -15.0)
         rise(drawing, common["gates"][0], common["gates"][0].cx, -15.6)
         ptap = tap(drawing, Box(at(sum_x - 1.5) - 0.205, top - 10, at(sum_x - 1.5) + 0.205, top), "p")
-        ends["plate_tap_" + side] = ptap
+        drop(drawing, ptap, -16.2)
+        ends["plate_tap_" + side] = ptap.cx
         ends["vcmi_" + side] = common["strips"][1].cx
         ends["phi2e_" + side] = summing["gates"][0].cx
         ends["phi1e_" + side] = common["gates"][0].cx
@@ -884,8 +886,10 @@ def int1_devices(drawing, points):
         drawing.rect("lvtn", pmos["diff"].grown(0.3))
         ntap = tap(drawing, Box(at(cs_x - 5.4) - 0.205, base, at(cs_x - 5.4) + 0.205, base + 12), "n")
         ptap2 = tap(drawing, Box(at(cs_x - 3.8) - 0.205, base, at(cs_x - 3.8) + 0.205, base + 5), "p")
-        ends["fb_ntap_" + side] = ntap
-        ends["fb_ptap_" + side] = ptap2
+        drop(drawing, ntap, 101.8)
+        drop(drawing, ptap2, 101.2)
+        ends["fb_ntap_" + side] = ntap.cx
+        ends["fb_ptap_" + side] = ptap2.cx
         out_y = base + 13.6
         for row in (nmos, pmos):
             drop(drawing, row["strips"][1], out_y)
@@ -896,26 +900,153 @@ def int1_devices(drawing, points):
             for strip in (row["strips"][0], row["strips"][2]):
                 drop(drawing, strip, y, via=False)
                 drawing.via(strip.cx, y, "met1", "met3")
-        ends["fb_gates_" + side] = (pmos["gates"][0], nmos["gates"][0])
+        # gate contacts beyond the outer strips, since a 0.35 um gate leaves no room for met1 beside a strip
+        outer = []
+        for row, y, toward in ((pmos, 118.4, -1), (nmos, 119.0, 1)):
+            pad = row["gates"][0]
+            x = at(cs_x - 9.4) if toward < 0 else at(cs_x - 1.6)
+            drawing.box("li", min(pad.left, x - 0.165), pad.bottom, max(pad.right, x + 0.165), pad.top)
+            outer.append(rise(drawing, Box(x - 0.165, pad.bottom, x + 0.165, pad.top), x, y))
+        ends["fb_gates_" + side] = outer
 
-        # output strap, joined to the plates at the height of row 2
-        edge = units[0, 2][1].left - GAP / 2 - 1.3
+        # output strap, joined to the plates at the height of row 0
+        edge = units[0, 0][1].left - GAP / 2 - 1.3
         strap_x = at(edge)
-        join_y = units[0, 2][1].cy
+        join_y = units[0, 0][1].cy
         strap(drawing, strap_x, join_y - 101)
         drawing.wire("met3", [(strap_x, join_y), (at(units[0, 2][1].left - GAP / 2), join_y)], 1.0)
         ends["strap_" + side] = (strap_x, join_y - 101.5)
 
     # references across the top of the array
-    for y in (102.6, 103.4):
-        drawing.wire("met3", [(ends["strap_p"][0] - 2, y), (ends["strap_n"][0] + 2, y)], 0.5)
+    for y, net in ((102.6, "vrefp"), (103.4, "vrefn")):
+        drawing.wire("met3", [(axis - 20.5, y), (axis + 20.5, y)], 0.5)
+        drawing.label("met3", net, axis - 20.3, y)
     return ends
 
 
-def core(layout):
+def labels_of(cell):
+    """Port labels of a drawn cell: name to (layer, x, y)."""
+    found = {}
+    layout = cell.layout()
+    for metal, (number, datatype) in LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (metal, shape.text_dpos.x, shape.text_dpos.y)
+    return found
+
+
+BUSES = {"phi1": (5.0, 0.4), "phi1b": (5.8, 0.4), "vdd": (6.8, 1.0), "vss": (8.2, 1.0)}
+
+
+def core(layout, cells):
+    """ovedsm_int1: input switches over the array, plate switches and OTA1 below it."""
     drawing = Drawing(layout, "ovedsm_int1")
     points = mim_array(drawing, 0, 0)
-    int1_devices(drawing, points)
+    axis = points["axis"]
+    ends = int1_devices(drawing, points)
+
+    # cells: the two input switches mirrored about the axis, OTA1 on it
+    switch, ota = cells["ovedsm_bootswitch"], cells["ovedsm_ota1"]
+    width = switch.dbbox().right
+    switch_y = 122.0
+    drawing.cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(db.DVector(axis - 1.2 - width, switch_y))))
+    drawing.cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(axis + 1.2 + width, switch_y))))
+    ota_y = -18.5
+    drawing.cell.insert(db.DCellInstArray(ota.cell_index(), db.DTrans(db.DVector(axis, ota_y))))
+    switch_ports = labels_of(switch)
+    ota_ports = {name: (metal, axis + x, ota_y + y) for name, (metal, x, y) in labels_of(ota).items()}
+
+    bus_top = {"phi1": 139.5, "phi1b": 140.3, "vdd": 141.3, "vss": 142.7}
+    bus_bottom = min(ota_ports[net][2] for net in ("phi1", "phi1b", "vdd")) - 1.0
+    for side in ("p", "n"):
+        at = lambda x: mirrored(side, axis, x)
+        sign = 1 if side == "p" else -1
+
+        # buses down each side, joined over the input switches
+        for net, (offset, wide) in BUSES.items():
+            x = at(-offset)
+            bottom = bus_bottom if net != "vss" else min(bus_bottom, ota_ports["vss"][2] - 1.0)
+            drawing.wire("met3", [(x, bottom), (x, bus_top[net])], wide)
+        if side == "p":
+            for net, (offset, wide) in BUSES.items():
+                drawing.wire("met3", [(at(-offset), bus_top[net]), (mirrored("n", axis, -offset), bus_top[net])], wide)
+
+        def to_bus(net, x, y, metal="met2"):
+            bus = at(-BUSES[net][0])
+            drawing.wire(metal, [(x, y), (bus, y)], WIRE)
+            drawing.via(bus, y, metal, "met3")
+
+        # input switch ports
+        left = at(axis - 1.2 - width)
+        for net, port in (("vss", "vss"), ("phi1b", "phib"), ("vdd", "vdd"), ("phi1", "phi")):
+            to_bus(net, left, switch_y + switch_ports[port][2])
+        in_y = switch_y + switch_ports["in"][2]
+        drawing.wire("met1", [(left, in_y), (at(-3.0), in_y)], WIRE)
+        drawing.label("met1", "vinp" if side == "p" else "vinn", at(-2.8), in_y)
+        cs_x, cs_y = ends["cs_top_" + side]
+        out_y = switch_y + switch_ports["out"][2]
+        drawing.wire("met2", [(cs_x, cs_y), (cs_x, out_y), (at(axis - 1.2 - width + switch_ports["out"][1]), out_y)], WIRE)
+
+        # taps and the dummy plates
+        to_bus("vss", ends["plate_tap_" + side], -16.2)
+        to_bus("vdd", ends["fb_ntap_" + side], 101.8)
+        to_bus("vss", ends["fb_ptap_" + side], 101.2)
+        tie_x, tie_y = points["dummy"]
+        if side == "p":
+            drawing.via(tie_x, tie_y, "met2", "met3")
+            to_bus("vss", tie_x, tie_y)
+
+        # feedback switch gates out to the side
+        for x, y, net in zip(ends["fb_gates_" + side], (118.4, 119.0), ("fb1b", "fb0") if side == "p" else ("fb0b", "fb1")):
+            drawing.wire("met2", [(x, y), (at(-3.0), y)], WIRE)
+            drawing.label("met2", net, at(-2.8), y)
+
+        # summing node on down to the OTA's gates
+        sum_x = ends["sum_" + side]
+        drawing.wire("met4", [(sum_x, -4.0), (sum_x, ota_ports["inn" if side == "p" else "inp"][2])], 1.0)
+
+        # OTA outputs to the straps on met4, past the OTA's other spines
+        strap_x, strap_y = ends["strap_" + side]
+        metal, x, y = ota_ports["outp" if side == "p" else "outn"]
+        drawing.wire("met3", [(strap_x, strap_y), (strap_x, y)], 1.0)
+        drawing.via(strap_x, y, "met3", "met4")
+        drawing.via(x, y, "met3", "met4")
+        drawing.wire("met4", [(strap_x, y), (x, y)], 1.0)
+
+    # plate switch clocks and vcmi
+    track(drawing, -15.0, ends["phi2e_p"], ends["phi2e_n"])
+    track(drawing, -15.6, ends["phi1e_p"], ends["phi1e_n"])
+    drawing.wire("met3", [(ends["vcmi_p"], -2.0), (ends["vcmi_n"], -2.0)], 0.4)
+    drawing.label("met2", "phi2e", ends["phi2e_p"], -15.0)
+    drawing.label("met2", "phi1e", ends["phi1e_p"], -15.6)
+    drawing.label("met3", "vcmi", axis, -2.0)
+    for net, y in (("phi2eb", -17.0), ("phi1eb", -17.6)):
+        drawing.wire("met2", [(axis - 1.0, y), (axis + 1.0, y)], WIRE)
+        drawing.label("met2", net, axis, y)
+
+    # OTA ports: clocks and power to the buses, the rest labelled where the OTA has them
+    for net in ("phi1", "phi1b", "vdd"):
+        metal, x, y = ota_ports[net]
+        x = x - 0.2 if metal == "met2" else x
+        drawing.wire("met2", [(x, y), (mirrored("p", axis, -BUSES[net][0]), y)], WIRE)
+        drawing.via(-BUSES[net][0], y, "met2", "met3")
+    metal, x, y = ota_ports["vss"]
+    drawing.wire("met2", [(x, y), (mirrored("n", axis, -BUSES["vss"][0]), y)], WIRE)
+    drawing.via(mirrored("n", axis, -BUSES["vss"][0]), y, "met2", "met3")
+    for net in ("phi2", "phi2b", "vcm", "ibias"):
+        metal, x, y = ota_ports[net]
+        drawing.box(metal, x - 0.2, y - 0.13, x + 0.2, y + 0.13)
+        drawing.label(metal, net, x, y)
+
+    # ports on the core's own metal
+    units = points["units"]
+    drawing.label("met3", "v1p", units[0, 0][1].left - GAP / 2, units[0, 1][1].cy)
+    drawing.label("met3", "v1n", mirrored("n", axis, units[0, 0][1].left - GAP / 2), units[0, 1][1].cy)
+    for net in ("phi1", "phi1b", "vdd", "vss"):
+        drawing.label("met3", net, -BUSES[net][0], bus_top[net])
     return drawing.cell
 
 
@@ -926,8 +1057,10 @@ def main():
     os.makedirs(OUTPUT, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
+    cells = {}
     for name, draw in CELLS.items():
-        cell = draw(layout)
+        cell = draw(layout, cells) if name == "ovedsm_int1" else draw(layout)
+        cells[name] = cell
         options = db.SaveLayoutOptions()
         options.add_cell(cell.cell_index())
         layout.write(os.path.join(OUTPUT, f"{name}.gds"), options)
