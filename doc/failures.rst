@@ -72,6 +72,37 @@ Held operating point pulled by leakage
    second pass that corrects the hold sources, so the held point agrees with the clocked run
    within 1.3 mV.
 
+Drawn core
+----------
+
+Plate shorted to the feedback switch gates
+   The first drawing of the feedback switches contacted each gate from the met1 pad beside it.
+   With a 0.35 µm gate, that pad lies 0.32 µm from the middle strip, and its met1 merged with the
+   strip's, so LVS found cs1ap on fb0 and cs1an on fb1. The gate pads now reach out past the
+   outer strips, where they are contacted.
+
+Diffusion too far from a tap
+   With taps only at the ends of the OTA1 rows, Magic's latch-up rules (LU.2, LU.3) flagged
+   diffusion more than 15 µm from a tap in every wide row. Taps now run along both long sides of
+   each row as well. A 30 µm finger of the top sources would still put its middle more than 15 µm
+   from either side, so the top sources are drawn as 24 fingers of 15 µm in two rows, and the
+   schematic gives nf=24 with the drawn junction areas.
+
+Cascode bias diode at minimum length
+   The low-threshold diode that biases the PMOS cascodes was drawn with the helper's default
+   length of 0.15 µm instead of 1 µm. Magic flagged the short low-threshold gate (poly.1b), and
+   the met1 of its gate contact merged with its drain, which shorted pc to vdd in LVS. It is drawn
+   at 1 µm.
+
+Control line crossing the vss spine
+   The met3 jog from the top of the Rctrl line to the ctrlg spine crossed the vss spine, and LVS
+   found ctrlg on vss. The line now runs under the ctrlg spine itself and joins it on met2.
+
+Summing nodes left off the OTA
+   The first assembly of the core stopped the summing nodes' met4 at the plate switches, and LVS
+   found the OTA1 input gates on nets of their own. The met4 now runs on down to the input pair's
+   gate tracks.
+
 Comparator
 ----------
 
