@@ -848,7 +848,6 @@ def int1_devices(drawing, points):
     ends = {}
     for side in ("p", "n"):
         at = lambda x: mirrored(side, axis, x)
-        other = "n" if side == "p" else "p"
 
         # plate switches, to the summing node in phi2 and to vcmi in phi1
         sum_x = units[1, 0][1].right - 2
@@ -900,7 +899,8 @@ def int1_devices(drawing, points):
             for strip in (row["strips"][0], row["strips"][2]):
                 drop(drawing, strip, y, via=False)
                 drawing.via(strip.cx, y, "met1", "met3")
-        # gate contacts beyond the outer strips, since a 0.35 um gate leaves no room for met1 beside a strip
+        # The gates are contacted beyond the outer strips, because a 0.35 um
+        # gate leaves no room for met1 between its pad and the middle strip.
         outer = []
         for row, y, toward in ((pmos, 118.4, -1), (nmos, 119.0, 1)):
             pad = row["gates"][0]
@@ -914,7 +914,7 @@ def int1_devices(drawing, points):
         strap_x = at(edge)
         join_y = units[0, 0][1].cy
         strap(drawing, strap_x, join_y - 101)
-        drawing.wire("met3", [(strap_x, join_y), (at(units[0, 2][1].left - GAP / 2), join_y)], 1.0)
+        drawing.wire("met3", [(strap_x, join_y), (at(units[0, 0][1].left - GAP / 2), join_y)], 1.0)
         ends["strap_" + side] = (strap_x, join_y - 101.5)
 
     # references across the top of the array
