@@ -864,13 +864,17 @@ def int1_devices(drawing, points):
         drawing.wire("met2", [(plate_x, plate_y), (plate_x, points["cs1b" + side][1])], WIRE)
         drop(drawing, common["strips"][1], -2.0, via=False)
         drawing.via(common["strips"][1].cx, -2.0, "met1", "met3")
-        rise(drawing, summing["gates"][0], summing["gates"][0].cx, -15.0)
+        # phi2e is contacted clear of the summing node's met4, which passes over the pad
+        pad = summing["gates"][0]
+        clock_x = at(sum_x + 0.83)
+        drawing.box("li", min(pad.left, clock_x - 0.165), pad.bottom, max(pad.right, clock_x + 0.165), pad.top)
+        rise(drawing, Box(clock_x - 0.165, pad.bottom, clock_x + 0.165, pad.top), clock_x, -15.0)
         rise(drawing, common["gates"][0], common["gates"][0].cx, -15.6)
         ptap = tap(drawing, Box(at(sum_x - 1.5) - 0.205, top - 10, at(sum_x - 1.5) + 0.205, top), "p")
         drop(drawing, ptap, -16.2)
         ends["plate_tap_" + side] = ptap.cx
         ends["vcmi_" + side] = common["strips"][1].cx
-        ends["phi2e_" + side] = summing["gates"][0].cx
+        ends["phi2e_" + side] = clock_x
         ends["phi1e_" + side] = common["gates"][0].cx
         ends["sum_" + side] = summing["strips"][0].cx
 
