@@ -1,6 +1,8 @@
 CONFIG := signoff/ovedsm.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
+# the layout script needs the klayout module, which the EDA install's python has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CORNER ?= tt
 VDD ?= 1.8
@@ -14,7 +16,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 NAMED := $(corner_$(CORNER))
 
-.PHONY: typ corners crossings mc test measure-test signoff core model sinc $(addprefix corner-,$(BENCHES))
+.PHONY: typ corners crossings mc test measure-test signoff layout core model sinc $(addprefix corner-,$(BENCHES))
 
 PACKAGES := build/python-packages.stamp
 
@@ -57,11 +59,18 @@ test: measure-test signoff
 measure-test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-core model sinc:
+# build/gds/ovedsm_int1.gds with its cells ovedsm_bootswitch and ovedsm_ota1 written apart
+layout:
+	$(LAYOUT_PYTHON) layout/ovedsm_int1.py
+
+core: layout
+	signoff run signoff/ovedsm_int1.toml
+
+model sinc:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
