@@ -12,6 +12,7 @@ LAYERS = {
     "poly": (66, 20), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "lvtn": (125, 44), "met1_res": (68, 13), "met3_res": (70, 13),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -106,6 +107,10 @@ class Drawing:
             self.box(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
             for layer, pad in VIA_PADS[cut].items():
                 self.box(layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+        # met3 and met4 pads inside a stack are under their minimum area
+        for metal in STACK[STACK.index(lower) + 1:STACK.index(upper)]:
+            if metal in ("met3", "met4"):
+                self.box(metal, x - 0.2, y - 0.33, x + 0.2, y + 0.33)
 
 
 # devices
@@ -425,15 +430,641 @@ def bootswitch(layout):
     return drawing.cell
 
 
-CELLS = {"ovedsm_bootswitch": bootswitch}
+
+# rows of islands and their wiring
+
+TRACK = 0.6
+
+
+def islands(drawing, x, y, width, groups, kind="n", length=1.0, pads="top", gap=0.5):
+    """Diffusion islands left to right from x; each group alternates strip and gate nets.
+
+    Returns the strips and the gate pads as (net, box) pairs, and the right end.
+    """
+    strips, gates = [], []
+    for group in groups:
+        nets, gate_nets = group[0::2], group[1::2]
+        row = mos(drawing, x, y, width, gate_nets, kind=kind, length=length, pads=[pads] * len(gate_nets))
+        strips += list(zip(nets, row["strips"]))
+        seen = set()
+        for net, pad in zip(gate_nets, row["gates"]):
+            if id(pad) not in seen:
+                seen.add(id(pad))
+                gates.append((net, pad))
+        x = row["diff"].right + gap
+    return strips, gates, x - gap
+
+
+def extent(groups, length=1.0, gap=0.5):
+    total = sum((len(group) // 2 + 1) * STRIP + len(group) // 2 * length for group in groups)
+    return total + gap * (len(groups) - 1)
+
+
+class Wiring:
+    """Horizontal met2 tracks for each net, joined by met3 spines at the sides."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.contacts = {}
+
+    def add(self, net, y, x):
+        self.contacts.setdefault((net, round(y, 3)), []).append(x)
+
+    def strips(self, items, tracks):
+        for net, strip in items:
+            drop(self.drawing, strip, tracks[net])
+            self.add(net, tracks[net], strip.cx)
+
+    def gates(self, items, tracks):
+        for net, pad in items:
+            x = pad.left + 0.165
+            rise(self.drawing, pad, x, tracks[net])
+            self.add(net, tracks[net], x)
+
+    def finish(self, spines):
+        ends = {}
+        for (net, y), xs in self.contacts.items():
+            xs = list(xs)
+            if net in spines:
+                xs.append(spines[net])
+                self.drawing.via(spines[net], y, "met2", "met3")
+                ends.setdefault(net, []).append(y)
+            track(self.drawing, y, min(xs), max(xs))
+        for net, ys in ends.items():
+            self.drawing.wire("met3", [(spines[net], min(ys) - 0.2), (spines[net], max(ys) + 0.2)], 0.4)
+        return ends
+
+
+def tracks_above(top, nets, start=1.0):
+    return {net: top + start + TRACK * i for i, net in enumerate(nets)}
+
+
+def tracks_below(bottom, nets, start=1.0):
+    return {net: bottom - start - TRACK * i for i, net in enumerate(nets)}
+
+
+def interleaved(pattern, first, second):
+    """Interdigitated units; pattern letters A and B pick first or second."""
+    return [first if letter == "A" else second for letter in pattern]
+
+
+def shared_source(source, gate, drains, dummy=None):
+    """Two-finger units on one diffusion, drains between sources, a dummy finger at each end."""
+    dummy = dummy or source
+    group = [dummy, dummy, source]
+    for drain in drains:
+        group += [gate, drain, gate, source]
+    return group + [dummy, dummy]
+
+
+def own_islands(gate, pairs):
+    """One two-finger island a unit, for units whose sources differ; dummies at the ends."""
+    groups = [[source, gate, drain, gate, source] for source, drain in pairs]
+    groups[0] = [groups[0][0]] * 2 + groups[0]
+    groups[-1] = groups[-1] + [groups[-1][-1]] * 2
+    return groups
+
+
+class Rows:
+    """Rows of islands stacked downwards from y, each with its own tracks above and below.
+
+    A tap strip runs along both long sides of every row, joined to the taps at its ends,
+    so no diffusion lies 15 um from a tap.
+    """
+
+    def __init__(self, drawing, wiring, y):
+        self.drawing, self.wiring, self.y = drawing, wiring, y
+
+    def row(self, groups, width, kind="n", length=1.0, pads="top", above=(), below=(), lvt=False,
+            well="vss", gap=0.5, joined=None):
+        drawing = self.drawing
+        start = {"top": 1.6 if pads == "top" else 1.2, "bottom": 1.6 if pads == "bottom" else 1.2}
+        top = self.y - (start["top"] + TRACK * (len(above) - 1) + 0.6 if above else 1.4)
+        if joined:
+            top = min(joined.values()) - start["top"]
+        bottom = top - width
+        x = -extent(groups, length, gap) / 2
+        strips, gates, right = islands(drawing, x, bottom, width, groups, kind, length, pads, gap)
+        drawing.box("nsdm" if kind == "n" else "psdm", x - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
+        up = joined or (tracks_above(top, above, start["top"]) if above else {})
+        down = tracks_below(bottom, below, start["bottom"]) if below else {}
+
+        # taps: a strip at each end, joined to strips along both sides
+        tap_kind = "p" if kind == "n" else "n"
+        high = top + (0.8 if pads == "top" else 0.4)
+        low = bottom - (0.8 if pads == "bottom" else 0.4)
+        for side_x in (x - 0.75, right + 0.75):
+            strips.append((well, tap(drawing, Box(side_x - 0.205, low, side_x + 0.205, high + 0.41), tap_kind)))
+            drawing.box("li", side_x - 0.085, low - 0.29, side_x + 0.085, high + 0.29)
+        for y in (low - 0.41, high):
+            strip = drawing.box("tap", x - 0.955, y, right + 0.955, y + 0.41)
+            drawing.rect("psdm" if tap_kind == "p" else "nsdm", strip.grown(IMPLANT))
+            cut_row(drawing, "licon", Box(x - 0.4, y + 0.12, right + 0.4, y + 0.29))
+            drawing.box("li", x - 0.835, y + 0.12, right + 0.835, y + 0.29)
+
+        self.wiring.strips([(n, b) for n, b in strips if n in up], up)
+        self.wiring.strips([(n, b) for n, b in strips if n not in up], down)
+        self.wiring.gates(gates, up if pads == "top" else down)
+        if kind == "p":
+            drawing.box("nwell", x - 1.4, low - 0.8, right + 1.4, high + 0.8)
+        if lvt:
+            drawing.box("lvtn", x - 0.3, bottom - 0.6, right + 0.3, top + 0.6)
+        self.y = (bottom - start["bottom"] - TRACK * (len(below) - 1)) if below else low - 0.41
+        self.y -= 0.8
+        return {"top": top, "bottom": bottom, "left": x, "right": right, "above": up, "below": down,
+                "strips": strips, "gates": gates}
+
+
+SPINES = {"foldp": -23.0, "srcp": -23.9, "outp": -24.8, "tail": -25.7, "pt": -26.6, "ibias": -27.5, "vdd": -28.4,
+          "foldn": 23.0, "srcn": 23.9, "outn": 24.8, "nc": 25.7, "pc": 26.6, "pb": 27.5, "ctrlg": 28.4, "vss": 29.3}
+CMFB_UNIT = 6.92
+
+
+def ota1(layout):
+    """ovedsm_ota1: input pair at the top, nmos and pmos rows below it, cmfb at the bottom."""
+    drawing = Drawing(layout, "ovedsm_ota1")
+    wiring = Wiring(drawing)
+    rows = Rows(drawing, wiring, 0.0)
+
+    # input pair, a common-centroid quad: each row's halves share the middle
+    # tail strip, and its ends are dummies on the drains
+    def pair(left_drain, left_gate, right_drain, right_gate):
+        group = [left_drain] * 3
+        for i in range(7):
+            group += [left_gate, "tail" if i % 2 == 0 else left_drain]
+        for i in range(7):
+            group += [right_gate, right_drain if i % 2 == 0 else "tail"]
+        return [group + [right_drain] * 2]
+
+    pair_tracks = ["foldp", "foldn", "tail", "inn", "inp"]
+    upper = rows.row(pair("foldp", "inn", "foldn", "inp"), 10, "p", 0.7, above=pair_tracks, lvt=True, well="tail")
+    rows.y -= 1.0
+    lower = rows.row(pair("foldn", "inp", "foldp", "inn"), 10, "p", 0.7, above=pair_tracks, lvt=True, well="tail")
+    drawing.box("nwell", lower["left"] - 1.4, lower["bottom"], lower["right"] + 1.4, upper["top"])
+
+    # the summing nodes come down on met4 to both rows' gate tracks
+    for net, x in (("inn", -4.0), ("inp", 4.0)):
+        for placed in (upper, lower):
+            drawing.via(x, placed["above"][net], "met2", "met4")
+            wiring.add(net, placed["above"][net], x)
+        drawing.wire("met4", [(x, lower["above"][net]), (x, upper["above"]["inp"] + 1.0)], 1.0)
+        drawing.label("met4", net, x, upper["above"]["inp"] + 0.5)
+
+    # tail with its diode at the right end
+    rows.y -= 2.0
+    group = ["vdd"] * 3
+    for i in range(24):
+        group += ["pt", "tail" if i % 2 == 0 else "vdd"]
+    rows.row([group + ["pt"] * 4], 10, "p", pads="bottom", above=["tail"], below=["pt", "vdd"], well="vdd")
+
+    # nmos sources: the fixed part, then the part under cmfb control with the bias branch sinks at its ends
+    rows.y -= 1.0
+    rows.row([shared_source("vss", "ibias", interleaved("ABBAABBAABBAAB", "foldp", "foldn"))], 7.75,
+             above=["foldp", "foldn", "ibias", "vss"])
+    control = shared_source("vss", "ctrlg", interleaved("ABBAABBAAB", "foldp", "foldn"))
+    sinks_left = ["pt", "pt", "pt", "ibias", "vss", "ibias", "pc", "pc", "pc"]
+    sinks_right = ["pb", "pb", "pb", "ibias", "vss", "ibias", "ibias", "ibias", "ibias"]
+    rows.row([sinks_left, control, sinks_right], 7.5,
+             above=["foldp", "foldn", "ctrlg", "ibias", "pt", "pc", "pb", "vss"])
+
+    # cascodes, one island a unit since the two sides' sources differ
+    rows.y -= 1.0
+    rows.row(own_islands("nc", interleaved("ABBAABBA", ("foldp", "outp"), ("foldn", "outn"))), 10,
+             above=["foldp", "foldn", "nc", "vss"], below=["outp", "outn"])
+    rows.y -= 1.0
+    rows.row(own_islands("pc", interleaved("ABBAABBAAB", ("srcp", "outp"), ("srcn", "outn"))), 20, "p",
+             pads="bottom", above=["outp", "outn"], below=["pc", "srcp", "srcn", "vdd"], lvt=True, well="vdd")
+
+    # top sources, the mirror diode at the left end and the nmos cascode bias source at the right
+    # drawn as two rows of 15 um fingers, since a 30 um finger's middle lies
+    # more than 15 um from any tap
+    group = ["pb"] * 4 + shared_source("vdd", "pb", interleaved("ABBAABBAABBA", "srcp", "srcn"))[2:-2]
+    group += ["pb", "nc", "nc", "nc"]
+    for half in range(2):
+        rows.y -= 1.0
+        rows.row([group], 15, "p", above=["srcp", "srcn", "pb", "vdd", "nc"], well="vdd")
+
+    # cmfb switches: nmos over pmos, the same islands in both rows, so the strips
+    # of one x meet on one track between them
+    def switches(first, second):
+        return [["vcm", second, "csop", first, "outp"],
+                ["ibias", second, "csip", first, "ctrl", first, "csin", second, "ibias"],
+                ["outn", first, "cson", second, "vcm"]]
+
+    band = ["vcm", "csop", "outp", "ibias", "csip", "ctrl", "csin", "outn", "cson"]
+    rows.y -= 1.0
+    nmos = rows.row(switches("phi1", "phi2"), 0.42, length=0.35, above=["vss", "phi1", "phi2"], below=band,
+                    lvt=True, gap=3.0)
+    pmos = rows.row(switches("phi1b", "phi2b"), 0.84, "p", length=0.35, pads="bottom", below=["vdd", "phi1b", "phi2b"],
+                    lvt=True, well="vdd", gap=3.0, joined=nmos["below"])
+    edge = -31.0
+    for placed, side in ((nmos, "above"), (pmos, "below"), (nmos, "below")):
+        for net, y in placed[side].items():
+            if net.startswith("phi") or net == "vcm":
+                wiring.add(net, y, edge)
+                drawing.label("met2", net, edge + 0.2, y)
+
+    # cmfb capacitors: the sampled pair over the pair on the outputs
+    pitch = CMFB_UNIT + 2.0
+    x0 = -2 * pitch + 1.0
+    cs_y = rows.y - 3.0 - CMFB_UNIT
+    cc_y = cs_y - 2.0 - CMFB_UNIT
+    plates = {}
+    for row_y, bottoms, tops in ((cs_y, ["csop", "csop", "cson", "cson"], ["csip", "csip", "csin", "csin"]),
+                                 (cc_y, ["outp", "outp", "outn", "outn"], ["ctrl"] * 4)):
+        placed = [mim(drawing, x0 + i * pitch, row_y, CMFB_UNIT, CMFB_UNIT) for i in range(4)]
+        for i in range(3):
+            mid = row_y + CMFB_UNIT / 2
+            if bottoms[i] == bottoms[i + 1]:
+                drawing.box("met3", placed[i][0].right, mid - 1.5, placed[i + 1][0].left, mid - 0.5)
+            if tops[i] == tops[i + 1]:
+                drawing.box("met4", placed[i][1].right, mid + 0.5, placed[i + 1][1].left, mid + 1.5)
+        for i, unit in enumerate(placed):
+            plates[bottoms[i], "bottom", i] = unit[0]
+            plates[tops[i], "top", i] = unit[1]
+    band_y = nmos["below"]
+    for net, index in (("csop", 0), ("cson", 3)):
+        plate = plates[net, "bottom", index]
+        drawing.wire("met3", [(plate.cx, plate.top), (plate.cx, band_y[net])], 0.5)
+        drawing.via(plate.cx, band_y[net], "met2", "met3")
+        wiring.add(net, band_y[net], plate.cx)
+    for net, index in (("csip", 1), ("csin", 2)):
+        plate = plates[net, "top", index]
+        drawing.wire("met4", [(plate.cx, plate.top), (plate.cx, band_y[net])], 0.5)
+        drawing.via(plate.cx, band_y[net], "met2", "met4")
+        wiring.add(net, band_y[net], plate.cx)
+    drawing.wire("met4", [(0, cc_y + CMFB_UNIT / 2 + 1.0), (0, band_y["ctrl"])], 0.5)
+    drawing.via(0, band_y["ctrl"], "met2", "met4")
+    for net, index, sign in (("outp", 0, -1), ("outn", 3, 1)):
+        plate = plates[net, "bottom", index]
+        spine = SPINES[net]
+        drawing.wire("met3", [(spine, band_y[net]), (spine, plate.cy), (plate.left if sign < 0 else plate.right, plate.cy)], 0.4)
+
+    # control line, 20 um of met1 drawn as the kit's resistor
+    line_x = SPINES["ctrlg"]
+    low = band_y["ctrl"]
+    wiring.add("ctrl", low, line_x)
+    drawing.via(line_x, low, "met1", "met2")
+    drawing.box("met1", line_x - 0.25, low, line_x + 0.25, low + 21.0)
+    drawing.box("met1_res", line_x - 0.25, low + 0.5, line_x + 0.25, low + 20.5)
+    drawing.via(line_x, low + 20.8, "met1", "met2")
+    wiring.add("ctrlg", low + 20.8, line_x)
+
+    # cascode bias diodes and decoupling, pmos at the left, nmos at the right
+    aux_y = cc_y - 14.0
+    tracks = tracks_above(aux_y + 10, ["nc", "pc", "vdd", "vss"], 1.6)
+    decoupling_p = mos(drawing, -20.0, aux_y, 10, ["pc"], kind="p", length=10)
+    diode_p = mos(drawing, -8.0, aux_y, 2, ["pc"], kind="p", length=1.0)
+    ntap = tap(drawing, Box(-9.0, aux_y, -8.59, aux_y + 10), "n")
+    drawing.box("nwell", -20.4, aux_y - 0.4, -6.0, aux_y + 10.6)
+    drawing.box("lvtn", -20.3, aux_y - 0.3, -6.12, aux_y + 10.6)
+    diode_n = mos(drawing, 6.0, aux_y, 1.2, ["nc"], length=2)
+    ptaps = [tap(drawing, Box(9.1, aux_y, 9.51, aux_y + 10), "p"), tap(drawing, Box(21.3, aux_y, 21.71, aux_y + 10), "p")]
+    decoupling_n = mos(drawing, 10.1, aux_y, 10, ["nc"], length=10)
+    wiring.strips([("vdd", decoupling_p["strips"][0]), ("vdd", decoupling_p["strips"][1]), ("pc", diode_p["strips"][0]),
+                   ("vdd", diode_p["strips"][1]), ("vdd", ntap), ("nc", diode_n["strips"][0]), ("vss", diode_n["strips"][1]),
+                   ("vss", decoupling_n["strips"][0]), ("vss", decoupling_n["strips"][1])] + [("vss", t) for t in ptaps], tracks)
+    wiring.gates([("pc", decoupling_p["gates"][0]), ("pc", diode_p["gates"][0]), ("nc", diode_n["gates"][0]),
+                  ("nc", decoupling_n["gates"][0])], tracks)
+
+    ends = wiring.finish(SPINES)
+    for net in ("outp", "outn", "ibias", "vdd", "vss"):
+        drawing.label("met3", net, SPINES[net], max(ends[net]))
+    return drawing.cell
+
+
+# capacitor array of the first integrator
+
+UNIT = 22.21
+GAP = 4.0
+PITCH = UNIT + GAP
+
+# Cs1 and Ci1 units by column and row, row 3 being the dummies. Each side's Cs1
+# unit lies on the centroid of its five Ci1 units, so a linear gradient of MIM
+# density moves Ci1 and Cs1 alike and leaves the integrator's gain, and the n side
+# is the p side mirrored about the core's axis.
+ARRAY = ["ppnn", "nSsp", "ppnn", "dddd"]
+ROLE = {"p": "ci1p", "n": "ci1n", "S": "cs1p", "s": "cs1n", "d": "dummy"}
+
+
+def mim_array(drawing, x0, y0):
+    """The 4 by 4 array with its plates joined; returns its nets' points of attachment."""
+    units = {}
+    for row, line in enumerate(ARRAY):
+        for column, kind in enumerate(line):
+            x, y = x0 + column * PITCH, y0 + row * PITCH
+            bottom, top = mim(drawing, x, y, UNIT, UNIT)
+            units[column, row] = (ROLE[kind], Box(x, y, x + UNIT, y + UNIT), bottom, top)
+    axis = x0 + 2 * PITCH - GAP / 2
+    half = 0.5
+
+    # neighbours of one role, joined across the gap between them
+    for (column, row), (role, capm, bottom, top) in units.items():
+        right = units.get((column + 1, row))
+        if right and right[0] == role:
+            drawing.box("met3", bottom.right, capm.cy - 4 - half, right[2].left, capm.cy - 4 + half)
+            drawing.box("met4", top.right, capm.cy + 4 - half, right[3].left, capm.cy + 4 + half)
+
+    def outline(points, metal):
+        drawing.wire(metal, points, 2 * half)
+
+    # p side plates: rows 0 and 2 round the left edge, the odd unit through the gap above row 1
+    left = x0 - GAP / 2
+    low, high, odd = units[0, 0][1], units[0, 2][1], units[3, 1][1]
+    for metal in ("met3", "met4"):
+        outline([(low.left, low.cy), (left, low.cy), (left, high.cy), (high.left, high.cy)], metal)
+    lane = odd.top + GAP / 2
+    target = units[1, 2][1]
+    for metal in ("met3", "met4"):
+        outline([(odd.left + 2, odd.top), (odd.left + 2, lane), (target.right - 2, lane), (target.right - 2, target.bottom)], metal)
+
+    # n side plates: the mirror image, the odd unit through the gap below row 1
+    right = 2 * axis - left
+    low, high, odd = units[3, 0][1], units[3, 2][1], units[0, 1][1]
+    for metal in ("met3", "met4"):
+        outline([(low.right, low.cy), (right, low.cy), (right, high.cy), (high.right, high.cy)], metal)
+    lane = odd.bottom - GAP / 2
+    target = units[2, 0][1]
+    for metal in ("met3", "met4"):
+        outline([(odd.right - 2, odd.bottom), (odd.right - 2, lane), (target.left + 2, lane), (target.left + 2, target.top)], metal)
+
+    # Cs1 plates leave by the axis on met2, the top plates down to the plate
+    # switches, the bottom plates up to the input switches
+    points = {}
+    for sign, name in ((-1, "p"), (1, "n")):
+        role, capm, bottom, top = units[(1, 1) if sign < 0 else (2, 1)]
+        edge = top.right if sign < 0 else top.left
+        x = axis + sign * 0.35
+        y = capm.bottom + 3
+        drawing.box("met4", min(edge, x), y - 0.2, max(edge, x), y + 0.2)
+        drawing.via(x, y, "met2", "met4")
+        drawing.box("met3", x - 0.2, y - 0.35, x + 0.2, y + 0.35)
+        points["cs1b" + name] = (x, y)
+        edge = bottom.right if sign < 0 else bottom.left
+        x = axis + sign * 0.45
+        y = capm.top - 3
+        drawing.box("met3", min(edge, axis + sign * 0.15), y - 0.25, max(edge, axis + sign * 0.15), y + 0.25)
+        drawing.via(x, y, "met2", "met3")
+        points["cs1a" + name] = (x, y)
+
+    # dummies: both plates tied, so LVS drops them
+    row = [units[column, 3] for column in range(4)]
+    tie = row[0][1].left - GAP / 2
+    drawing.wire("met4", [(row[0][3].left, row[0][1].cy), (tie, row[0][1].cy)], 1.0)
+    drawing.via(tie, row[0][1].cy, "met3", "met4")
+    drawing.wire("met3", [(row[0][2].left, row[0][1].cy + 2), (tie, row[0][1].cy + 2), (tie, row[0][1].cy)], 1.0)
+    points["dummy"] = (tie, row[0][1].cy)
+
+    points["axis"] = axis
+    points["units"] = units
+    return points
+
+
+def mirrored(side, axis, x):
+    return x if side == "p" else 2 * axis - x
+
+
+def mos_on(drawing, side, axis, x, y, width, gates, **options):
+    """mos() on the p side at x, or its mirror image on the n side; strips count from the outside in."""
+    if side == "p":
+        return mos(drawing, x, y, width, gates, **options)
+    length = options.get("length", 0.15)
+    extent = (len(gates) + 1) * STRIP + len(gates) * length
+    pads = options.pop("pads", None)
+    row = mos(drawing, 2 * axis - x - extent, y, width, gates[::-1], pads=pads and pads[::-1], **options)
+    return {"strips": row["strips"][::-1], "gates": row["gates"][::-1], "diff": row["diff"]}
+
+
+def strap(drawing, x, bottom, width=1.0, length=100.0):
+    """Vertical met3 resistor of the kit, with 1 um of plain met3 at each end."""
+    drawing.box("met3", x - width / 2, bottom - 1, x + width / 2, bottom + length + 1)
+    drawing.box("met3_res", x - width / 2, bottom, x + width / 2, bottom + length)
+
+
+def int1_devices(drawing, points):
+    """Plate and feedback switches of both sides, and the output straps."""
+    axis = points["axis"]
+    units = points["units"]
+    ends = {}
+    for side in ("p", "n"):
+        at = lambda x: mirrored(side, axis, x)
+
+        # plate switches, to the summing node in phi2 and to vcmi in phi1
+        sum_x = units[1, 0][1].right - 2
+        top = -2.5
+        summing = mos_on(drawing, side, axis, sum_x - STRIP / 2, top - 10, 10, ["phi2e"], pads=["bottom"])
+        common = mos_on(drawing, side, axis, sum_x - STRIP / 2 + 1.4, top - 10, 10, ["phi1e"], pads=["bottom"])
+        drawing.via(at(sum_x), top - 1.5, "li", "met4")
+        drawing.wire("met4", [(at(sum_x), top - 1.5), (at(sum_x), 1.0)], 1.0)
+        plate_y = -1.2
+        for strip in (summing["strips"][1], common["strips"][0]):
+            drop(drawing, strip, plate_y)
+        plate_x = points["cs1b" + side][0]
+        track(drawing, plate_y, summing["strips"][1].cx, plate_x)
+        drawing.wire("met2", [(plate_x, plate_y), (plate_x, points["cs1b" + side][1])], WIRE)
+        drop(drawing, common["strips"][1], -2.0, via=False)
+        drawing.via(common["strips"][1].cx, -2.0, "met1", "met3")
+        # phi2e is contacted clear of the summing node's met4, which passes over the pad
+        pad = summing["gates"][0]
+        clock_x = at(sum_x + 0.83)
+        drawing.box("li", min(pad.left, clock_x - 0.165), pad.bottom, max(pad.right, clock_x + 0.165), pad.top)
+        rise(drawing, Box(clock_x - 0.165, pad.bottom, clock_x + 0.165, pad.top), clock_x, -15.0)
+        rise(drawing, common["gates"][0], common["gates"][0].cx, -15.6)
+        ptap = tap(drawing, Box(at(sum_x - 1.5) - 0.205, top - 10, at(sum_x - 1.5) + 0.205, top), "p")
+        drop(drawing, ptap, -16.2)
+        ends["plate_tap_" + side] = ptap.cx
+        ends["vcmi_" + side] = common["strips"][1].cx
+        ends["phi2e_" + side] = clock_x
+        ends["phi1e_" + side] = common["gates"][0].cx
+        ends["sum_" + side] = summing["strips"][0].cx
+
+        # feedback switches, vref to the Cs1 bottom plate in phi2
+        cs_x = points["cs1a" + side][0]
+        base = 104.2
+        nmos = mos_on(drawing, side, axis, cs_x - 3.2, base, 5, ["fb0" if side == "p" else "fb1"] * 2)
+        pmos = mos_on(drawing, side, axis, cs_x - 9.0, base, 12, ["fb1b" if side == "p" else "fb0b"] * 2,
+                      kind="p", length=0.35)
+        well = Box(min(at(cs_x - 10.4), at(cs_x - 4.6)), base - 1.2, max(at(cs_x - 10.4), at(cs_x - 4.6)), base + 13.2)
+        drawing.rect("nwell", well)
+        drawing.rect("lvtn", pmos["diff"].grown(0.3))
+        ntap = tap(drawing, Box(at(cs_x - 5.4) - 0.205, base, at(cs_x - 5.4) + 0.205, base + 12), "n")
+        ptap2 = tap(drawing, Box(at(cs_x - 3.8) - 0.205, base, at(cs_x - 3.8) + 0.205, base + 5), "p")
+        drop(drawing, ntap, 101.8)
+        drop(drawing, ptap2, 101.2)
+        ends["fb_ntap_" + side] = ntap.cx
+        ends["fb_ptap_" + side] = ptap2.cx
+        out_y = base + 13.6
+        for row in (nmos, pmos):
+            drop(drawing, row["strips"][1], out_y)
+        track(drawing, out_y, pmos["strips"][1].cx, cs_x)
+        drawing.wire("met2", [(cs_x, points["cs1a" + side][1]), (cs_x, out_y)], WIRE)
+        ends["cs_top_" + side] = (cs_x, out_y)
+        for row, y in ((pmos, 102.6), (nmos, 103.4)):
+            for strip in (row["strips"][0], row["strips"][2]):
+                drop(drawing, strip, y, via=False)
+                drawing.via(strip.cx, y, "met1", "met3")
+        # The gates are contacted beyond the outer strips, because a 0.35 um
+        # gate leaves no room for met1 between its pad and the middle strip.
+        outer = []
+        for row, y, toward in ((pmos, 118.4, -1), (nmos, 119.0, 1)):
+            pad = row["gates"][0]
+            x = at(cs_x - 9.4) if toward < 0 else at(cs_x - 1.6)
+            drawing.box("li", min(pad.left, x - 0.165), pad.bottom, max(pad.right, x + 0.165), pad.top)
+            outer.append(rise(drawing, Box(x - 0.165, pad.bottom, x + 0.165, pad.top), x, y))
+        ends["fb_gates_" + side] = outer
+
+        # output strap, joined to the plates at the height of row 0
+        edge = units[0, 0][1].left - GAP / 2 - 1.3
+        strap_x = at(edge)
+        join_y = units[0, 0][1].cy
+        strap(drawing, strap_x, join_y - 101)
+        drawing.wire("met3", [(strap_x, join_y), (at(units[0, 0][1].left - GAP / 2), join_y)], 1.0)
+        ends["strap_" + side] = (strap_x, join_y - 101.5)
+
+    # references across the top of the array
+    for y, net in ((102.6, "vrefp"), (103.4, "vrefn")):
+        drawing.wire("met3", [(axis - 20.5, y), (axis + 20.5, y)], 0.5)
+        drawing.label("met3", net, axis - 20.3, y)
+    return ends
+
+
+def labels_of(cell):
+    """Port labels of a drawn cell: name to (layer, x, y)."""
+    found = {}
+    layout = cell.layout()
+    for metal, (number, datatype) in LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (metal, shape.text_dpos.x, shape.text_dpos.y)
+    return found
+
+
+BUSES = {"phi1": (5.0, 0.4), "phi1b": (5.8, 0.4), "vdd": (6.8, 1.0), "vss": (8.2, 1.0)}
+
+
+def core(layout, cells):
+    """ovedsm_int1: input switches over the array, plate switches and OTA1 below it."""
+    drawing = Drawing(layout, "ovedsm_int1")
+    points = mim_array(drawing, 0, 0)
+    axis = points["axis"]
+    ends = int1_devices(drawing, points)
+
+    # cells: the two input switches mirrored about the axis, OTA1 on it
+    switch, ota = cells["ovedsm_bootswitch"], cells["ovedsm_ota1"]
+    width = switch.dbbox().right
+    switch_y = 122.0
+    drawing.cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(db.DVector(axis - 1.2 - width, switch_y))))
+    drawing.cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(axis + 1.2 + width, switch_y))))
+    ota_y = -18.5
+    drawing.cell.insert(db.DCellInstArray(ota.cell_index(), db.DTrans(db.DVector(axis, ota_y))))
+    switch_ports = labels_of(switch)
+    ota_ports = {name: (metal, axis + x, ota_y + y) for name, (metal, x, y) in labels_of(ota).items()}
+
+    bus_top = {"phi1": 139.5, "phi1b": 140.3, "vdd": 141.3, "vss": 142.7}
+    bus_bottom = min(ota_ports[net][2] for net in ("phi1", "phi1b", "vdd")) - 1.0
+    for side in ("p", "n"):
+        at = lambda x: mirrored(side, axis, x)
+        sign = 1 if side == "p" else -1
+
+        # buses down each side, joined over the input switches
+        for net, (offset, wide) in BUSES.items():
+            x = at(-offset)
+            bottom = bus_bottom if net != "vss" else min(bus_bottom, ota_ports["vss"][2] - 1.0)
+            drawing.wire("met3", [(x, bottom), (x, bus_top[net])], wide)
+        if side == "p":
+            for net, (offset, wide) in BUSES.items():
+                drawing.wire("met3", [(at(-offset), bus_top[net]), (mirrored("n", axis, -offset), bus_top[net])], wide)
+
+        def to_bus(net, x, y, metal="met2"):
+            bus = at(-BUSES[net][0])
+            drawing.wire(metal, [(x, y), (bus, y)], WIRE)
+            drawing.via(bus, y, metal, "met3")
+
+        # input switch ports
+        left = at(axis - 1.2 - width)
+        for net, port in (("vss", "vss"), ("phi1b", "phib"), ("vdd", "vdd"), ("phi1", "phi")):
+            to_bus(net, left, switch_y + switch_ports[port][2])
+        in_y = switch_y + switch_ports["in"][2]
+        drawing.wire("met1", [(left, in_y), (at(-3.0), in_y)], WIRE)
+        drawing.label("met1", "vinp" if side == "p" else "vinn", at(-2.8), in_y)
+        cs_x, cs_y = ends["cs_top_" + side]
+        out_y = switch_y + switch_ports["out"][2]
+        drawing.wire("met2", [(cs_x, cs_y), (cs_x, out_y), (at(axis - 1.2 - width + switch_ports["out"][1]), out_y)], WIRE)
+
+        # taps and the dummy plates
+        to_bus("vss", ends["plate_tap_" + side], -16.2)
+        to_bus("vdd", ends["fb_ntap_" + side], 101.8)
+        to_bus("vss", ends["fb_ptap_" + side], 101.2)
+        tie_x, tie_y = points["dummy"]
+        if side == "p":
+            drawing.via(tie_x, tie_y, "met2", "met3")
+            to_bus("vss", tie_x, tie_y)
+
+        # feedback switch gates out to the side
+        for x, y, net in zip(ends["fb_gates_" + side], (118.4, 119.0), ("fb1b", "fb0") if side == "p" else ("fb0b", "fb1")):
+            drawing.wire("met2", [(x, y), (at(-3.0), y)], WIRE)
+            drawing.label("met2", net, at(-2.8), y)
+
+        # summing node on down to the OTA's gates
+        sum_x = ends["sum_" + side]
+        drawing.wire("met4", [(sum_x, -4.0), (sum_x, ota_ports["inn" if side == "p" else "inp"][2])], 1.0)
+
+        # OTA outputs to the straps on met4, past the OTA's other spines
+        strap_x, strap_y = ends["strap_" + side]
+        metal, x, y = ota_ports["outp" if side == "p" else "outn"]
+        drawing.wire("met3", [(strap_x, strap_y), (strap_x, y)], 1.0)
+        drawing.via(strap_x, y, "met3", "met4")
+        drawing.via(x, y, "met3", "met4")
+        drawing.wire("met4", [(strap_x, y), (x, y)], 1.0)
+
+    # plate switch clocks and vcmi
+    track(drawing, -15.0, ends["phi2e_p"], ends["phi2e_n"])
+    track(drawing, -15.6, ends["phi1e_p"], ends["phi1e_n"])
+    drawing.wire("met3", [(ends["vcmi_p"], -2.0), (ends["vcmi_n"], -2.0)], 0.4)
+    drawing.label("met2", "phi2e", ends["phi2e_p"], -15.0)
+    drawing.label("met2", "phi1e", ends["phi1e_p"], -15.6)
+    drawing.label("met3", "vcmi", axis, -2.0)
+    for net, y in (("phi2eb", -17.0), ("phi1eb", -17.6)):
+        drawing.wire("met2", [(axis - 1.0, y), (axis + 1.0, y)], WIRE)
+        drawing.label("met2", net, axis, y)
+
+    # OTA ports: clocks and power to the buses, the rest labelled where the OTA has them
+    for net in ("phi1", "phi1b", "vdd"):
+        metal, x, y = ota_ports[net]
+        x = x - 0.2 if metal == "met2" else x
+        drawing.wire("met2", [(x, y), (mirrored("p", axis, -BUSES[net][0]), y)], WIRE)
+        drawing.via(-BUSES[net][0], y, "met2", "met3")
+    metal, x, y = ota_ports["vss"]
+    drawing.wire("met2", [(x, y), (mirrored("n", axis, -BUSES["vss"][0]), y)], WIRE)
+    drawing.via(mirrored("n", axis, -BUSES["vss"][0]), y, "met2", "met3")
+    for net in ("phi2", "phi2b", "vcm", "ibias"):
+        metal, x, y = ota_ports[net]
+        drawing.box(metal, x - 0.2, y - 0.13, x + 0.2, y + 0.13)
+        drawing.label(metal, net, x, y)
+
+    # ports on the core's own metal
+    units = points["units"]
+    drawing.label("met3", "v1p", units[0, 0][1].left - GAP / 2, units[0, 1][1].cy)
+    drawing.label("met3", "v1n", mirrored("n", axis, units[0, 0][1].left - GAP / 2), units[0, 1][1].cy)
+    for net in ("phi1", "phi1b", "vdd", "vss"):
+        drawing.label("met3", net, -BUSES[net][0], bus_top[net])
+    return drawing.cell
+
+
+CELLS = {"ovedsm_bootswitch": bootswitch, "ovedsm_ota1": ota1, "ovedsm_int1": core}
 
 
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
+    cells = {}
     for name, draw in CELLS.items():
-        cell = draw(layout)
+        cell = draw(layout, cells) if name == "ovedsm_int1" else draw(layout)
+        cells[name] = cell
         options = db.SaveLayoutOptions()
         options.add_cell(cell.cell_index())
         layout.write(os.path.join(OUTPUT, f"{name}.gds"), options)
