@@ -13,6 +13,7 @@ from . import MeasureError, environment, print_figures
 from .edges import crossings, sample
 from .loop import ron_ratio
 from .margin import phase_margin
+from .noise import figures as noise_figures, read_spectra
 from .settling import settle_time
 from .thd import thd_dbc
 from .waves import column, read_table
@@ -68,7 +69,19 @@ def switch(folder, vdd):
             "ron_min_ohm": resistances.min()}
 
 
-BENCHES = {"sampler": sampler, "settle": settle, "loops": loops, "switch": switch}
+def noise(folder, vdd):
+    frequencies, total, flicker = read_spectra(folder / "noise.txt")
+    path = folder / "noise_load.txt"
+    table = read_table(path)
+    beta = column(table, "beta", path)
+    cs1_pf = column(table, "cs1_pf", path)
+    if beta.size != 1 or cs1_pf.size != 1:
+        raise MeasureError(f"{path}: expected one row")
+    temperature = float(environment("SIGNOFF_TEMP"))
+    return noise_figures(frequencies, total, flicker, float(beta[0]), float(cs1_pf[0]) * 1e-12, temperature)
+
+
+BENCHES = {"sampler": sampler, "settle": settle, "loops": loops, "switch": switch, "noise": noise}
 
 
 def main(arguments):

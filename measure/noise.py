@@ -1,0 +1,110 @@
+"""Sampled and in-band noise of the first integrator's opamp from a .noise run (an estimate)."""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError
+
+BOLTZMANN = 1.380649e-23
+OSR = 256
+BAND_HZ = 24e3
+SAMPLED_FROM_HZ = 10e3
+# flicker below one bin of the 65536-sample SNDR record at 12.288 MHz lands in
+# the dc bins, which the SNDR leaves out
+FLICKER_FROM_HZ = 12.288e6 / 65536
+QUANTIZATION_V = 4.5e-6
+SIGNAL_RMS_V = 0.3536
+
+
+def read_spectra(path):
+    """Frequencies, total output density and summed flicker density (V^2/Hz) from wrdata of a noise plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    header = lines[0].split()
+    if header[0] != "frequency":
+        raise MeasureError(f"{path}: the first column is {header[0]!r}, not frequency")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+
+    columns = {}
+    for index, name in enumerate(header):
+        columns.setdefault(name, index)
+    if "onoise_spectrum" not in columns:
+        raise MeasureError(f"{path}: no onoise_spectrum column")
+    flicker_columns = [index for index, name in enumerate(header)
+                       if name.startswith("onoise") and name.endswith("1overf")]
+    if not flicker_columns:
+        raise MeasureError(f"{path}: no flicker parts (write the noise plot with ptspersum set)")
+
+    frequencies = data[:, 0]
+    total = data[:, columns["onoise_spectrum"]] ** 2
+    flicker = np.sum(data[:, flicker_columns] ** 2, axis=1)
+    if np.any(data[:, [columns["onoise_spectrum"]] + flicker_columns] < 0):
+        raise MeasureError(f"{path}: negative noise density")
+    return frequencies, total, flicker
+
+
+def band_power(frequencies, density, low, high):
+    """Integral of a density from low to high, taken as a power law between points."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequencies.shape != density.shape or frequencies.size < 2:
+        raise MeasureError("frequencies and density must be equal vectors of at least two points")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise MeasureError("frequencies must be positive and rise")
+    if np.any(density <= 0):
+        raise MeasureError("the density must be positive everywhere")
+    if not frequencies[0] <= low < high <= frequencies[-1]:
+        raise MeasureError(f"band {low:g} to {high:g} Hz lies outside the sweep "
+                           f"{frequencies[0]:g} to {frequencies[-1]:g} Hz")
+
+    inside = (frequencies > low) & (frequencies < high)
+    grid = np.concatenate(([low], frequencies[inside], [high]))
+    values = np.exp(np.interp(np.log(grid), np.log(frequencies), np.log(density)))
+    f0, f1 = grid[:-1], grid[1:]
+    s0, s1 = values[:-1], values[1:]
+    ratio = np.log(f1 / f0)
+    slope = np.log(s1 / s0) / ratio + 1
+    flat = np.abs(slope) < 1e-9
+    safe = np.where(flat, 1.0, slope)
+    pieces = np.where(flat, s0 * f0 * ratio, s0 * f0 * (np.exp(slope * ratio) - 1) / safe)
+    return float(pieces.sum())
+
+
+def figures(frequencies, total, flicker, beta, cs1, temperature_c):
+    """Input-referred in-band noise of the opamp and the corner's noise budget, in uV and dB."""
+    if not 0 < beta < 1:
+        raise MeasureError(f"feedback factor {beta:g} is not between 0 and 1")
+    if not 0.1e-12 < cs1 < 10e-12:
+        raise MeasureError(f"sampling capacitance {cs1:g} F is out of range")
+    if not -60 <= temperature_c <= 200:
+        raise MeasureError(f"temperature {temperature_c:g} C is out of range")
+
+    # the sampled noise is white over fs/2, so the band keeps 1/OSR of it
+    sampled = beta * np.sqrt(band_power(frequencies, total, SAMPLED_FROM_HZ, frequencies[-1]) / OSR)
+    in_band = beta * np.sqrt(band_power(frequencies, flicker, FLICKER_FROM_HZ, BAND_HZ))
+    opamp = np.hypot(sampled, in_band)
+    ktc = np.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) / (cs1 * OSR))
+    floor = np.sqrt(ktc ** 2 + opamp ** 2 + QUANTIZATION_V ** 2)
+    return {
+        "ota1_noise_uv": opamp * 1e6,
+        "ota1_thermal_uv": sampled * 1e6,
+        "ota1_flicker_uv": in_band * 1e6,
+        "ktc_uv": ktc * 1e6,
+        "snr_budget_db": 20 * np.log10(SIGNAL_RMS_V / floor),
+    }
