@@ -127,6 +127,12 @@ vg2n gate2n 0 0
 .tran 0.1n {tend}
 
 .control
+
+* the run starts with the cmfb control nodes at the tail mirrors' gates,
+* where they settle with the outputs at vcm
+op
+let hold_c = 3*v(xint1.xota.pt) - 2*v(vcm)
+alter vh1c dc = $&hold_c
 run
 set wr_singlescale
 set wr_vecnames
@@ -170,9 +176,9 @@ foreach ph phi1 phi2
   alter vfb0 dc = 0
   alter vfb0b dc = $&top
 
-  * holds from the clocked run, then a second pass that corrects each hold
-  * by the error it left, since junction leakage through 1 Gohm moves the
-  * held point by millivolts at 125 C
+  * holds from the clocked run, then two passes that correct each hold by
+  * the error it left, since junction and gate leakage through 1 Gohm moves
+  * the held point by millivolts at 125 C
   foreach lv 1 2
     let gate_p = {$clocked}.{$ph}_gate{$lv}p
     let gate_n = {$clocked}.{$ph}_gate{$lv}n
@@ -185,16 +191,18 @@ foreach ph phi1 phi2
     alter vh{$lv}n dc = $&hold_n
     alter vh{$lv}c dc = $&hold_c
   end
-  op
-  foreach lv 1 2
-    let error_p = v(v{$lv}p) - {$clocked}.{$ph}_out{$lv}p
-    let error_n = v(v{$lv}n) - {$clocked}.{$ph}_out{$lv}n
-    let hold_p = v(hold{$lv}p) + error_n - 2*(v(xint{$lv}.sump) - {$clocked}.{$ph}_sum{$lv}p)
-    let hold_n = v(hold{$lv}n) + error_p - 2*(v(xint{$lv}.sumn) - {$clocked}.{$ph}_sum{$lv}n)
-    let hold_c = v(hold{$lv}c) + error_p + error_n
-    alter vh{$lv}p dc = $&hold_p
-    alter vh{$lv}n dc = $&hold_n
-    alter vh{$lv}c dc = $&hold_c
+  foreach pass 1 2
+    op
+    foreach lv 1 2
+      let error_p = v(v{$lv}p) - {$clocked}.{$ph}_out{$lv}p
+      let error_n = v(v{$lv}n) - {$clocked}.{$ph}_out{$lv}n
+      let hold_p = v(hold{$lv}p) + error_n - 2*(v(xint{$lv}.sump) - {$clocked}.{$ph}_sum{$lv}p)
+      let hold_n = v(hold{$lv}n) + error_p - 2*(v(xint{$lv}.sumn) - {$clocked}.{$ph}_sum{$lv}n)
+      let hold_c = v(hold{$lv}c) + error_p + error_n
+      alter vh{$lv}p dc = $&hold_p
+      alter vh{$lv}n dc = $&hold_n
+      alter vh{$lv}c dc = $&hold_c
+    end
   end
   op
   let diff = vector(14)

@@ -89,6 +89,12 @@ vhc holdc 0 0.41
 .tran 0.1n {tend}
 
 .control
+
+* the run starts with the cmfb control node at the tail mirror's gate,
+* where it settles with the outputs at vcm
+op
+let hold_c = 3*v(xota.pt) - 2*v(vcm)
+alter vhc dc = $&hold_c
 run
 set clocked = {$curplot}
 

@@ -55,6 +55,39 @@ Held operating point pulled by leakage
    second pass that corrects the hold sources, so the held point agrees with the clocked run
    within 1.3 mV.
 
+OTA1 noise from its current sources
+   A .noise run of the first OTA1 on its integrator load gave 10.6 µV (tt) to 13.1 µV (ff_hot)
+   of sampled noise referred to the input and the band, and a further 19 to 21 µV of flicker in
+   the band. The current sources ran in weak inversion at l = 1 and carried more gm than the
+   input pair, and the bottom sources alone gave 94% of the flicker. OTA1 was redrawn with
+   bottom sources at l = 12 and vdsat 0.3 V, top sources at l = 3, a larger low-Vt pair,
+   1.9 pF across the outputs and 560 µA of tail. The estimate is now 4.5 µV at ff_hot.
+
+Folding pole from the bottom sources' gate-drain capacitance
+   With the folding nodes only 55 mV above the bottom sources' vdsat at ss_hot, the l = 12
+   devices showed 4.6 pF of gate-drain capacitance each, which put a pole near 85 MHz on the
+   folding nodes. The int1 margin fell to 68° and the step overshot by 1%. The folding nodes
+   now sit about 0.1 V above vdsat and the NMOS cascodes are 0.5 µm long.
+
+Common-mode control on large gates
+   Controlling part of the l = 12 bottom sources put several pF of gate on the CMFB control node
+   against 0.4 pF of cc, so the switched-capacitor loop corrected only a tenth of the error a
+   cycle. The CMFB now trims the tail, whose noise is common mode and whose devices are short,
+   and cs is refreshed against the tail mirror's gate.
+
+Slow bias nodes
+   About 95 pF of bottom-source gates on the 10 µA bias diode recovered from switching kicks
+   over microseconds. The loops bench's held point differed from its clocked run by 12 mV at tt,
+   and the modulator's start-up took 4.05 µs at tt because the outputs sat at the supply until
+   the gates charged. A 50 µA gate driver, a start-up follower that charges the gates while they
+   are low, and top sources shortened from l = 4 to l = 3 brought both back within their limits.
+
+PMOS cascodes in triode at the top of the swing
+   With the output at 1.1 V and 1.6 V supply at ss_hot, the first redesign's PMOS cascodes were
+   159 mV short of saturation. They were widened to vdsat 0.15 V, the top sources set to vdsat
+   0.26 V, and the cascode bias diode resized, which leaves at least 27 mV at both ends of the
+   0.8 ± 0.3 V swing at the four corners.
+
 Comparator
 ----------
 
@@ -77,6 +110,10 @@ Metastable latch in the loops bench's first operating point
    point is bistable, and the solver sat at the metastable one with bit and bitb near mid-rail.
    The bench now starts the latch at bit 1, as the phase sources do (.ic on bitb), and every
    operating point converges without the fallback at the four corners.
+
+Held point pulled by gate leakage of the larger input pair
+   At 125 °C the larger OTA1 input pair left the loops bench's held point 4.5 mV from the
+   clocked run after the two correcting passes. A third pass brings it under 1 mV.
 
 Wrong source name in the modulator deck
    The first modulator run ended after 7 minutes of simulation because the deck read the current

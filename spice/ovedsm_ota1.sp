@@ -3,27 +3,45 @@
 .subckt ovedsm_ota1 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b vdd vss
 
 * bias diode
-* 7.5/1: one finger of the bottom sources, also the cmfb reference
-Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* 14.4/12: one unit of the bottom sources at 10 uA, vdsat 0.3 V at 125 C
+Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=12 ad=4.18 as=4.18 pd=29.38 ps=29.38
 
 * bias branch sinks, 10 uA each
-Xsinkp pb ibias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
-Xsinkt pt ibias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
-Xsinkc pc ibias vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58
+Xsinkp pb ibias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=12 ad=4.18 as=4.18 pd=29.38 ps=29.38
+Xsinkt pt ibias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=12 ad=4.18 as=4.18 pd=29.38 ps=29.38
+Xsinkc pc ibias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=12 ad=4.18 as=4.18 pd=29.38 ps=29.38
 
 * pmos mirror diodes
-* 30/1: one finger of the top sources
-Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 10/1: one finger of the tail
+* 18.75/3 lvt: one unit of the top sources, vdsat 0.26 V at 125 C
+* a regular device would need about 1.45 V of vsg at ss_cold
+Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=3 ad=5.44 as=5.44 pd=38.08 ps=38.08
+* 10/1: one finger of the tail, whose noise is common mode
 Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* bottom gate driver, 50 uA
+* the bottom gates hold about 95 pF, which the 10 uA input alone would take
+* about 8 us to charge at power-up, so five units drive them
+Xboost nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=93.75 l=3 nf=5 ad=10.88 as=16.31 pd=76.16 ps=114.24
+Xdiodeb nb nb vss vss sky130_fd_pr__nfet_01v8 w=72 l=12 nf=5 ad=8.35 as=12.53 pd=58.76 ps=88.14
+
+* start-up aid
+* while nb is low the weak inverter holds su high and the follower charges
+* nb from vdd. Once nb nears its level su falls, and the follower stays off
+* by at least 0.6 V at every corner. The 0.42/20 pull-up draws well under
+* 1 uA.
+Xsuup su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsudn su nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsuf vdd su nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * cascode gate bias
-* 2/1 lvt: weak diode, top sources keep about 0.1 V over vdsat
-Xdiodec pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 30/1: 10 uA into the nmos cascode bias
-Xsourcen nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* 1.2/2: weak diode, folding nodes 0.25 to 0.35 V
-Xdioden nc nc vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 ps=2.98
+* 3.8/2 lvt: weak diode, top sources 50 mV over vdsat with the output at
+* 1.1 V and 1.6 V supply
+Xdiodec pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.8 l=2 ad=1.1 as=1.1 pd=8.18 ps=8.18
+* 18.75/3 lvt: 10 uA into the nmos cascode bias
+Xsourcen nc pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=3 ad=5.44 as=5.44 pd=38.08 ps=38.08
+* 1/2: weak diode, folding nodes 0.35 to 0.4 V, so the nmos cascodes stay
+* saturated down to 0.5 V out
+Xdioden nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate decoupling
 * 10/10 mos capacitors, about 0.85 pF: the weak diodes alone recover too
@@ -31,51 +49,69 @@ Xdioden nc nc vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.35 as=0.35 pd=2.98 
 Xdecn vss nc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Xdecp vdd pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tail, 240 uA
-* 240/1, 24 fingers: 0.3 V over vdsat at ss_cold and 1.6 V
-Xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=24 ad=69.6 as=69.6 pd=262 ps=262
+* tail, 560 uA
+* 440/1 from the mirror and 120/1 under cmfb control, which trims the tail
+* and so the current into both folding nodes
+Xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8 w=440 l=1 nf=44 ad=63.8 as=66.7 pd=452.76 ps=473.34
+Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
 
 * input pair, body on the common source
 * lvt because a regular device needs 1.25 V of vsg at ss_cold, more than
 * vdd leaves above vcmi
-* 140/0.7 lvt, 98 um^2: flicker share, gm 1.1 mS at ss_hot
-Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.7 nf=14 ad=40.6 as=40.6 pd=166 ps=166
-Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=140 l=0.7 nf=14 ad=40.6 as=40.6 pd=166 ps=166
+* 560/1.2 lvt, 672 um^2: flicker near 0.9 uV in band each, gm/id about 10
+* at 125 C
+Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=1.2 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7
+Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=1.2 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7
 
-* bottom sources, 240 uA a side
-* 108.5/1 fixed and 75/1 under cmfb control
-* the fixed part is 3% wider than 14 diode fingers, which centers the output
-* common mode over the corners
-Xfixp foldp ibias vss vss sky130_fd_pr__nfet_01v8 w=108.5 l=1 nf=14 ad=31.5 as=31.5 pd=132 ps=132
-Xfixn foldn ibias vss vss sky130_fd_pr__nfet_01v8 w=108.5 l=1 nf=14 ad=31.5 as=31.5 pd=132 ps=132
-Xctlp foldp ctrlg vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=10 ad=21.8 as=21.8 pd=93 ps=93
-Xctln foldn ctrlg vss vss sky130_fd_pr__nfet_01v8 w=75 l=1 nf=10 ad=21.8 as=21.8 pd=93 ps=93
+* bottom sources, 480 uA a side
+* 691.2/12, 48 units: the largest noise source, so gm/id is held near 6 by
+* the 0.3 V vdsat that the headroom allows, and l = 12 because their
+* flicker current goes as the current over l squared
+Xfixp foldp nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=48 ad=100.22 as=104.4 pd=705.12 ps=734.5
+Xfixn foldn nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=48 ad=100.22 as=104.4 pd=705.12 ps=734.5
 
 * nmos cascodes
-* 80/1: gm*ro near 150 at ss_hot
-Xcasnp outp nc foldp vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=100 ps=100
-Xcasnn outn nc foldn vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=100 ps=100
+* 260/0.5: vdsat 0.09 V, and short to keep the folding-node pole well above
+* the loop's crossover
+Xcasnp outp nc foldp vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
+Xcasnn outn nc foldn vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
 
 * pmos cascodes
-* 200/1 lvt: regular devices leave no gate bias room at ss_cold
-Xcaspp outp pc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=246 ps=246
-Xcaspn outn pc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=10 ad=58 as=58 pd=246 ps=246
+* 560/1 lvt: vdsat 0.15 V at 125 C, so the output reaches 1.1 V at 1.6 V
+Xcaspp outp pc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=560 l=1 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7
+Xcaspn outn pc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=560 l=1 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7
 
-* top sources, 120 uA a side
-* the bottom sources then carry the whole tail, so no cascode turns off
-* while slewing
-* 360/1: vdsat 0.13 V at ss_hot for the 1.1 V output
-Xtopp srcp pb vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=12 ad=104 as=104 pd=424 ps=424
-Xtopn srcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=1 nf=12 ad=104 as=104 pd=424 ps=424
+* top sources, 200 uA a side
+* 375/3 lvt, 20 units: l = 3 keeps their flicker small and lets pb settle
+* within the start-up time
+* at 0.36 of the tail the nmos cascode on the side that takes the whole
+* tail turns off for a few ns while slewing, which the settling runs
+* include. In return the bottom sources carry 15% less current and noise.
+Xtopp srcp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=375 l=3 nf=20 ad=54.38 as=59.81 pd=380.8 ps=418.88
+Xtopn srcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=375 l=3 nf=20 ad=54.38 as=59.81 pd=380.8 ps=418.88
+
+* output load
+* about 1.9 pF across the outputs narrows the noise bandwidth as far as the
+* settling time at ss_hot allows. The units face both ways so that their
+* bottom plates load both outputs alike.
+Xcdp1 outp outn sky130_fd_pr__cap_mim_m3_1 w=15.49 l=15.49
+Xcdp2 outp outn sky130_fd_pr__cap_mim_m3_1 w=15.49 l=15.49
+Xcdn1 outn outp sky130_fd_pr__cap_mim_m3_1 w=15.49 l=15.49
+Xcdn2 outn outp sky130_fd_pr__cap_mim_m3_1 w=15.49 l=15.49
 
 * switched-capacitor common-mode feedback
 * cc from each output to the control node, cs refreshed between vcm and the
-* bias diode's gate in phi2 and laid across cc in phi1
-* 0.2 pF each: switch charge stays under 2 mV of output common mode
+* tail mirror's gate in phi2 and laid across cc in phi1
+* cc 0.4 pF and cs 0.2 pF a side: the loop corrects a fifth of the
+* common-mode error each cycle, and switch charge stays under 2 mV
 Xccp1 ctrl outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xccp2 ctrl outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xccp3 ctrl outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xccp4 ctrl outp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xccn1 ctrl outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xccn2 ctrl outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xccn3 ctrl outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+Xccn4 ctrl outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xcsp1 csip csop sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xcsp2 csip csop sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xcsn1 csin cson sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -96,10 +132,10 @@ Xrfopn vcm phi2 csop vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.
 Xrfopp vcm phi2b csop vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xrfonn vcm phi2 cson vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xrfonp vcm phi2b cson vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xrfbpn ibias phi2 csip vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xrfbpp ibias phi2b csip vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xrfbnn ibias phi2 csin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xrfbnp ibias phi2b csin vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xrfbpn pt phi2 csip vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrfbpp pt phi2b csip vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xrfbnn pt phi2 csin vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrfbnp pt phi2b csin vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * wiring, estimates
 * the gate line keeps its own net behind the wire resistance, where the loop
