@@ -71,10 +71,10 @@ Xfixp foldp nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=48 ad=100.22 as=1
 Xfixn foldn nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=48 ad=100.22 as=104.4 pd=705.12 ps=734.5
 
 * nmos cascodes
-* 260/0.5: vdsat 0.09 V, and short to keep the folding-node pole well above
-* the loop's crossover
-Xcasnp outp nc foldp vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
-Xcasnn outn nc foldn vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=26 ad=37.7 as=40.6 pd=267.54 ps=288.12
+* 364/0.7: vdsat 0.1 V, and short enough to keep the folding-node pole well
+* above the loop's crossover
+Xcasnp outp nc foldp vss sky130_fd_pr__nfet_01v8 w=364 l=0.7 nf=26 ad=52.78 as=56.84 pd=371.54 ps=400.12
+Xcasnn outn nc foldn vss sky130_fd_pr__nfet_01v8 w=364 l=0.7 nf=26 ad=52.78 as=56.84 pd=371.54 ps=400.12
 
 * pmos cascodes
 * 560/1 lvt: vdsat 0.15 V at 125 C, so the output reaches 1.1 V at 1.6 V
