@@ -67,7 +67,7 @@ Folding pole from the bottom sources' gate-drain capacitance
    With the folding nodes only 55 mV above the bottom sources' vdsat at ss_hot, the l = 12
    devices showed 4.6 pF of gate-drain capacitance each, which put a pole near 85 MHz on the
    folding nodes. The int1 margin fell to 68° and the step overshot by 1%. The folding nodes
-   now sit about 0.1 V above vdsat and the NMOS cascodes are 0.5 µm long.
+   now sit about 0.1 V above vdsat and the NMOS cascodes are 0.7 µm long.
 
 Common-mode control on large gates
    Controlling part of the l = 12 bottom sources put several pF of gate on the CMFB control node
