@@ -25,7 +25,8 @@ LEVELS = ["spice/ovedsm_int1.sp", "spice/ovedsm_int2.sp", "spice/ovedsm_modulato
 CLOCK_HZ = 12.288e6
 PERIOD = 1 / CLOCK_HZ
 RAMP = 1e-6
-WINDOW_START = 3e-6
+# the window opens after the longest start-up the startup row allows, and then some
+WINDOW_START = 4.5e-6
 WINDOW_CYCLES = 256
 EDGE = 200e-12
 A1 = 0.2
