@@ -38,15 +38,16 @@ CROSSING_BENCHES := switch sampler ota1 settle loops comparator clocks
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner).$(bench).log))
 
 crossings: $(CROSSING_RUNS)
-	@grep -h "^row" $(CROSSING_RUNS)
+	@grep -h -v "^Not a sign-off" $(CROSSING_RUNS)
 	@! grep -l "^row .*\(missed\|not measured\)" $(CROSSING_RUNS)
 
-# a run that misses a row still leaves its log; one that prints no row failed
+# a run that misses a row still leaves its log; one that prints no figures failed
 build/crossings/%.log: layout $(PACKAGES)
 	@mkdir -p $(dir $@)
 	signoff sim runs/crossings.toml $(word 2,$(subst ., ,$*)) --corner $(word 1,$(subst ., ,$*)) \
 	  --samples 0 --out build/crossings/$* > $@.part 2>&1; \
-	  if grep -q "^row" $@.part; then mv $@.part $@; else cat $@.part; exit 1; fi
+	  if grep -q "^$(word 2,$(subst ., ,$*)) $(word 1,$(subst ., ,$*))[ :]" $@.part; then \
+	  mv $@.part $@; else cat $@.part; exit 1; fi
 
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

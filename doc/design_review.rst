@@ -130,6 +130,19 @@ Review of the first cut
      - Severity
      - Fix
      - Covered by
+   * - F1
+     - OTA1 noise. On the held phi2 integrator load the first cut gave 10.6 to 13.1 µV of
+       sampled thermal noise in band and 17.5 to 21.0 µV of in-band flicker, most of it from
+       the bottom current sources, against 6.7 to 9.9 µV of kT/C. The budgeted SNR was 82.3 to
+       84.5 dB.
+     - serious
+     - OTA1 redesigned with its current sources at low gm/Id (bottom sources at l = 12, top
+       sources at l = 3), a 560/1.2 low-Vt input pair, 1.9 pF across the outputs to hold the
+       noise bandwidth near what settling needs, and the CMFB moved to a share of the tail. The
+       noise bench prints OTA1's in-band noise and the corner's budget, each a .noise estimate.
+       Cs1 stays at 1 pF.
+     - Own rows ``ota1_noise`` (at most 5 µV) and ``noise_budget`` (at least 89 dB) at every
+       corner, with ``noise_operating_point``. ``sndr`` when the model lands.
    * - F2
      - At exactly +0.5 of full scale the loop runs near short limit cycles. The bitstream mean
        is exactly 0.5 and V1 ends where it started, so the estimate does not depend on a1 and
@@ -142,12 +155,43 @@ Review of the first cut
      - ``conversion_typ`` and ``conversion`` at 0.4725, and own rows on the fitted
        ``int1_a3`` (0.19 to 0.21), ``int1_leak`` and ``int1_residual`` (at most 0.005) at
        every corner.
+   * - F3
+     - The cells to be drawn held estimated wire capacitors, two loop-break resistors and an
+       n+ to p-well diode, none of which LVS can match, and no p-well to deep n-well junction.
+     - serious
+     - Drawn cells hold kit devices only. The loops close inside the drawn cells, so the two
+       output straps and OTA1's control line are drawn as kit metal resistors
+       (res_generic_m3 and res_generic_m1), which LVS matches and the loops bench breaks
+       across. The estimates and the switches' p-well to deep n-well junctions
+       (sky130_fd_pr__model__parasitic__diode_pw2dn at the drawn 22.25 µm² and 18.94 µm) sit in
+       spice/ovedsm_int1_loads.sp and the benches, by hierarchical node name. The kit's
+       junction has a series resistance near 1e-11 Ω, so each deck zeroes it with altermod.
+     - ``lvs`` of the drawn cells, and every bench of the switch and the integrators.
+   * - F4
+     - The switch's p-well follows the input while the plate still holds a reference, so a
+       junction can forward-bias, and the boosted gate puts more than vdd across some devices.
+     - minor
+     - The well now follows the boost capacitor's bottom plate instead of the input, which
+       keeps the forward bias near 0.2 V on the drawn switch. The sampler bench prints the
+       peak forward bias and the largest voltage across any device of the switch.
+     - Own rows ``switch_well_forward`` (at most 0.3 V) and ``switch_device_stress_*`` (vdd
+       plus 0.1 V). The stress rows are not met (about 2.0 V) and are listed in
+       ``signoff/pending`` with their reason.
+   * - F5
+     - OTA1's untrimmed offset, about 1.9 mV sigma by hand, would fail 8 fixed seeds at 0.005
+       of full scale about one time in fourteen.
+     - serious
+     - The redesign of F1 lengthens the current sources and enlarges the pair. The offset
+       bench prints OTA1's input-referred offset for each mismatch sample.
+     - Own row ``ota1_offset_sigma`` (at most 1.2 mV over 30 samples at tt), and
+       ``conversion_mismatch`` (8 samples of the modulator at tt).
    * - F6
      - One modulator run took 398 s of CPU. The deck capped the step at 0.25 ns, about 410
        steps a cycle, and opened the window at 5 µs although start-up ends by 1.32 µs.
      - serious
      - The deck has no cap below 2 ns and relies on the clock's PWL corners as breakpoints,
-       solves with KLU, and opens the window at 3 µs. It fails when start-up ends less than
+       solves with KLU, and opens the window at 4.5 µs, after the longest start-up the
+       ``startup`` row allows. It fails when start-up ends less than
        0.5 µs before the window.
      - The README's run time, and the comparison under Runs below.
    * - F7
@@ -159,6 +203,11 @@ Review of the first cut
        ends in a 4/8 inverter.
      - ``clock_gap``, ``clock_skew`` and ``clock_feedback_gap`` at every corner, and the
        modulator's ``startup``, ``conversion`` and ``power``.
+   * - F8
+     - The datasheet quoted OTA2's current and gain from runs that no bench repeats.
+     - minor
+     - Those figures are dropped from the datasheet.
+     - The datasheet.
 
 Runs
 ----
@@ -182,6 +231,24 @@ Runs outside CI that a finding asks for are recorded here with the command that 
      - ``signoff sim signoff/ovedsm.toml modulator --corner tt``, and ``bash .ci/run`` in a clean
        clone
      - 398 s of CPU for the modulator run, and the CI wall time recorded in the README.
+   * - F1
+     - ``signoff sim signoff/ovedsm.toml noise --corner CORNER`` at tt, ss_cold, ss_hot and
+       ff_hot, on the first cut and on the redesign
+     - In-band OTA1 noise (thermal, flicker, total, µV) fell from 10.57, 19.30, 22.01 to 3.42,
+       1.83, 3.88 at tt, from 8.52, 17.49, 19.46 to 2.88, 1.70, 3.35 at ss_cold, from 11.60,
+       19.83, 22.97 to 3.77, 1.92, 4.23 at ss_hot and from 13.08, 20.96, 24.71 to 4.14, 1.91,
+       4.56 at ff_hot. The budgeted SNR rose from 83.4, 84.5, 83.0 and 82.3 dB to 91.0, 92.2,
+       90.4 and 89.6 dB. These are .noise estimates on the schematic. With phi1 held instead
+       of phi2 the first cut gives 211 µV at the output and 10.1 µV at the input, the figure
+       of the finding, which left out flicker.
+   * - F1, R1
+     - ``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49``, and the same
+       with ``duty=0.51``, on the redesigned OTA1
+     - 25.74 ns at both (schematic).
+   * - F5
+     - ``signoff sim signoff/ovedsm.toml offset --corner tt --samples 30``
+     - OTA1's offset sigma is 0.54 mV over 30 samples, from −0.90 to +1.45 mV, against
+       1.41 mV for the first cut (schematic).
    * - F2
      - The loop's difference equations (a1 = a3 = 0.2, a2 = 0.5, a4 = 0.2, delaying
        integrators) from rest, over 256-cycle windows opening anywhere from cycle 30 to 300
