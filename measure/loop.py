@@ -74,6 +74,14 @@ def startup_time(times, common_modes, target, tolerance):
     return times[last_outside + 1] if last_outside >= 0 else times[0]
 
 
+def worst_deviation(values, target):
+    """The value farthest from target, less target, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to compare with the target")
+    return values[np.argmax(np.abs(values - target))] - target
+
+
 def average_power(times, volts, amperes, start, stop):
     """Mean of volts times amperes over [start, stop], by the trapezoid rule."""
     times = np.asarray(times, dtype=float)

@@ -16,7 +16,7 @@ import numpy as np
 from . import MeasureError, environment, print_figures
 from .edges import crossings, sample
 from .loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, repeat_period,
-                   startup_time)
+                   startup_time, worst_deviation)
 from .waves import column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,11 +216,21 @@ def figures(table, vdd, path, input_fs=INPUT_FS):
     ends = ends[ends < times[-1]]
     cm1 = sample(times, (column(table, "v1p", path) + column(table, "v1n", path)) / 2, ends)
     cm2 = sample(times, (column(table, "v2p", path) + column(table, "v2n", path)) / 2, ends)
-    startup = startup_time(ends, [cm1, cm2], VCM, CM_TOLERANCE)
-    if startup > WINDOW_START - SETTLED_LEAD:
-        raise MeasureError(f"{path}: start-up ends at {startup * 1e6:.3g} us, too close to the window "
-                           f"at {WINDOW_START * 1e6:.3g} us")
-    result["startup_us"] = startup * 1e6
+    # A mismatch sample can hold a common mode off vcm by more than the start-up
+    # tolerance for good. The conversion is differential and still measured then,
+    # but start-up is left unprinted, so that its row fails wherever it is judged.
+    try:
+        startup = startup_time(ends, [cm1, cm2], VCM, CM_TOLERANCE)
+    except MeasureError as error:
+        print(f"measure.modulator: {path}: {error}, so startup_us is not printed", file=sys.stderr)
+    else:
+        if startup > WINDOW_START - SETTLED_LEAD:
+            raise MeasureError(f"{path}: start-up ends at {startup * 1e6:.3g} us, too close to the "
+                               f"window at {WINDOW_START * 1e6:.3g} us")
+        result["startup_us"] = startup * 1e6
+    settled = ends >= window[0]
+    result["cm1_offset_mv"] = 1e3 * (worst_deviation(cm1[settled], VCM))
+    result["cm2_offset_mv"] = 1e3 * (worst_deviation(cm2[settled], VCM))
 
     pins = column(table, "p_pins", path) + column(table, "p_bias", path)
     result["power_mw"] = average_power(times, pins, np.ones_like(pins), window[0], window[-1]) * 1e3

@@ -4,7 +4,7 @@ import pytest
 from measure import MeasureError
 from measure.edges import crossings, peak_after, sample
 from measure.loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, repeat_period,
-                          ron_ratio, startup_time)
+                          ron_ratio, startup_time, worst_deviation)
 from measure.margin import phase_margin, unity_frequency
 from measure.settling import settle_time
 from measure.thd import harmonic_amplitudes, thd_dbc
@@ -255,3 +255,14 @@ def test_average_power_over_a_window():
     assert average_power(times, watts, np.ones_like(times), 0.6e-6, 0.9e-6) == pytest.approx(1e-3)
     with pytest.raises(MeasureError):
         average_power(times, watts, np.ones_like(times), 0.6e-6, 2e-6)
+
+
+def test_worst_deviation_keeps_the_sign_of_the_farthest_value():
+    assert worst_deviation([0.79, 0.83, 0.81], 0.8) == pytest.approx(0.03)
+    assert worst_deviation([0.81, 0.76, 0.82], 0.8) == pytest.approx(-0.04)
+    assert worst_deviation([0.76, 0.81, 0.82], 0.8) == pytest.approx(-0.04)
+
+
+def test_worst_deviation_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        worst_deviation([], 0.8)
