@@ -436,27 +436,44 @@ def bootswitch(layout):
 TRACK = 0.6
 
 
+def options_of(group):
+    """A group is a list of nets, or a dict with the list under nets and its own width, length, pads, lvt or gap."""
+    if isinstance(group, dict):
+        return group["nets"], group
+    return group, {}
+
+
 def islands(drawing, x, y, width, groups, kind="n", length=1.0, pads="top", gap=0.5):
     """Diffusion islands left to right from x; each group alternates strip and gate nets.
 
-    Returns the strips and the gate pads as (net, box) pairs, and the right end.
+    Returns the strips, the gate pads as (net, box, side) triples, and the right end.
     """
     strips, gates = [], []
     for group in groups:
+        group, options = options_of(group)
+        x += options.get("gap", 0.0)
         nets, gate_nets = group[0::2], group[1::2]
-        row = mos(drawing, x, y, width, gate_nets, kind=kind, length=length, pads=[pads] * len(gate_nets))
+        side = options.get("pads", pads)
+        row = mos(drawing, x, y, options.get("width", width), gate_nets, kind=kind,
+                  length=options.get("length", length), pads=[side] * len(gate_nets))
+        if options.get("lvt"):
+            drawing.box("lvtn", row["diff"].left - 0.3, y - 0.6, row["diff"].right + 0.3, row["diff"].top + 0.6)
         strips += list(zip(nets, row["strips"]))
         seen = set()
         for net, pad in zip(gate_nets, row["gates"]):
             if id(pad) not in seen:
                 seen.add(id(pad))
-                gates.append((net, pad))
+                gates.append((net, pad, side))
         x = row["diff"].right + gap
     return strips, gates, x - gap
 
 
 def extent(groups, length=1.0, gap=0.5):
-    total = sum((len(group) // 2 + 1) * STRIP + len(group) // 2 * length for group in groups)
+    total = 0.0
+    for group in groups:
+        group, options = options_of(group)
+        count = len(group) // 2
+        total += (count + 1) * STRIP + count * options.get("length", length) + options.get("gap", 0.0)
     return total + gap * (len(groups) - 1)
 
 
@@ -538,7 +555,8 @@ class Rows:
     def row(self, groups, width, kind="n", length=1.0, pads="top", above=(), below=(), lvt=False,
             well="vss", gap=0.5, joined=None):
         drawing = self.drawing
-        start = {"top": 1.6 if pads == "top" else 1.2, "bottom": 1.6 if pads == "bottom" else 1.2}
+        sides = {pads} | {options_of(group)[1].get("pads", pads) for group in groups}
+        start = {"top": 1.6 if "top" in sides else 1.2, "bottom": 1.6 if "bottom" in sides else 1.2}
         top = self.y - (start["top"] + TRACK * (len(above) - 1) + 0.6 if above else 1.4)
         if joined:
             top = min(joined.values()) - start["top"]
@@ -551,8 +569,8 @@ class Rows:
 
         # taps: a strip at each end, joined to strips along both sides
         tap_kind = "p" if kind == "n" else "n"
-        high = top + (0.8 if pads == "top" else 0.4)
-        low = bottom - (0.8 if pads == "bottom" else 0.4)
+        high = top + (0.8 if "top" in sides else 0.4)
+        low = bottom - (0.8 if "bottom" in sides else 0.4)
         for side_x in (x - 0.75, right + 0.75):
             strips.append((well, tap(drawing, Box(side_x - 0.205, low, side_x + 0.205, high + 0.41), tap_kind)))
             drawing.box("li", side_x - 0.085, low - 0.29, side_x + 0.085, high + 0.29)
@@ -564,7 +582,8 @@ class Rows:
 
         self.wiring.strips([(n, b) for n, b in strips if n in up], up)
         self.wiring.strips([(n, b) for n, b in strips if n not in up], down)
-        self.wiring.gates(gates, up if pads == "top" else down)
+        self.wiring.gates([(n, b) for n, b, side in gates if side == "top"], up)
+        self.wiring.gates([(n, b) for n, b, side in gates if side == "bottom"], down)
         if kind == "p":
             drawing.box("nwell", x - 1.4, low - 0.8, right + 1.4, high + 0.8)
         if lvt:
@@ -575,31 +594,37 @@ class Rows:
                 "strips": strips, "gates": gates}
 
 
-SPINES = {"foldp": -23.0, "srcp": -23.9, "outp": -24.8, "tail": -25.7, "pt": -26.6, "ibias": -27.5, "vdd": -28.4,
-          "foldn": 23.0, "srcn": 23.9, "outn": 24.8, "nc": 25.7, "pc": 26.6, "pb": 27.5, "ctrlg": 28.4, "vss": 29.3}
+SPINE_START = 65.0
+SPINE_PITCH = 0.9
+# innermost first: the output spines take the capacitor plates' met3 from the inside
+SPINE_ORDER = {-1: ["outp", "foldp", "srcp", "tail", "pt", "ibias", "su", "vdd"],
+               1: ["outn", "foldn", "srcn", "nc", "pc", "pb", "nb", "ctrlg", "vss"]}
+SPINES = {net: sign * (SPINE_START + SPINE_PITCH * i) for sign, nets in SPINE_ORDER.items() for i, net in enumerate(nets)}
+EDGE = -(SPINE_START + SPINE_PITCH * len(SPINE_ORDER[-1]))
 CMFB_UNIT = 6.92
+LOAD_UNIT = 15.49
 
 
 def ota1(layout):
-    """ovedsm_ota1: input pair at the top, nmos and pmos rows below it, cmfb at the bottom."""
+    """ovedsm_ota1: input pair at the top, pmos then nmos rows below it, cmfb and bottom sources at the bottom."""
     drawing = Drawing(layout, "ovedsm_ota1")
     wiring = Wiring(drawing)
     rows = Rows(drawing, wiring, 0.0)
 
     # input pair, a common-centroid quad: each row's halves share the middle
-    # tail strip, and its ends are dummies on the drains
-    def pair(left_drain, left_gate, right_drain, right_gate):
-        group = [left_drain] * 3
-        for i in range(7):
-            group += [left_gate, "tail" if i % 2 == 0 else left_drain]
-        for i in range(7):
+    # tail strip, and its ends are dummies on the tail
+    def pair(left_drain, left_gate, right_drain, right_gate, fingers=14):
+        group = ["tail"] * 3
+        for i in range(fingers):
+            group += [left_gate, left_drain if i % 2 == 0 else "tail"]
+        for i in range(fingers):
             group += [right_gate, right_drain if i % 2 == 0 else "tail"]
-        return [group + [right_drain] * 2]
+        return [group + ["tail"] * 2]
 
     pair_tracks = ["foldp", "foldn", "tail", "inn", "inp"]
-    upper = rows.row(pair("foldp", "inn", "foldn", "inp"), 10, "p", 0.7, above=pair_tracks, lvt=True, well="tail")
+    upper = rows.row(pair("foldp", "inn", "foldn", "inp"), 20, "p", 1.2, above=pair_tracks, lvt=True, well="tail")
     rows.y -= 1.0
-    lower = rows.row(pair("foldn", "inp", "foldp", "inn"), 10, "p", 0.7, above=pair_tracks, lvt=True, well="tail")
+    lower = rows.row(pair("foldn", "inp", "foldp", "inn"), 20, "p", 1.2, above=pair_tracks, lvt=True, well="tail")
     drawing.box("nwell", lower["left"] - 1.4, lower["bottom"], lower["right"] + 1.4, upper["top"])
 
     # the summing nodes come down on met4 to both rows' gate tracks
@@ -610,122 +635,140 @@ def ota1(layout):
         drawing.wire("met4", [(x, lower["above"][net]), (x, upper["above"]["inp"] + 1.0)], 1.0)
         drawing.label("met4", net, x, upper["above"]["inp"] + 0.5)
 
-    # tail with its diode at the right end
+    # tail, its cmfb part in the middle and its mirror diode at the right end
+    def tail_fingers(gate, count):
+        return [item for i in range(count) for item in (gate, "tail" if i % 2 == 0 else "vdd")]
+
+    # beside it the pmos cascode bias diode and its decoupling, and the start-up aid's pull-up
+    group = ["vdd"] * 3 + tail_fingers("pt", 22) + tail_fingers("ctrlg", 12) + tail_fingers("pt", 22) + ["pt"] * 4
+    aside = [{"nets": ["vdd", "pc", "vdd"], "length": 10, "lvt": True, "gap": 0.5},
+             {"nets": ["vdd", "pc", "pc"], "width": 3.8, "length": 2, "lvt": True},
+             {"nets": ["su", "vss", "vdd"], "width": 0.42, "length": 20, "gap": 1.5}]
     rows.y -= 2.0
-    group = ["vdd"] * 3
-    for i in range(24):
-        group += ["pt", "tail" if i % 2 == 0 else "vdd"]
-    rows.row([group + ["pt"] * 4], 10, "p", pads="bottom", above=["tail"], below=["pt", "vdd"], well="vdd")
+    rows.row([group] + aside, 10, "p", pads="bottom", above=["tail"], below=["pt", "ctrlg", "vdd", "pc", "su", "vss"],
+             well="vdd")
 
-    # nmos sources: the fixed part, then the part under cmfb control with the bias branch sinks at its ends
-    rows.y -= 1.0
-    rows.row([shared_source("vss", "ibias", interleaved("ABBAABBAABBAAB", "foldp", "foldn"))], 7.75,
-             above=["foldp", "foldn", "ibias", "vss"])
-    control = shared_source("vss", "ctrlg", interleaved("ABBAABBAAB", "foldp", "foldn"))
-    sinks_left = ["pt", "pt", "pt", "ibias", "vss", "ibias", "pc", "pc", "pc"]
-    sinks_right = ["pb", "pb", "pb", "ibias", "vss", "ibias", "ibias", "ibias", "ibias"]
-    rows.row([sinks_left, control, sinks_right], 7.5,
-             above=["foldp", "foldn", "ctrlg", "ibias", "pt", "pc", "pb", "vss"])
-
-    # cascodes, one island a unit since the two sides' sources differ
-    rows.y -= 1.0
-    rows.row(own_islands("nc", interleaved("ABBAABBA", ("foldp", "outp"), ("foldn", "outn"))), 10,
-             above=["foldp", "foldn", "nc", "vss"], below=["outp", "outn"])
-    rows.y -= 1.0
-    rows.row(own_islands("pc", interleaved("ABBAABBAAB", ("srcp", "outp"), ("srcn", "outn"))), 20, "p",
-             pads="bottom", above=["outp", "outn"], below=["pc", "srcp", "srcn", "vdd"], lvt=True, well="vdd")
-
-    # top sources, the mirror diode at the left end and the nmos cascode bias source at the right
-    # drawn as two rows of 15 um fingers, since a 30 um finger's middle lies
-    # more than 15 um from any tap
-    group = ["pb"] * 4 + shared_source("vdd", "pb", interleaved("ABBAABBAABBA", "srcp", "srcn"))[2:-2]
-    group += ["pb", "nc", "nc", "nc"]
-    for half in range(2):
+    # top sources, the bias diode, the nmos cascode bias source and the bottom gate driver
+    first = shared_source("vdd", "pb", interleaved("ABBAABBAAB", "srcp", "srcn"))
+    second = shared_source("vdd", "pb", interleaved("BAABBAABBA", "srcp", "srcn"))
+    bias = ["pb", "pb", "vdd", "pb", "nc"]
+    boost = ["vdd"] + [item for i in range(5) for item in ("pb", "nb" if i % 2 == 0 else "vdd")]
+    for groups in ([first], [second, bias, boost]):
         rows.y -= 1.0
-        rows.row([group], 15, "p", above=["srcp", "srcn", "pb", "vdd", "nc"], well="vdd")
+        rows.row(groups, 18.75, "p", 3.0, above=["srcp", "srcn", "pb", "vdd", "nc", "nb"], lvt=True, well="vdd")
+
+    # pmos cascodes, one island a unit since the two sides' sources differ
+    rows.y -= 1.0
+    rows.row(own_islands("pc", interleaved("ABBA" * 7, ("srcp", "outp"), ("srcn", "outn"))), 20, "p",
+             above=["srcp", "srcn", "pc", "vdd"], below=["outp", "outn"], lvt=True, well="vdd")
+
+    # nmos cascodes, and beside them the nmos cascode bias diode and its
+    # decoupling and the start-up aid; the follower's gate is contacted below,
+    # clear of its short channel's strips
+    aside = [{"nets": ["vss", "nc", "vss"], "width": 10, "length": 10, "gap": 0.5},
+             {"nets": ["vss", "nc", "nc"], "width": 1, "length": 2},
+             {"nets": ["su", "nb", "vss"], "width": 0.42, "length": 4, "pads": "top"},
+             {"nets": ["nb", "su", "vdd"], "width": 4, "length": 0.5}]
+    rows.y -= 1.0
+    rows.row(own_islands("nc", interleaved(("ABBA" * 7)[:26], ("foldp", "outp"), ("foldn", "outn"))) + aside, 14,
+             length=0.7, pads="bottom", above=["outp", "outn", "nb", "vdd"], below=["foldp", "foldn", "nc", "vss", "su"])
 
     # cmfb switches: nmos over pmos, the same islands in both rows, so the strips
     # of one x meet on one track between them
     def switches(first, second):
         return [["vcm", second, "csop", first, "outp"],
-                ["ibias", second, "csip", first, "ctrl", first, "csin", second, "ibias"],
+                ["pt", second, "csip", first, "ctrl", first, "csin", second, "pt"],
                 ["outn", first, "cson", second, "vcm"]]
 
-    band = ["vcm", "csop", "outp", "ibias", "csip", "ctrl", "csin", "outn", "cson"]
+    band = ["vcm", "csop", "outp", "pt", "csip", "ctrl", "csin", "outn", "cson"]
     rows.y -= 1.0
     nmos = rows.row(switches("phi1", "phi2"), 0.42, length=0.35, above=["vss", "phi1", "phi2"], below=band,
                     lvt=True, gap=3.0)
     pmos = rows.row(switches("phi1b", "phi2b"), 0.84, "p", length=0.35, pads="bottom", below=["vdd", "phi1b", "phi2b"],
                     lvt=True, well="vdd", gap=3.0, joined=nmos["below"])
-    edge = -31.0
     for placed, side in ((nmos, "above"), (pmos, "below"), (nmos, "below")):
         for net, y in placed[side].items():
             if net.startswith("phi") or net == "vcm":
-                wiring.add(net, y, edge)
-                drawing.label("met2", net, edge + 0.2, y)
+                wiring.add(net, y, EDGE)
+                drawing.label("met2", net, EDGE + 0.2, y)
 
-    # cmfb capacitors: the sampled pair over the pair on the outputs
+    # cmfb capacitors: the sampled pair over the pairs on the outputs
     pitch = CMFB_UNIT + 2.0
-    x0 = -2 * pitch + 1.0
     cs_y = rows.y - 3.0 - CMFB_UNIT
     cc_y = cs_y - 2.0 - CMFB_UNIT
     plates = {}
     for row_y, bottoms, tops in ((cs_y, ["csop", "csop", "cson", "cson"], ["csip", "csip", "csin", "csin"]),
-                                 (cc_y, ["outp", "outp", "outn", "outn"], ["ctrl"] * 4)):
-        placed = [mim(drawing, x0 + i * pitch, row_y, CMFB_UNIT, CMFB_UNIT) for i in range(4)]
-        for i in range(3):
-            mid = row_y + CMFB_UNIT / 2
+                                 (cc_y, ["outp"] * 4 + ["outn"] * 4, ["ctrl"] * 8)):
+        x0 = -len(tops) / 2 * pitch + 1.0
+        placed = [mim(drawing, x0 + i * pitch, row_y, CMFB_UNIT, CMFB_UNIT) for i in range(len(tops))]
+        mid = row_y + CMFB_UNIT / 2
+        for i in range(len(tops) - 1):
             if bottoms[i] == bottoms[i + 1]:
                 drawing.box("met3", placed[i][0].right, mid - 1.5, placed[i + 1][0].left, mid - 0.5)
             if tops[i] == tops[i + 1]:
                 drawing.box("met4", placed[i][1].right, mid + 0.5, placed[i + 1][1].left, mid + 1.5)
         for i, unit in enumerate(placed):
-            plates[bottoms[i], "bottom", i] = unit[0]
-            plates[tops[i], "top", i] = unit[1]
+            plates[bottoms[i], "bottom", row_y, i] = unit[0]
+            plates[tops[i], "top", row_y, i] = unit[1]
     band_y = nmos["below"]
     for net, index in (("csop", 0), ("cson", 3)):
-        plate = plates[net, "bottom", index]
+        plate = plates[net, "bottom", cs_y, index]
         drawing.wire("met3", [(plate.cx, plate.top), (plate.cx, band_y[net])], 0.5)
         drawing.via(plate.cx, band_y[net], "met2", "met3")
         wiring.add(net, band_y[net], plate.cx)
     for net, index in (("csip", 1), ("csin", 2)):
-        plate = plates[net, "top", index]
+        plate = plates[net, "top", cs_y, index]
         drawing.wire("met4", [(plate.cx, plate.top), (plate.cx, band_y[net])], 0.5)
         drawing.via(plate.cx, band_y[net], "met2", "met4")
         wiring.add(net, band_y[net], plate.cx)
     drawing.wire("met4", [(0, cc_y + CMFB_UNIT / 2 + 1.0), (0, band_y["ctrl"])], 0.5)
     drawing.via(0, band_y["ctrl"], "met2", "met4")
-    for net, index, sign in (("outp", 0, -1), ("outn", 3, 1)):
-        plate = plates[net, "bottom", index]
-        spine = SPINES[net]
-        drawing.wire("met3", [(spine, band_y[net]), (spine, plate.cy), (plate.left if sign < 0 else plate.right, plate.cy)], 0.4)
+    for net, index, sign in (("outp", 0, -1), ("outn", 7, 1)):
+        plate = plates[net, "bottom", cc_y, index]
+        drawing.wire("met3", [(SPINES[net], band_y[net]), (SPINES[net], plate.cy),
+                              (plate.left if sign < 0 else plate.right, plate.cy)], 0.4)
 
-    # control line, 20 um of met1 drawn as the kit's resistor
+    # output load: each side's bottom plates to its own spine on met3, the top
+    # plates round the row on met4 to the other side's spine
+    load_pitch = LOAD_UNIT + 2.0
+    load_y = cc_y - 4.0 - LOAD_UNIT
+    x0 = -2 * load_pitch + 1.0
+    loads = [mim(drawing, x0 + i * load_pitch, load_y, LOAD_UNIT, LOAD_UNIT) for i in range(4)]
+    mid = load_y + LOAD_UNIT / 2
+    for i in (0, 2):
+        drawing.box("met3", loads[i][0].right, mid - 2.5, loads[i + 1][0].left, mid - 1.5)
+        drawing.box("met4", loads[i][1].right, mid + 1.5, loads[i + 1][1].left, mid + 2.5)
+    high, low = load_y + LOAD_UNIT + 1.5, load_y - 1.5
+    drawing.wire("met3", [(SPINES["outp"], band_y["outp"]), (SPINES["outp"], low), (SPINES["outp"], mid), (loads[0][0].left, mid)], 0.4)
+    drawing.wire("met3", [(SPINES["outn"], band_y["outn"]), (SPINES["outn"], high), (SPINES["outn"], mid), (loads[3][0].right, mid)], 0.4)
+    drawing.wire("met4", [(loads[0][1].cx, loads[0][1].top), (loads[0][1].cx, high), (SPINES["outn"], high)], 0.5)
+    drawing.wire("met4", [(loads[3][1].cx, loads[3][1].bottom), (loads[3][1].cx, low), (SPINES["outp"], low)], 0.5)
+    drawing.via(SPINES["outn"], high, "met3", "met4")
+    drawing.via(SPINES["outp"], low, "met3", "met4")
+
+    # control line, 20 um of met1 drawn as the kit's resistor, down from the band
+    # under the ctrlg spine
     line_x = SPINES["ctrlg"]
-    low = band_y["ctrl"]
-    wiring.add("ctrl", low, line_x)
-    drawing.via(line_x, low, "met1", "met2")
-    drawing.box("met1", line_x - 0.25, low, line_x + 0.25, low + 21.0)
-    drawing.box("met1_res", line_x - 0.25, low + 0.5, line_x + 0.25, low + 20.5)
-    drawing.via(line_x, low + 20.8, "met1", "met2")
-    wiring.add("ctrlg", low + 20.8, line_x)
+    top = band_y["ctrl"]
+    wiring.add("ctrl", top, line_x)
+    drawing.via(line_x, top, "met1", "met2")
+    drawing.box("met1", line_x - 0.25, top - 21.0, line_x + 0.25, top)
+    drawing.box("met1_res", line_x - 0.25, top - 20.5, line_x + 0.25, top - 0.5)
+    drawing.via(line_x, top - 20.8, "met1", "met2")
+    wiring.add("ctrlg", top - 20.8, line_x)
 
-    # cascode bias diodes and decoupling, pmos at the left, nmos at the right
-    aux_y = cc_y - 14.0
-    tracks = tracks_above(aux_y + 10, ["nc", "pc", "vdd", "vss"], 1.6)
-    decoupling_p = mos(drawing, -20.0, aux_y, 10, ["pc"], kind="p", length=10)
-    diode_p = mos(drawing, -8.0, aux_y, 2, ["pc"], kind="p", length=1.0)
-    ntap = tap(drawing, Box(-9.0, aux_y, -8.59, aux_y + 10), "n")
-    drawing.box("nwell", -20.4, aux_y - 0.4, -6.0, aux_y + 10.6)
-    drawing.box("lvtn", -20.3, aux_y - 0.3, -6.12, aux_y + 10.6)
-    diode_n = mos(drawing, 6.0, aux_y, 1.2, ["nc"], length=2)
-    ptaps = [tap(drawing, Box(9.1, aux_y, 9.51, aux_y + 10), "p"), tap(drawing, Box(21.3, aux_y, 21.71, aux_y + 10), "p")]
-    decoupling_n = mos(drawing, 10.1, aux_y, 10, ["nc"], length=10)
-    wiring.strips([("vdd", decoupling_p["strips"][0]), ("vdd", decoupling_p["strips"][1]), ("pc", diode_p["strips"][0]),
-                   ("vdd", diode_p["strips"][1]), ("vdd", ntap), ("nc", diode_n["strips"][0]), ("vss", diode_n["strips"][1]),
-                   ("vss", decoupling_n["strips"][0]), ("vss", decoupling_n["strips"][1])] + [("vss", t) for t in ptaps], tracks)
-    wiring.gates([("pc", decoupling_p["gates"][0]), ("pc", diode_p["gates"][0]), ("nc", diode_n["gates"][0]),
-                  ("nc", decoupling_n["gates"][0])], tracks)
+    # bottom sources, interdigitated by row and alternating from row to row
+    rows.y = low - 1.0
+    for pattern in ("ABABA", "BABAB") * 3:
+        group = ["vss"]
+        for letter in pattern:
+            group += ["nb", "foldp" if letter == "A" else "foldn", "nb", "vss"]
+        rows.row([group], 23.04, length=12.0, above=["foldp", "foldn", "nb", "vss"])
+
+    # bottom gate driver's diode, the bias diode and its branch sinks
+    diode = ["vss"] + [item for i in range(5) for item in ("nb", "nb" if i % 2 == 0 else "vss")]
+    rows.row([diode, ["pb", "ibias", "vss", "ibias", "ibias"], ["pt", "ibias", "vss", "ibias", "pc"]], 14.4,
+             length=12.0, above=["nb", "vss", "ibias", "pb", "pt", "pc"])
 
     ends = wiring.finish(SPINES)
     for net in ("outp", "outn", "ibias", "vdd", "vss"):
@@ -960,6 +1003,9 @@ def core(layout, cells):
     drawing.cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(axis + 1.2 + width, switch_y))))
     ota_y = -18.5
     drawing.cell.insert(db.DCellInstArray(ota.cell_index(), db.DTrans(db.DVector(axis, ota_y))))
+    # the buses run down outside OTA1 where it is wider than the array
+    clear = max(0.0, -ota.dbbox().left - axis + 1.5)
+    reach = {net: offset + clear for net, (offset, _) in BUSES.items()}
     switch_ports = labels_of(switch)
     ota_ports = {name: (metal, axis + x, ota_y + y) for name, (metal, x, y) in labels_of(ota).items()}
 
@@ -970,16 +1016,16 @@ def core(layout, cells):
         sign = 1 if side == "p" else -1
 
         # buses down each side, joined over the input switches
-        for net, (offset, wide) in BUSES.items():
-            x = at(-offset)
+        for net, (_, wide) in BUSES.items():
+            x = at(-reach[net])
             bottom = bus_bottom if net != "vss" else min(bus_bottom, ota_ports["vss"][2] - 1.0)
             drawing.wire("met3", [(x, bottom), (x, bus_top[net])], wide)
         if side == "p":
-            for net, (offset, wide) in BUSES.items():
-                drawing.wire("met3", [(at(-offset), bus_top[net]), (mirrored("n", axis, -offset), bus_top[net])], wide)
+            for net, (_, wide) in BUSES.items():
+                drawing.wire("met3", [(at(-reach[net]), bus_top[net]), (mirrored("n", axis, -reach[net]), bus_top[net])], wide)
 
         def to_bus(net, x, y, metal="met2"):
-            bus = at(-BUSES[net][0])
+            bus = at(-reach[net])
             drawing.wire(metal, [(x, y), (bus, y)], WIRE)
             drawing.via(bus, y, metal, "met3")
 
@@ -1035,11 +1081,11 @@ def core(layout, cells):
     for net in ("phi1", "phi1b", "vdd"):
         metal, x, y = ota_ports[net]
         x = x - 0.2 if metal == "met2" else x
-        drawing.wire("met2", [(x, y), (mirrored("p", axis, -BUSES[net][0]), y)], WIRE)
-        drawing.via(-BUSES[net][0], y, "met2", "met3")
+        drawing.wire("met2", [(x, y), (mirrored("p", axis, -reach[net]), y)], WIRE)
+        drawing.via(-reach[net], y, "met2", "met3")
     metal, x, y = ota_ports["vss"]
-    drawing.wire("met2", [(x, y), (mirrored("n", axis, -BUSES["vss"][0]), y)], WIRE)
-    drawing.via(mirrored("n", axis, -BUSES["vss"][0]), y, "met2", "met3")
+    drawing.wire("met2", [(x, y), (mirrored("n", axis, -reach["vss"]), y)], WIRE)
+    drawing.via(mirrored("n", axis, -reach["vss"]), y, "met2", "met3")
     for net in ("phi2", "phi2b", "vcm", "ibias"):
         metal, x, y = ota_ports[net]
         drawing.box(metal, x - 0.2, y - 0.13, x + 0.2, y + 0.13)
@@ -1050,7 +1096,7 @@ def core(layout, cells):
     drawing.label("met3", "v1p", units[0, 0][1].left - GAP / 2, units[0, 1][1].cy)
     drawing.label("met3", "v1n", mirrored("n", axis, units[0, 0][1].left - GAP / 2), units[0, 1][1].cy)
     for net in ("phi1", "phi1b", "vdd", "vss"):
-        drawing.label("met3", net, -BUSES[net][0], bus_top[net])
+        drawing.label("met3", net, -reach[net], bus_top[net])
     return drawing.cell
 
 

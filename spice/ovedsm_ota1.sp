@@ -21,8 +21,8 @@ Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps
 * bottom gate driver, 50 uA
 * the bottom gates hold about 95 pF, which the 10 uA input alone would take
 * about 8 us to charge at power-up, so five units drive them
-Xboost nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=93.75 l=3 nf=5 ad=10.88 as=16.31 pd=76.16 ps=114.24
-Xdiodeb nb nb vss vss sky130_fd_pr__nfet_01v8 w=72 l=12 nf=5 ad=8.35 as=12.53 pd=58.76 ps=88.14
+Xboost nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=93.75 l=3 nf=5 ad=16.31 as=16.31 pd=114.24 ps=114.24
+Xdiodeb nb nb vss vss sky130_fd_pr__nfet_01v8 w=72 l=12 nf=5 ad=12.53 as=12.53 pd=88.14 ps=88.14
 
 * start-up aid
 * while nb is low the weak inverter holds su high and the follower charges
@@ -64,11 +64,11 @@ Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=1.2 nf=28 ad=81.2 a
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560 l=1.2 nf=28 ad=81.2 as=87 pd=568.12 ps=608.7
 
 * bottom sources, 480 uA a side
-* 691.2/12, 48 units: the largest noise source, so gm/id is held near 6 by
-* the 0.3 V vdsat that the headroom allows, and l = 12 because their
+* 691.2/12, 30 fingers of 23.04: the largest noise source, so gm/id is held
+* near 6 by the 0.3 V vdsat that the headroom allows, and l = 12 because their
 * flicker current goes as the current over l squared
-Xfixp foldp nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=48 ad=100.22 as=104.4 pd=705.12 ps=734.5
-Xfixn foldn nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=48 ad=100.22 as=104.4 pd=705.12 ps=734.5
+Xfixp foldp nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=30 ad=100.22 as=106.91 pd=699.9 ps=746.56
+Xfixn foldn nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=30 ad=100.22 as=106.91 pd=699.9 ps=746.56
 
 * nmos cascodes
 * 364/0.7: vdsat 0.1 V, and short enough to keep the folding-node pole well
