@@ -57,19 +57,11 @@ Xc2n3 vcm outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xc2n4 vcm outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xc2n5 vcm outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* opamp wiring and cmfb bottom plates, estimates
-cctrl xota.ctrlg vss 10f
-cfoldp xota.foldp vss 10f
-cfoldn xota.foldn vss 10f
-ctail xota.tail vss 10f
-ccsop xota.csop vss 6f
-ccson xota.cson vss 6f
-
 * wiring and mim bottom plates, estimates
 csump sump vss 10f
 csumn sumn vss 10f
-coutp outp vss 181f
-coutn outn vss 181f
+coutp outp vss 160f
+coutn outn vss 160f
 cplatep platep vss 25f
 cplaten platen vss 25f
 

@@ -2,7 +2,8 @@
 * The drawn core holds kit devices only, so what its layout adds and what
 * extraction cannot give is attached here, by hierarchical node name, wherever a
 * testbench or level places xint1, with its outputs on nets v1p and v1n. Include
-* it right after the instance.
+* it right after the instance. OTA1 brings its own wiring from its extracted
+* layout, so none of its nets is estimated here.
 
 * p-well to deep n-well of each input switch, as drawn (4.32 by 5.15 um)
 Xint1wellp xint1.xs1p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
@@ -11,19 +12,6 @@ Xint1welln xint1.xs1n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=
 * switch outputs
 Cint1outp xint1.cs1ap vss 3f
 Cint1outn xint1.cs1an vss 3f
-
-* opamp, folding and control nodes
-Cint1ctrl xint1.xota.ctrlg vss 10f
-Cint1foldp xint1.xota.foldp vss 10f
-Cint1foldn xint1.xota.foldn vss 10f
-Cint1tail xint1.xota.tail vss 10f
-Cint1otap xint1.otap vss 15f
-Cint1otan xint1.otan vss 15f
-* cmfb mim bottom plates
-Cint1ccp xint1.otap vss 6f
-Cint1ccn xint1.otan vss 6f
-Cint1csp xint1.xota.csop vss 6f
-Cint1csn xint1.xota.cson vss 6f
 
 * summing nodes and plates
 Cint1sump xint1.sump vss 10f
