@@ -102,10 +102,11 @@ xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmi ibias2 phi1 phi1b phi1e phi1eb phi2 p
 * start-up state
 * the summing nodes and cmfb control nodes have no dc path, so the initial
 * point takes the integrator states from .ic and the control nodes from
-* 1 Gohm to the bias diodes, which the clocked run never notices
+* 1 Gohm to the gates they rest at (the tail mirror in ota1, the bias diode
+* in ota2), which the clocked run never notices
 .ic v(v1p)=0.725 v(v1n)=0.875 v(xint1.sump)=0.4 v(xint1.sumn)=0.4
 .ic v(v2p)=0.8 v(v2n)=0.8 v(xint2.sump)=0.4 v(xint2.sumn)=0.4
-rhold1 xint1.xota_ctrl ibias1 1g
+rhold1 xint1.xota_ctrl xint1.xota_pt 1g
 rhold2 xint2.xota.ctrl ibias2 1g
 
 .option reltol=1e-5 vntol=1e-7 abstol=1e-13 method=gear
