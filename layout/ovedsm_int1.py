@@ -757,9 +757,10 @@ def ota1(layout):
     drawing.via(line_x, top - 20.8, "met1", "met2")
     wiring.add("ctrlg", top - 20.8, line_x)
 
-    # bottom sources, interdigitated by row and alternating from row to row
+    # bottom sources, interdigitated in each row, with the rows that hold three
+    # units of one side ordered to bring both sides' centroids together
     rows.y = low - 1.0
-    for pattern in ("ABABA", "BABAB") * 3:
+    for pattern in ("ABABA", "BABAB", "BABAB", "ABABA", "ABABA", "BABAB"):
         group = ["vss"]
         for letter in pattern:
             group += ["nb", "foldp" if letter == "A" else "foldn", "nb", "vss"]
