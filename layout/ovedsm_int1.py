@@ -764,7 +764,10 @@ def ota1(layout):
         group = ["vss"]
         for letter in pattern:
             group += ["nb", "foldp" if letter == "A" else "foldn", "nb", "vss"]
-        rows.row([group], 23.04, length=12.0, above=["foldp", "foldn", "nb", "vss"])
+        # the side with three units takes the track clear of nb, so both folding
+        # nodes see the same share of it
+        folds = ["foldp", "foldn"] if pattern[0] == "A" else ["foldn", "foldp"]
+        rows.row([group], 23.04, length=12.0, above=folds + ["nb", "vss"])
 
     # bottom gate driver's diode, the bias diode and its branch sinks
     diode = ["vss"] + [item for i in range(5) for item in ("nb", "nb" if i % 2 == 0 else "vss")]
