@@ -3,9 +3,10 @@ ovedsm datasheet
 
 ovedsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator
 on SKY130 1.8 V devices. It converts ±1 V differential about 0.8 V at 12.288 MHz with an
-oversampling ratio of 256. The figures here are from the schematic, with junction areas and
-estimated wire loads. Each names the run that made it. The row figures of every corner are
-in the results table of the README, from ``signoff run signoff/ovedsm.toml``.
+oversampling ratio of 256. The sampling switch and OTA1 are drawn, and their figures come from
+the extracted layouts (capacitance only), while the other blocks are schematics with junction
+areas and estimated wire loads. Each figure names the run that made it and its source. The row
+figures of every corner are in the results tables of the README, from ``make test``.
 
 Operation
 ---------
@@ -20,10 +21,12 @@ the end of phi1 in units of vrefp − vrefn.
 .. image:: plots/modulator_tt.png
 
 The modulator starts from a supply ramp of 1 µs with no operating point. Both output common
-modes settle within 20 mV of vcm 2.75 µs after the ramp starts at tt (``signoff sim
-signoff/ovedsm.toml modulator --corner tt``, schematic). OTA1 holds about 95 pF of bottom-source
-gates, which its gate driver and start-up follower charge during that time. At a +0.5 full-scale
-input the 256-cycle estimate is within 6e-5 of full scale at tt (the same run).
+modes settle within 20 mV of vcm 2.91 µs after the ramp starts at tt and 2.34 to 3.64 µs across
+the four corners. OTA1 holds about 95 pF of bottom-source gates, which its gate driver and
+start-up follower charge during that time. At 0.4725 of full scale the 256-cycle estimate is
+within 1.0e-4 of full scale at every corner, and within 1.3e-3 in each of 8 mismatch samples at
+tt with offsets untrimmed. These figures come from the modulator bench in ``make test``, with
+the switches and OTA1 extracted and the rest schematic.
 
 Supply sequencing
 -----------------
@@ -31,24 +34,32 @@ Supply sequencing
 Every reference, common-mode level, input and bias current must ramp with vdd and never stand
 more than 0.3 V above it. A reference ahead of the supply forward-biases the n-wells of the PMOS
 feedback switches. With all sources ramping together over 1 µs, the peak reference current
-during the ramp is 2.7 mA at tt (``signoff sim signoff/ovedsm.toml modulator --corner tt``,
-figure ref_peak_ma).
+during the ramp is 2.0 mA at tt (modulator bench in ``make test``, figure ref_peak_ma). It
+depends on the state in which the comparator's latch wakes, and has ranged from 1.3 to 2.7 mA
+between runs.
 
 Sampling switch
 ---------------
 
-The input switch is an 8/0.15 NMOS in an isolated p-well. A 0.40 pF MIM boost capacitor,
-precharged to vdd in phi2, lifts its gate to the input plus about 0.9 vdd in phi1, and a 3/0.15
-body switch ties the well to the input while on. The well is pulled to vss while off, so no
-junction forward-biases when the plate is driven to a reference. The same cell samples v1 onto
-Cs2a.
+The input switch is an 8/0.15 NMOS in an isolated p-well inside its own deep n-well and guard
+ring. A 0.40 pF MIM boost capacitor, precharged to vdd in phi2, lifts its gate to the input plus
+about 0.9 vdd in phi1, and a 3/0.15 body switch ties the well to the boost capacitor's bottom
+plate while on. That plate settles to the input, trails it as the switch closes and is
+discharged first as it opens, so the well never leads an n+ region by more than about 0.25 V.
+The well is pulled to vss while off, so no junction forward-biases when the plate is driven to a
+reference. The same cell samples v1 onto Cs2a. The drawn cell is 16.6 by 15.5 µm, set by the
+boost capacitor drawn over the devices.
 
 .. image:: plots/switch_ron.png
 
-The on-resistance at 1.6 V is 103 to 165 Ω across the corners and varies by at most 3.4% across
-0.3 to 1.3 V (``signoff run``, switch bench, 11 levels). The held charge of a full-scale 20 kHz
-tone, with every phi1 starting from vrefp or vrefn, has THD of −125.5 dBc at ff_hot, −126.8 dBc
-at ss_hot and below −137 dBc at tt and ss_cold (sampler bench, harmonics 2 to 9).
+On the extracted switch the on-resistance at 1.6 V is 108 to 171 Ω across the corners and
+varies by at most 4.0% across 0.3 to 1.3 V (switch bench in ``make test``, 11 levels). The held
+charge of a full-scale 20 kHz tone, with every phi1 starting from vrefp or vrefn, has THD of
+−122.3 dBc at ff_hot and −129.3 to −135.7 dBc at the other corners (sampler bench, harmonics 2
+to 9). The well junctions forward-bias by at most 0.25 V (ss_cold). The largest voltage across
+any device of the switch is 2.00 V at tt and ss_cold, 1.96 V at ss_hot and 2.12 V at ff_hot,
+above vdd plus 0.1 V, because the gate pull-down cascode holds the input plus a threshold while
+the gate is boosted. That row is open.
 
 OTAs
 ----
@@ -73,25 +84,33 @@ OTAs
      - l = 1
    * - Supply current
      - 1025 to 1067 µA (ota1 bench, four corners)
-     - 180 to 210 µA
+     - not printed by a bench
    * - Load and CMFB capacitors
      - 1.9 pF across the outputs, 0.4 pF and 0.2 pF a side
      - 0.1 pF and 0.1 pF a side, 0.2 pF output compensation a side
    * - DC gain
-     - 63.8 dB at ss_hot, 61.4 dB at ff_hot with 1.6 V (ota1 bench)
-     - about 60 to 63 dB
+     - 63.8 dB at ss_hot, 62.7 to 65.6 dB at the other corners (ota1 bench, extracted),
+       61.4 dB at the ff, 1.6 V, 125 °C crossing (schematic)
+     - not printed by a bench
    * - Lowest phase margin
-     - 69.4° (ss_cold, differential in phi1)
+     - 67.8° (ss_cold, differential in phi1)
      - 66.5° (tt and ss_hot, common mode in phi1)
    * - Input offset
-     - 0.63 mV sigma over 30 mismatch samples at tt (offset bench)
+     - 0.61 mV sigma over 30 mismatch samples at tt (offset bench, extracted)
+     - not measured
+   * - Output common mode under mismatch
+     - −52.4 to +5.3 mV from vcm over the same 30 samples
      - not measured
 
-The OTA2 current and gain come from scratch runs of the block during design, outside the
-project's benches, and are not rows. The first integrator settles from a
-half-scale step (0.3 V differential) to 0.05% in 27.5 ns at ss_cold and 25.8 ns at ss_hot
-(settle bench). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged
-(``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49`` and ``duty=0.51``).
+OTA2's current and gain were quoted from runs outside the project's benches in an earlier
+edition, and are left out until a bench prints them. OTA1's output common mode under mismatch
+is wider than the start-up row's 20 mV, because its CMFB trims only the 120 µA tail share, and
+is listed as an open item. The first integrator settles from a half-scale step (0.3 V
+differential) to 0.05% in 28.2 ns at ss_cold and 25.3 ns at ss_hot with the switches and OTA1
+extracted in the schematic level, and in 28.6 ns and 25.6 ns on the whole extracted core (settle
+bench in ``make test``). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged on the schematic
+(25.74 ns, ``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49`` and
+``duty=0.51``).
 Each output swings 0.8 ± 0.3 V with every cascode and current source saturated at the four
 corners, with at least 10 mV to spare.
 
@@ -112,32 +131,31 @@ the corner's temperature and capacitance and 4.5 µV of quantization against a �
      - kT/C
      - Budget SNR
    * - tt
-     - 3.42 µV
-     - 1.83 µV
-     - 3.88 µV
+     - 3.33 µV
+     - 1.82 µV
+     - 3.79 µV
      - 8.05 µV
      - 91.0 dB
    * - ss_cold
-     - 2.88 µV
+     - 2.81 µV
      - 1.70 µV
-     - 3.35 µV
+     - 3.28 µV
      - 6.69 µV
      - 92.2 dB
    * - ss_hot
-     - 3.77 µV
-     - 1.92 µV
-     - 4.23 µV
+     - 3.68 µV
+     - 1.91 µV
+     - 4.15 µV
      - 8.74 µV
      - 90.4 dB
    * - ff_hot
-     - 4.14 µV
+     - 4.01 µV
      - 1.91 µV
-     - 4.56 µV
+     - 4.44 µV
      - 9.87 µV
      - 89.6 dB
 
-The figures are from ``signoff sim`` of the noise bench at each corner (schematic, .noise
-estimate).
+The figures are from the noise bench in ``make test`` on the extracted OTA1 (.noise estimate).
 
 Comparator and clocks
 ---------------------
@@ -155,15 +173,111 @@ the early lead at least 0.37 ns. The generator draws 28 µA at tt, 26 to 27 µA 
 corners and 50 µA at ff_hot (``signoff sim signoff/ovedsm.toml clocks --corner CORNER``,
 schematic).
 
+Layout
+------
+
+The first integrator is drawn as the core ovedsm_int1 by ``layout/ovedsm_int1.py``, a klayout.db
+script that also writes ovedsm_bootswitch and ovedsm_ota1 as cells of their own. Every cell has
+zero DRC errors in KLayout's deck and in Magic's full rules and matches its schematic in LVS.
+
+.. image:: plots/ovedsm_int1.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+     - Extracted wiring
+   * - ovedsm_int1
+     - 165.1 × 588.6 µm
+     - 97,149 µm²
+     - 5131 fF
+   * - ovedsm_ota1
+     - 144.7 × 427.8 µm
+     - 61,910 µm²
+     - 3784 fF
+   * - ovedsm_bootswitch
+     - 16.6 × 15.5 µm
+     - 258 µm²
+     - 70 fF
+
+The two switch cells sit at the top, mirrored about the core's vertical axis, each main device
+in its own deep n-well with an n-tap guard ring. Cs1 and Ci1 form a 4 by 4 array of 1 pF MIM
+units. The top row holds four dummies with both plates on vss, and the three rows below hold
+each side's Ci1 units around its Cs1 unit, so that each side's Cs1 lies on the centroid of its
+five Ci1 units and the n side mirrors the p side about the axis. The summing nodes run on metal 4
+from the array down to OTA1. OTA1's input pair is a common-centroid quad of 14 fingers a quarter
+with tied dummies at the row ends, and its current-source and cascode pairs are interdigitated,
+the bottom sources in six rows whose folding tracks alternate so that both folding nodes carry
+the same wiring. The output straps (100 µm of 1 µm metal 3) and OTA1's control line (20 µm of
+0.5 µm metal 1) are drawn as the kit's metal resistors, where the loops bench breaks the loops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net of the extracted core
+     - Wiring capacitance
+   * - summing nodes sump, sumn
+     - 327 fF each, of which 219 fF lies across Ci1 from the array's plate wiring
+   * - opamp outputs otap, otan
+     - 302 fF each, of which 102 fF lies between them
+   * - integrator outputs v1p, v1n
+     - 276 fF each
+   * - folding nodes
+     - 370 and 382 fF
+
+The array's plate wiring raises Ci1 over Cs1 from 5.000 to 5.008 on both sides, 0.15%, which
+the fitted a3 of the modulator bench carries. The sizes and wiring figures come from ``signoff extract signoff/ovedsm_int1.toml
+ovedsm_int1`` and ``signoff extract signoff/ovedsm.toml ovedsm_ota1 ovedsm_bootswitch``, and the
+net capacitances from the capacitors on each net of the extracted core's netlist.
+
+Each figure of a drawn cell beside its schematic figure, both at the same corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Extracted
+   * - switch on-resistance ratio
+     - tt, ss_cold, ss_hot, ff_hot
+     - 1.027, 1.027, 1.024, 1.032
+     - 1.035, 1.034, 1.030, 1.040
+   * - sampler THD
+     - tt, ss_cold, ss_hot, ff_hot
+     - −128.0, −139.5, −131.6, −126.3 dBc
+     - −131.4, −129.3, −135.7, −122.3 dBc
+   * - OTA1 DC gain
+     - ss_hot
+     - 63.8 dB
+     - 63.8 dB
+   * - OTA1 noise
+     - ff_hot
+     - 4.56 µV
+     - 4.44 µV
+   * - settling
+     - ss_cold, ss_hot
+     - 27.5, 25.8 ns
+     - 28.6, 25.6 ns (whole core)
+
+The schematic figures come from ``signoff sim signoff/ovedsm.toml BENCH --corner CORNER`` before
+the cells got their layout keys, and the extracted ones from ``make test``. The cell sizes and
+wiring figures come from ``signoff run signoff/ovedsm_int1.toml`` and ``signoff extract``.
+
 Power
 -----
 
-The modulator takes 2.36 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
-bias currents and the clock, averaged over the 256-cycle window (``signoff sim
-signoff/ovedsm.toml modulator --corner tt``). OTA1 draws 1.05 mA of it.
+The modulator takes 2.35 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
+bias currents and the clock, averaged over the 256-cycle window (modulator bench in ``make
+test``). OTA1 draws 1.05 mA of it.
 
 Limitations
 -----------
 
-No layout is drawn, so every figure is from the schematic. The model and the decimator are not
-built yet, so SNDR is not measured. Offset is not trimmed.
+The model and the decimator are not built yet, so SNDR is not measured, and no figure here comes
+from the model. Offset is not trimmed. Only the first integrator is drawn; the second
+integrator, the comparator and the clock generator are schematics with estimated wire loads.
+OTA1's output common mode under mismatch and the switch's device stress miss their own limits
+and are listed in signoff/pending.

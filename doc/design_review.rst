@@ -31,8 +31,8 @@ First review
      - serious
      - The ota1 and loops benches hold those nodes through 1 GΩ at the values of a clocked run
        in the same deck and print the largest difference (``op_diff_mv``).
-     - Own rows ``ota1_operating_point`` and ``loops_operating_point`` (at most 5 mV). The
-       model's .noise run is not built yet.
+     - Own rows ``ota1_operating_point``, ``loops_operating_point`` and
+       ``noise_operating_point`` (at most 5 mV), the last for the .noise run of OTA1.
    * - R3
      - OTA2 in phi1 sees a higher feedback factor and a lighter load than in phi2, so a loop
        with 60° in phi2 can have about 35° in phi1. The common-mode loop was not checked.
@@ -279,3 +279,10 @@ Runs outside CI that a finding asks for are recorded here with the command that 
        and 50 µA (tt, ss_cold, ss_hot, ff_hot), against 1.51, 2.33, 2.21 and 1.22 ns, 0.54,
        0.76, 0.85 and 0.48 ns, 1.50, 2.32, 2.21 and 1.22 ns, and 107, 94, 96 and 153 µA with the
        old loads and drivers (schematic).
+   * - Crossings
+     - ``make -k -j4 crossings``: switch, sampler, ota1, settle, loops, comparator and clocks at
+       ss 1.98 V −40 °C, ff 1.6 V 125 °C, ff 1.6 V −40 °C, ss with resistors and capacitors
+       low, and ff with them high
+     - Every transistor row held. The switch's device stress missed its own limit there as at
+       the locked corners. The figures are in doc/crossings.rst (extracted switch, schematic
+       otherwise).

@@ -29,14 +29,18 @@ Planted fault not caught
    1.23 at ss_cold, under the 1.25 limit, because the boosted gate drive of about 0.9 vdd leaves
    body effect a smaller share of the overdrive than the plan's estimate of 1.4 times assumed.
    The switch was not weakened to catch it. The fault stays as a listed miss, and a second
-   fault of the same cell (the gate-drive PMOS well on vdd, ratio 1.87) is caught by the same row.
+   fault of the same cell is caught by the same row: the n-well of the boosted-rail PMOS tapped
+   to vdd, drawn and in the schematic, which gives ratios of 1.85 to 8.98 on the extracted switch
+   (fault run of ``make test``). Since the benches simulate the drawn switch, the first fault's
+   patch, which changes the schematic alone, no longer reaches them at all.
 
 Time step too small in the p-well junction
    Once drawn, the switch's well junction is the isolated p-well to its deep n-well, the kit's
    sky130_fd_pr__model__parasitic__diode_pw2dn. Its series resistance of 900e-12 Ω, divided by
    the 22 µm² of well, stopped the switch bench with "timestep too small" at 955 ns, and no
-   solver option helped. The benches use a copy of the kit's model card with the series
-   resistance set to zero, as was done for the n+ to p-well diode before.
+   solver option helped. Every deck now zeroes that series resistance with ``altermod`` on the
+   kit's own model before it runs, as was done on the instance for the n+ to p-well diode
+   before.
 
 Well ahead of the bottom plate at turn-off
    With the body switch to the input, the extracted switch forward-biased the n+ of the boost
@@ -72,37 +76,6 @@ Held operating point pulled by leakage
    second pass that corrects the hold sources, so the held point agrees with the clocked run
    within 1.3 mV.
 
-Drawn core
-----------
-
-Plate shorted to the feedback switch gates
-   The first drawing of the feedback switches contacted each gate from the met1 pad beside it.
-   With a 0.35 µm gate, that pad lies 0.32 µm from the middle strip, and its met1 merged with the
-   strip's, so LVS found cs1ap on fb0 and cs1an on fb1. The gate pads now reach out past the
-   outer strips, where they are contacted.
-
-Diffusion too far from a tap
-   With taps only at the ends of the OTA1 rows, Magic's latch-up rules (LU.2, LU.3) flagged
-   diffusion more than 15 µm from a tap in every wide row. Taps now run along both long sides of
-   each row as well. A 30 µm finger of the top sources would still put its middle more than 15 µm
-   from either side, so the top sources are drawn as 24 fingers of 15 µm in two rows, and the
-   schematic gives nf=24 with the drawn junction areas.
-
-Cascode bias diode at minimum length
-   The low-threshold diode that biases the PMOS cascodes was drawn with the helper's default
-   length of 0.15 µm instead of 1 µm. Magic flagged the short low-threshold gate (poly.1b), and
-   the met1 of its gate contact merged with its drain, which shorted pc to vdd in LVS. It is drawn
-   at 1 µm.
-
-Control line crossing the vss spine
-   The met3 jog from the top of the Rctrl line to the ctrlg spine crossed the vss spine, and LVS
-   found ctrlg on vss. The line now runs under the ctrlg spine itself and joins it on met2.
-
-Summing nodes left off the OTA
-   The first assembly of the core stopped the summing nodes' met4 at the plate switches, and LVS
-   found the OTA1 input gates on nets of their own. The met4 now runs on down to the input pair's
-   gate tracks.
-
 OTA1 noise from its current sources
    A .noise run of the first OTA1 on its integrator load gave 10.6 µV (tt) to 13.1 µV (ff_hot)
    of sampled noise referred to the input and the band, and a further 19 to 21 µV of flicker in
@@ -136,6 +109,52 @@ PMOS cascodes in triode at the top of the swing
    0.26 V, and the cascode bias diode resized, which leaves at least 27 mV at both ends of the
    0.8 ± 0.3 V swing at the four corners.
 
+Common-mode offset under mismatch
+   In 2 of the 8 mismatch samples of the modulator at tt, the first integrator's output common
+   mode settled 22 and 40 mV below vcm and never came within the start-up row's 20 mV, and the
+   bench stopped without a figure. The switched-capacitor CMFB of the redesigned OTA1 trims
+   only the 120 µA tail share, so a current imbalance of the mirrors needs tens of millivolts of
+   control, which the output common mode carries (−58.6 to −0.4 mV over 30 samples of the
+   offset bench). The conversion is differential and stayed within 7.2e-4 of full scale. The
+   bench now measures the conversion in such a sample and leaves start-up unprinted. The offset
+   itself is not mended yet and stands as an own row in ``signoff/pending``.
+
+Start-up too close to the window
+   The redesigned OTA1 takes 2.75 µs to start at tt, and the modulator bench, whose window had
+   moved to 3 µs, refused the run because start-up ended within 0.5 µs of it. The window now
+   opens at 4.5 µs, after the longest start-up the start-up row allows.
+
+Drawn core
+----------
+
+Plate shorted to the feedback switch gates
+   The first drawing of the feedback switches contacted each gate from the met1 pad beside it.
+   With a 0.35 µm gate, that pad lies 0.32 µm from the middle strip, and its met1 merged with the
+   strip's, so LVS found cs1ap on fb0 and cs1an on fb1. The gate pads now reach out past the
+   outer strips, where they are contacted.
+
+Diffusion too far from a tap
+   With taps only at the ends of the OTA1 rows, Magic's latch-up rules (LU.2, LU.3) flagged
+   diffusion more than 15 µm from a tap in every wide row. Taps now run along both long sides of
+   each row as well. A 30 µm finger of the top sources would still put its middle more than 15 µm
+   from either side, so the top sources are drawn as 24 fingers of 15 µm in two rows, and the
+   schematic gives nf=24 with the drawn junction areas.
+
+Cascode bias diode at minimum length
+   The low-threshold diode that biases the PMOS cascodes was drawn with the helper's default
+   length of 0.15 µm instead of 1 µm. Magic flagged the short low-threshold gate (poly.1b), and
+   the met1 of its gate contact merged with its drain, which shorted pc to vdd in LVS. It is drawn
+   at 1 µm.
+
+Control line crossing the vss spine
+   The met3 jog from the top of the Rctrl line to the ctrlg spine crossed the vss spine, and LVS
+   found ctrlg on vss. The line now runs under the ctrlg spine itself and joins it on met2.
+
+Summing nodes left off the OTA
+   The first assembly of the core stopped the summing nodes' met4 at the plate switches, and LVS
+   found the OTA1 input gates on nets of their own. The met4 now runs on down to the input pair's
+   gate tracks.
+
 Comparator
 ----------
 
@@ -162,6 +181,17 @@ Metastable latch in the loops bench's first operating point
 Held point pulled by gate leakage of the larger input pair
    At 125 °C the larger OTA1 input pair left the loops bench's held point 4.5 mV from the
    clocked run after the two correcting passes. A third pass brings it under 1 mV.
+
+Capacitors on a port by its inner name
+   The first file of the core's estimates named the output wiring xint1.v1p. That is a new,
+   floating node, since a port net keeps its outer name, and the settle and loops benches failed
+   on a singular matrix. The file now names the outputs by the nets they connect to (v1p, v1n).
+
+Common-mode loop closed behind the break
+   Breaking OTA1's common-mode loop at the output straps, in phase, left a loop gain near 0.005,
+   because the CMFB capacitors sense the OTA's own outputs on the driving side of the straps.
+   The common-mode loop is broken at the control line again, which OTA1 now draws as a kit
+   metal resistor.
 
 Wrong source name in the modulator deck
    The first modulator run ended after 7 minutes of simulation because the deck read the current

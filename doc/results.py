@@ -1,7 +1,8 @@
-"""Writes the results table of README.md from the last `signoff run signoff/ovedsm.toml`.
+"""Writes the results tables of README.md from the last runs of both sign-off configurations.
 
-Run from the project root as `python3 doc/results.py [RUN_FOLDER]` (default build/signoff/ovedsm).
-The table between the results markers of README.md is generated; edit this script, not the table.
+Run from the project root as `python3 doc/results.py [BUILD_FOLDER]` (default build/signoff), which
+holds the folders ovedsm and ovedsm_int1 that `signoff run` leaves. The tables between the results
+markers of README.md are generated; edit this script, not the tables.
 """
 
 import csv
@@ -11,13 +12,17 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-BEGIN = "<!-- results: written by doc/results.py -->"
-END = "<!-- end of results -->"
+TABLES = {
+    "ovedsm": ("<!-- results: written by doc/results.py -->", "<!-- end of results -->",
+               ("signoff/ovedsm.limits.toml", "signoff/ovedsm.toml")),
+    "ovedsm_int1": ("<!-- core results: written by doc/results.py -->", "<!-- end of core results -->",
+                    ("signoff/ovedsm_int1.limits.toml", "signoff/ovedsm_int1.toml")),
+}
 
 
-def rows():
+def rows(paths):
     found = []
-    for path in ("signoff/ovedsm.limits.toml", "signoff/ovedsm.toml"):
+    for path in paths:
         found += tomllib.loads(Path(path).read_text()).get("spec", [])
     return found
 
@@ -38,18 +43,18 @@ def worst(row, values):
     return min(values, key=margin)
 
 
-def table(run):
+def table(run, paths):
     values = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(run / "spec" / "values.csv") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             values[record["row"]][corner].append(float(record["value"]))
             netlists[record["row"]].add(record["netlist"])
 
     lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " | From |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for row in rows():
+    for row in rows(paths):
         name = row["name"]
         cells = []
         for corner in CORNERS:
@@ -68,14 +73,16 @@ def table(run):
 
 
 def main():
-    run = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff/ovedsm")
+    build = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/signoff")
     readme = Path("README.md")
     text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table(run) + "\n" + END + tail)
+    for name, (begin, end, paths) in TABLES.items():
+        if begin not in text or end not in text:
+            sys.exit(f"README.md has no markers for the {name} table")
+        head, rest = text.split(begin, 1)
+        _, tail = rest.split(end, 1)
+        text = head + begin + "\n" + table(build / name, paths) + "\n" + end + tail
+    readme.write_text(text)
 
 
 if __name__ == "__main__":

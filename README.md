@@ -19,36 +19,43 @@ vinn ──┘  │ OTA1 with SC CMFB          │            │ OTA2 with SC C
 
 The loop uses the Boser-Wooley coefficients a1 = a3 = 0.2, a2 = 0.5 and a4 = 0.2. Cs1 is 1.0 pF
 and Ci1 5.0 pF a side, Cs2a 0.5 pF, Cs2b 0.2 pF and Ci2 1.0 pF, every one built from
-cap_mim_m3_1 units written out one by one.
+cap_mim_m3_1 units written out one by one. The first integrator, with its two switches, its
+capacitor array and OTA1, is drawn as the core ovedsm_int1.
+
+![Drawn core](doc/plots/ovedsm_int1.png)
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ovedsm.toml` (`make test`) on the
-schematic netlists, with junction areas and estimated wire loads, at the four locked corners
-(tt at 1.8 V and 27 °C, ss_cold and ss_hot at 1.6 V with resistors and capacitors high, ff_hot at
-1.98 V and 125 °C with them low). No layout is drawn yet, so no figure comes from an extracted
-layout, and the rows that the specification judges after extraction are judged on the schematic
-until then. The model rows and the decimator rows are not measured yet. A cell shows the worst
-value at that corner (the worst of 100 mismatch samples for comparator_resolve), and an empty
-cell is a corner where the row does not apply.
+Every figure below comes from one run of `make test` in a clean clone, which runs
+`signoff run signoff/ovedsm.toml` and `signoff run signoff/ovedsm_int1.toml` at the four locked
+corners (tt at 1.8 V and 27 °C, ss_cold and ss_hot at 1.6 V with resistors and capacitors high,
+ff_hot at 1.98 V and 125 °C with them low). The sampling switch and OTA1 are drawn, so every
+bench simulates them from their extracted layouts (capacitance only). The other blocks and the
+levels above them (the integrators and the modulator) are schematics with junction areas and
+estimated wire loads, and the From column says which netlists a row saw ("configured netlists"
+means the extracted cells with the schematic levels). The model and decimator rows are not
+measured yet. A cell shows the value nearest a bound at that corner (over 100 mismatch samples
+for comparator_resolve, 30 for the OTA1 offset and output common mode, and 8 for
+conversion_mismatch), and an empty cell is a corner where the row does not apply.
 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| switch_ron_ratio | ≤ 1.25 |  | 1.028 | 1.028 | 1.025 | 1.033 | schematic |
-| switch_thd | ≤ -84 | dBc | -138 | -137.2 | -126.8 | -125.5 | schematic |
-| switch_thd_stretch (stretch) | ≤ -92 | dBc | -138 | -137.2 | -126.8 | -125.5 | schematic |
-| ota1_dc_gain | ≥ 60 | dB |  |  | 64.38 |  | schematic |
-| int1_settling | ≤ 35 | ns |  | 18.36 | 21.67 |  | schematic |
+| switch_ron_ratio | ≤ 1.25 |  | 1.035 | 1.034 | 1.03 | 1.04 | configured |
+| switch_thd | ≤ -84 | dBc | -131.4 | -129.3 | -135.7 | -122.3 | configured |
+| switch_thd_stretch (stretch) | ≤ -92 | dBc | -131.4 | -129.3 | -135.7 | -122.3 | configured |
+| ota1_dc_gain | ≥ 60 | dB |  |  | 63.8 |  | configured |
+| int1_settling | ≤ 35 | ns |  | 28.25 | 25.29 |  | schematic |
 | comparator_resolve | ≤ 10 | ns |  | 0.8623 |  |  | schematic |
 | sndr | ≥ 88 | dB |  |  |  |  | not measured yet |
 | sndr_stretch (stretch) | ≥ 94 | dB |  |  |  |  | not measured yet |
-| power | ≤ 2.5 | mW | 1.378 |  |  |  | schematic |
-| conversion_typ | ≤ 0.002 |  | 6.094e-05 |  |  |  | schematic |
-| conversion | ≤ 0.005 |  | 6.094e-05 | 3.538e-05 | 0.0001051 | 5.409e-05 | schematic |
-| startup | ≤ 4 | us | 1.323 | 1.241 | 1.323 | 1.282 | schematic |
-| int1_phase_margin | ≥ 60 | deg | 72.74 | 78.26 | 78.52 | 73.72 | schematic |
-| int2_phase_margin | ≥ 60 | deg | 66.47 | 68.53 | 66.47 | 69.16 | schematic |
+| power | ≤ 2.5 | mW | 2.35 |  |  |  | schematic |
+| conversion_typ | ≤ 0.002 |  | 0.0001014 |  |  |  | schematic |
+| conversion | ≤ 0.005 |  | 0.0001014 | 6.299e-05 | 9.536e-05 | 8.813e-05 | schematic |
+| conversion_mismatch | ≤ 0.005 |  | 0.001302 |  |  |  | schematic |
+| startup | ≤ 4 | us | 2.909 | 3.438 | 3.642 | 2.34 | schematic |
+| int1_phase_margin | ≥ 60 | deg | 69.73 | 67.78 | 71.98 | 69.18 | schematic |
+| int2_phase_margin | ≥ 60 | deg | 66.49 | 67.09 | 66.48 | 69.2 | schematic |
 | model_agreement | ≤ 0.005 |  |  |  |  |  | not measured yet |
 | sinc_bench_failures | ≤ 0 |  |  |  |  |  | not measured yet |
 | sinc_bench_checked | ≥ 1000 |  |  |  |  |  | not measured yet |
@@ -58,42 +65,74 @@ cell is a corner where the row does not apply.
 | sinc_setup_fast | ≥ 0 | ns |  |  |  |  | not measured yet |
 | sinc_hold_fast | ≥ 0 | ns |  |  |  |  | not measured yet |
 | sinc_route_violations | ≤ 0 |  |  |  |  |  | not measured yet |
-| ota1_operating_point | ≤ 5 | mV | 0.08424 | 0.05363 | 0.06191 | 0.08258 | schematic |
-| loops_operating_point | ≤ 5 | mV | 0.9181 | 1.056 | 1.314 | 1.059 | schematic |
-| int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.4989 | 0.4989 | 0.4991 | schematic |
-| int2_a4 | ≥ 0.19 and ≤ 0.21 |  | 0.1996 | 0.1996 | 0.1996 | 0.1995 | schematic |
-| int2_leakage | ≤ 0.005 |  | 0.0005138 | 0.0004656 | 0.0005382 | 0.0006472 | schematic |
-| int2_residual | ≤ 0.005 |  | 8.53e-07 | 6.529e-06 | 2.809e-06 | 1.243e-05 | schematic |
-| clock_gap | ≥ 0.3 | ns | 1.51 | 2.33 | 2.21 | 1.22 | schematic |
-| clock_skew | ≥ 0.2 | ns | 0.54 | 0.76 | 0.85 | 0.48 | schematic |
-| clock_feedback_gap | ≥ 0.3 | ns | 1.5 | 2.32 | 2.21 | 1.22 | schematic |
+| ota1_operating_point | ≤ 5 | mV | 0.2188 | 0.1999 | 0.1897 | 0.1775 | configured |
+| loops_operating_point | ≤ 5 | mV | 0.9475 | 4.065 | 1.14 | 0.6403 | schematic |
+| ota1_noise | ≤ 5 | uV | 3.794 | 3.283 | 4.147 | 4.439 | configured |
+| noise_budget | ≥ 89 | dB | 91 | 92.18 | 90.41 | 89.59 | configured |
+| noise_operating_point | ≤ 5 | mV | 0.2986 | 0.3452 | 0.295 | 0.1949 | configured |
+| ota1_offset_sigma | ≤ 1.2 | mV | 0.6141 |  |  |  | configured |
+| ota1_output_cm | ≥ -20 and ≤ 20 | mV | -52.36 |  |  |  | configured |
+| int1_a3 | ≥ 0.19 and ≤ 0.21 |  | 0.1997 | 0.1998 | 0.1997 | 0.1996 | schematic |
+| int1_leakage | ≤ 0.005 |  | 9.818e-05 | 0.0001349 | 8.957e-05 | 0.0001168 | schematic |
+| int1_residual | ≤ 0.005 |  | 3.282e-06 | 6.583e-06 | 1.777e-05 | 1.14e-05 | schematic |
+| conversion_off_limit_cycle | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic |
+| int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.499 | 0.4989 | 0.4991 | schematic |
+| int2_a4 | ≥ 0.19 and ≤ 0.21 |  | 0.1996 | 0.1996 | 0.1996 | 0.1994 | schematic |
+| int2_leakage | ≤ 0.005 |  | 0.0005108 | 0.0004758 | 0.0005376 | 0.0006495 | schematic |
+| int2_residual | ≤ 0.005 |  | 7.346e-07 | 4.648e-06 | 2.588e-06 | 7.743e-06 | schematic |
+| switch_well_forward | ≤ 0.3 | V | 0.2345 | 0.2539 | 0.1742 | 0.1716 | configured |
+| switch_device_stress_tt | ≤ 1.9 | V | 2.002 |  |  |  | configured |
+| switch_device_stress_ss | ≤ 1.7 | V |  | 2 | 1.965 |  | configured |
+| switch_device_stress_ff | ≤ 2.08 | V |  |  |  | 2.116 | configured |
+| clock_gap | ≥ 0.3 | ns | 1.22 | 1.89 | 1.81 | 0.99 | schematic |
+| clock_skew | ≥ 0.2 | ns | 0.43 | 0.62 | 0.67 | 0.37 | schematic |
+| clock_feedback_gap | ≥ 0.3 | ns | 1.2 | 1.84 | 1.78 | 0.97 | schematic |
 <!-- end of results -->
 
-The rows from ota1_operating_point down are the project's own. They guard the held-phase
-operating points of the ota1 and loops benches, the second integrator as built (fitted over the
-modulator's own 256 cycles), and the clock generator's timing. Open items, with their reasons,
-are listed in signoff/pending.
+The drawn core, ovedsm_int1, is signed off on its own: zero DRC errors in KLayout's deck and in
+Magic's full rules, an LVS match, and the settling row on the whole extracted core.
 
-One modulator run at tt takes 146 s of CPU on one thread (`signoff sim signoff/ovedsm.toml
-modulator --corner tt --at input_fs=0.5`, user and system time from /usr/bin/time), against
-367 s for the deck with a 0.25 ns step cap and the window at 5 µs, run at the same time on the
-same netlist. At ss_cold the run takes 174 s against 363 s. The two decks agree on every printed
-coefficient, leakage and estimate within 4e-5 (Design review, section Review of the first cut,
-F6). One whole CI run (`bash .ci/run` in a clean clone, empty HOME), made before that change,
-took 571 s of wall time and 3054 s of CPU on 8 cores.
+<!-- core results: written by doc/results.py -->
+| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
+|---|---|---|---|---|---|---|---|
+| int1_settling | ≤ 35 | ns |  | 28.58 | 25.59 |  | layout |
+<!-- end of core results -->
+
+The rows from ota1_noise down are the project's own. They guard OTA1's noise estimate and the
+budget it leaves, its offset and output common mode under mismatch, the first and second
+integrators as built (fitted over the modulator's own 256 cycles), the drawn switch's junction
+bias and device stress, the held-phase operating points of the ota1, noise and loops benches, and
+the clock generator's timing. Open items, with their reasons, are listed in signoff/pending.
+
+One modulator run at tt now takes 338 s of CPU on one thread (`/usr/bin/time signoff sim
+signoff/ovedsm.toml modulator --corner tt --samples 0`, user and system time, on an otherwise idle
+machine), with the switches and the redesigned OTA1 extracted and the window at 4.5 µs. The deck
+itself was made 2.5 times cheaper on one netlist: 146 s against 367 s at tt, and 174 s against
+363 s at ss_cold, for the first cut's schematic with and without the 0.25 ns step cap, run side by
+side (Design review, section Review of the first cut, F6). The larger netlist of the drawn,
+redesigned OTA1 and the later window took back part of that. One whole CI run (`bash .ci/run` in
+a clean clone with an empty HOME, the run that made the tables above) took 20.8 minutes of wall
+time and 133 minutes of CPU on 8 cores.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
-| ovedsm_bootswitch | spice/ovedsm_bootswitch.sp | bootstrapped NMOS switch in an isolated p-well, body switched to the source while on |
-| ovedsm_ota1 | spice/ovedsm_ota1.sp | folded-cascode OTA, PMOS input, switched-capacitor CMFB, first integrator |
+| ovedsm_bootswitch (drawn) | spice/ovedsm_bootswitch.sp | bootstrapped NMOS switch in an isolated p-well, body tied to the boost capacitor's bottom plate while on |
+| ovedsm_ota1 (drawn) | spice/ovedsm_ota1.sp | folded-cascode OTA, low-Vt PMOS input, switched-capacitor CMFB on a share of the tail, first integrator |
 | ovedsm_ota2 | spice/ovedsm_ota2.sp | the same topology sized for the second integrator |
 | ovedsm_comparator | spice/ovedsm_comparator.sp | StrongARM latch and NAND SR latch |
 | ovedsm_clockgen | spice/ovedsm_clockgen.sp | non-overlapping phases with early copies, feedback gating |
-| ovedsm_int1 (level) | spice/ovedsm_int1.sp | input switches, Cs1, Ci1, plate and feedback switches, OTA1 |
+| ovedsm_int1 (drawn core) | spice/ovedsm_int1.sp | input switches, Cs1, Ci1, plate and feedback switches, output straps, OTA1 |
 | ovedsm_int2 (level) | spice/ovedsm_int2.sp | S2 switches, Cs2a, Cs2b, Ci2, switches, OTA2 |
 | ovedsm_modulator (level) | spice/ovedsm_modulator.sp | both integrators, comparator and clock generator |
+
+The drawn cells hold kit devices only. OTA1's control line and the core's two output straps are
+drawn as kit metal resistors, across which the loops bench breaks the loops. The estimated wiring
+of the core's own nets and the switches' p-well to deep n-well junctions, which a
+capacitance-only extraction does not give, are attached beside each instance by
+spice/ovedsm_int1_loads.sp and the benches. layout/ovedsm_int1.py draws the three cells with
+klayout.db into build/gds/, and doc/layout_plot.py makes the pictures in doc/plots/.
 
 ## Pins
 
@@ -121,13 +160,17 @@ typical corner with a half-scale DC input and prints the bitstream mean among it
 |---|---|
 | `make typ` | the modulator bench at tt, 1.8 V, 27 °C, at exactly half scale (`--at input_fs=0.5`) |
 | `make corners CORNER=ss VDD=1.6 TEMP=-40` | every circuit and block bench at one corner (CORNER is tt, ss or ff) |
-| `make mc` | the comparator's 100 fixed-seed mismatch samples at ss_cold |
-| `make test` | what CI runs: `pytest` on measure/ and `signoff run signoff/ovedsm.toml` |
-| `make core`, `make model`, `make sinc` | not built yet; each says so and exits non-zero |
+| `make layout` | the layout script, which writes the drawn cells to build/gds/ |
+| `make core` | the layout and `signoff run signoff/ovedsm_int1.toml`: DRC, LVS, extraction and settling of the drawn core, and its planted layout fault |
+| `make crossings` | each block's shortest benches once at the five crossings of runs/crossings.toml, recorded in doc/crossings.rst |
+| `make mc` | the comparator's 100 mismatch samples at ss_cold and the modulator's 8 at tt, all with fixed seeds |
+| `make test` | what CI runs: `pytest` on tests/, the layout, and both sign-off configurations whole |
+| `make model`, `make sinc` | not built yet; each says so and exits non-zero |
 
 The project needs ngspice, Python 3 with the packages pinned in requirements.txt (the measurement
-code needs numpy alone, so scipy is not installed), `patch` for the planted faults, and `signoff`,
-the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed
+code needs numpy alone, so scipy is not installed), a Python with the klayout module for the
+layout script (PYTHON_EXE, or set KLAYOUT_PYTHON), Magic and netgen for sign-off's DRC and LVS,
+`patch` for the planted faults, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the open list in signoff/pending, which
 `make test` prints first.
 
@@ -136,17 +179,20 @@ off. SIGNOFF OPEN means that every failure is on the open list in signoff/pendin
 | Bench | Deck or command | Figure |
 |---|---|---|
 | switch | benches/switch.sp, measure/post.py | on-resistance at 11 input levels, greatest over least |
-| sampler | benches/sampler.sp, measure/post.py | THD of the held charge of a full-scale 20 kHz tone, harmonics 2 to 9 fitted by least squares over one period |
+| sampler | benches/sampler.sp, measure/post.py | THD of the held charge of a full-scale 20 kHz tone, harmonics 2 to 9 fitted by least squares over one period, peak well forward bias and largest device voltage of the switch |
 | ota1 | benches/ota1.sp | differential DC gain with the integrator load, operating point against the clocked run |
-| settle | benches/settle.sp, measure/post.py | time to settle within 0.05% of a half-scale step, final value after 200 ns of phi2 |
+| settle | benches/settle.sp (benches/settle_drawn.sp for the extracted core), measure/post.py | time to settle within 0.05% of a half-scale step, final value after 200 ns of phi2 |
 | loops | benches/loops.sp, measure/post.py | lowest phase margin of the differential and common-mode loops of each integrator in phi1 and phi2 |
+| noise | benches/noise.sp, measure/noise.py | OTA1's in-band noise referred to the input and the budgeted SNR, a .noise estimate on the held phi2 integrator load |
+| offset | benches/offset.sp | OTA1's input offset and output common mode, one mismatch sample a run |
 | comparator | benches/comparator.sp | slower resolve time of ±30 mV, a wrong decision counting as the whole phase |
 | clocks | benches/clocks.sp | non-overlap, early-to-late skew, feedback gap |
 | modulator | measure/modulator.py | the whole modulator from a supply ramp with no operating point |
 | phase_loads | measure/phase_loads.py, run through runs/phase_loads.toml | charge of one edge over its swing on each phase line of the modulator, which sizes the clocks bench's loads |
 
 The modulator bench ramps vdd from 0 V over 1 µs with every other source ramping with it. Its
-256-cycle window opens at 3 µs with a DC input of 0.4725 of full scale. At exactly half scale the
+256-cycle window opens at 4.5 µs, after the longest start-up that the startup row allows, with a
+DC input of 0.4725 of full scale. At exactly half scale the
 loop falls into short limit cycles that bring V1 back to its start, so the estimate would not
 depend on a1 and the first integrator's fit would see few distinct states. The ideal loop at
 0.4725 repeats with no period over the window, and because 256 × 0.4725 = 120.96 lies next to an
@@ -155,8 +201,10 @@ level) sets the input through SIGNOFF_INPUT_FS, as `make typ` does. The DC estim
 mean corrected by the first integrator's end state, as given in doc/datasheet.rst. The same run
 fits both integrators' coefficients and leakage from its own cycles, prints the shortest period
 with which the window's bits repeat (limit_cycle, 0 when there is none up to 128 cycles) and the
-peak reference current during the ramp. It fails when start-up ends less than 0.5 µs before the
-window opens.
+peak reference current during the ramp and each integrator's largest common-mode offset in the
+window. It fails when start-up ends less than 0.5 µs before the window opens. In a mismatch sample
+whose common mode never comes within 20 mV of vcm it still measures the conversion and leaves
+startup_us unprinted.
 
 The deck has no step cap below 2 ns. Every corner of the bench clock's PWL is a breakpoint, so
 the edges get short steps from the truncation-error control, and ngspice solves with KLU.
