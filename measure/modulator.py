@@ -119,6 +119,16 @@ def stimulus(vdd, stop, input_fs):
     return lines
 
 
+def zeroed_junctions():
+    """Control lines that zero the series resistance of the switches' well junctions.
+
+    The kit's pw2dn model gives about 1e-11 ohm with the area in um^2, which stalls the time step.
+    """
+    return ["foreach model xdut.xint1wellp xdut.xint1welln xdut.xint2.xwellp xdut.xint2.xwelln",
+            "  altermod $model:diodeint rs=0",
+            "end"]
+
+
 def transient(stop):
     return f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"
 
@@ -140,11 +150,7 @@ def write_deck(folder, header, netlist, vdd, stop, input_fs):
         "set wr_vecnames",
         "save clk bit vdd vrefp vrefn vcm vcmi ibias1 ibias2 xdut.v1p xdut.v1n xdut.v2p xdut.v2n "
         "vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch vclk#branch",
-        "* the kit's well junction has a series resistance near 1e-11 ohm, which stalls",
-        "* the time step, so it is zeroed",
-        "foreach model xdut.xint1wellp xdut.xint1welln xdut.xint2.xwellp xdut.xint2.xwelln",
-        "  altermod $model:diodeint rs=0",
-        "end",
+        *zeroed_junctions(),
         transient(stop),
         "rusage all",
         "let v1p = v(xdut.v1p)",

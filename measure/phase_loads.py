@@ -123,6 +123,7 @@ def write_deck(folder, header, netlist, vdd):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(nets + names),
+        *modulator.zeroed_junctions(),
         modulator.transient(STOP),
         "wrdata phase_loads.txt " + " ".join(nets + names),
         ".endc",
