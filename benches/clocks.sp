@@ -20,17 +20,17 @@ xdut clk q qb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b 
 * loads
 * each line's largest charge an edge over its swing in the modulator, tt, ss_cold,
 * ss_hot and ff_hot (phase_loads bench), rounded up to 5 ff, as one mim unit
-* phi1 65f, phi1b 80f
-xl_phi1 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
-xl_phi1b phi1b 0 sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17
+* phi1 95f, phi1b 110f
+xl_phi1 phi1 0 sky130_fd_pr__cap_mim_m3_1 w=6.72 l=6.72
+xl_phi1b phi1b 0 sky130_fd_pr__cap_mim_m3_1 w=7.25 l=7.25
 * phi1e 70f, phi1eb 35f
 xl_phi1e phi1e 0 sky130_fd_pr__cap_mim_m3_1 w=5.76 l=5.76
 xl_phi1eb phi1eb 0 sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
-* phi2 45f, phi2b 45f
-xl_phi2 phi2 0 sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
-xl_phi2b phi2b 0 sky130_fd_pr__cap_mim_m3_1 w=4.59 l=4.59
-* phi2e 70f, phi2eb 35f
-xl_phi2e phi2e 0 sky130_fd_pr__cap_mim_m3_1 w=5.76 l=5.76
+* phi2 65f, phi2b 70f
+xl_phi2 phi2 0 sky130_fd_pr__cap_mim_m3_1 w=5.54 l=5.54
+xl_phi2b phi2b 0 sky130_fd_pr__cap_mim_m3_1 w=5.76 l=5.76
+* phi2e 75f, phi2eb 35f
+xl_phi2e phi2e 0 sky130_fd_pr__cap_mim_m3_1 w=5.96 l=5.96
 xl_phi2eb phi2eb 0 sky130_fd_pr__cap_mim_m3_1 w=4.03 l=4.03
 * fb1 50f, fb1b 80f, fb0 50f, fb0b 80f
 xl_fb1 fb1 0 sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84

@@ -166,11 +166,11 @@ draws 1.4 µA there (``signoff run``, comparator bench, figures resolve_ns and c
 
 The clock generator makes non-overlapping phases from the bench clock, with early copies that
 fall about 0.5 ns ahead, and gates phi2 with the bit for the feedback lines. Every phase
-driver ends in a 4/8 inverter, for the 30 to 80 fF that each phase line carries in the modulator
+driver ends in a 4/8 inverter, for the 30 to 110 fF that each phase line carries in the modulator
 (phase_loads bench, largest edge charge over the swing at the four corners). The clocks bench
 loads each line with that charge as a MIM unit. The least non-overlap is 0.99 ns (ff_hot) and
-the early lead at least 0.37 ns. The generator draws 28 µA at tt, 26 to 27 µA at the slow
-corners and 50 µA at ff_hot (``signoff sim signoff/ovedsm.toml clocks --corner CORNER``,
+the early lead at least 0.38 ns. The generator draws 30 µA at tt, 28 to 30 µA at the slow
+corners and 52 µA at ff_hot (``signoff sim signoff/ovedsm.toml clocks --corner CORNER``,
 schematic).
 
 Layout

@@ -278,7 +278,10 @@ Runs outside CI that a finding asks for are recorded here with the command that 
        0.43, 0.62, 0.67 and 0.37 ns, feedback gap 1.20, 1.84, 1.78 and 0.97 ns, and 28, 26, 27
        and 50 µA (tt, ss_cold, ss_hot, ff_hot), against 1.51, 2.33, 2.21 and 1.22 ns, 0.54,
        0.76, 0.85 and 0.48 ns, 1.50, 2.32, 2.21 and 1.22 ns, and 107, 94, 96 and 153 µA with the
-       old loads and drivers (schematic).
+       old loads and drivers (schematic). With the redesigned, drawn OTA1 the lines carry up to
+       95 fF (phi1), 110 fF (phi1b), 65 fF (phi2), 70 fF (phi2b) and 75 fF (phi2e), the bench's
+       loads were raised to those, and the clocks bench gives gap 1.22, 1.89, 1.82 and 0.99 ns,
+       skew 0.45, 0.64, 0.69 and 0.38 ns and feedback gap 1.22, 1.87, 1.81 and 0.98 ns.
    * - Crossings
      - ``make -k -j4 crossings``: switch, sampler, ota1, settle, loops, comparator and clocks at
        ss 1.98 V −40 °C, ff 1.6 V 125 °C, ff 1.6 V −40 °C, ss with resistors and capacitors
