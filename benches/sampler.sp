@@ -190,8 +190,8 @@ altermod xwelln:diodeint rs=0
 set wr_singlescale
 set wr_vecnames
 save topp botp topn botn phi1e inp inn phi1 phi1b vdd
-save xswitchp.gate xswitchp.well xswitchp.top xswitchp.bottom xswitchp.kick xswitchp.mid
-save xswitchn.gate xswitchn.well xswitchn.top xswitchn.bottom xswitchn.kick xswitchn.mid
+save xswitchp.gate xswitchp.well xswitchp.top xswitchp.bottom xswitchp.kick xswitchp.mid xswitchp.upper
+save xswitchn.gate xswitchn.well xswitchn.top xswitchn.bottom xswitchn.kick xswitchn.mid xswitchn.upper
 tran 0.1n 65u 0 0.2n
 let vs = (v(topp) - v(botp)) - (v(topn) - v(botn))
 let strobe = v(phi1e)
@@ -210,6 +210,7 @@ foreach side p n
   let bottom = v(xswitch{$side}.bottom)
   let kick = v(xswitch{$side}.kick)
   let mid = v(xswitch{$side}.mid)
+  let upper = v(xswitch{$side}.upper)
   let phi = v(phi1)
   let phib = v(phi1b)
   let supply = v(vdd)
@@ -229,7 +230,9 @@ foreach side p n
   let stress = larger(stress, larger(abs(gate - supply), abs(gate - top)))
   let stress = larger(stress, larger(abs(top - supply), abs(phib - bottom)))
   let stress = larger(stress, larger(abs(bottom), abs(supply - mid)))
-  let stress = larger(stress, larger(abs(gate - mid), abs(phib - mid)))
+  let stress = larger(stress, larger(abs(gate - upper), abs(phib - mid)))
+  let stress = larger(stress, larger(abs(top - upper), abs(upper - mid)))
+  let stress = larger(stress, abs(supply - upper))
   let stress = larger(stress, larger(abs(mid), abs(kick - top)))
   let stress = larger(stress, larger(abs(kick - gate), abs(phi - supply)))
   let stress = larger(stress, larger(abs(phi - kick), abs(kick - supply)))

@@ -22,6 +22,8 @@ CONTACT = 0.17
 IMPLANT = 0.125
 PAD_GAP = 0.17
 PAD = 0.33
+# a high pad clears a neighbouring gate's pad on the same row
+RAISED = 0.7
 
 # cut size and spacing, and the square pad of each metal around a single cut
 CUTS = {"mcon": (0.17, 0.19), "via": (0.15, 0.17), "via2": (0.20, 0.20), "via3": (0.20, 0.20)}
@@ -148,8 +150,9 @@ def mos(drawing, x, y, width, gates, kind="n", length=0.15, pads=None):
         while j + 1 < count and gates[j + 1] == gates[i] and pads[j + 1] == pads[i]:
             j += 1
         first, last = gate_boxes[i], gate_boxes[j]
-        if pads[i] == "top":
-            low, high = y + width + PAD_GAP, y + width + PAD_GAP + PAD
+        if pads[i] in ("top", "high"):
+            low = y + width + PAD_GAP + (RAISED if pads[i] == "high" else 0.0)
+            high = low + PAD
             for gate in gate_boxes[i:j + 1]:
                 drawing.box("poly", gate.left, y + width, gate.right, low)
         else:
@@ -286,8 +289,8 @@ def bootswitch(layout):
 
     # devices on the substrate
     welloff = mos(drawing, 1.72, 9.6, 1, ["phib"])
-    cascode = mos(drawing, 2.72, 9.6, 2, ["vdd"])
-    pulldown = mos(drawing, 3.72, 9.6, 2, ["phib", "phib"])
+    cascode = mos(drawing, 2.72, 9.6, 2, ["top", "vdd"], pads=["high", "top"])
+    pulldown = mos(drawing, 4.2, 9.6, 2, ["phib", "phib"])
     kickon = mos(drawing, 6.0, 9.6, 1, ["phi"])
     kickhold = mos(drawing, 7.3, 9.6, 1, ["gate"])
     drawing.box("nsdm", 1.595, 9.475, 8.155, 11.725)
@@ -354,8 +357,8 @@ def bootswitch(layout):
     rise(drawing, charge["gates"][0], charge["gates"][0].cx, 7.4)
     track(drawing, 7.4, gate_right, charge["gates"][0].cx)
 
-    # mid, between the cascode and the pull-down
-    bridge(drawing, cascode["strips"][1], pulldown["strips"][0], 9.3)
+    # mid, between the cascodes and the pull-down
+    bridge(drawing, cascode["strips"][2], pulldown["strips"][0], 9.3)
 
     # bottom plate
     bottom_y = 8.1
@@ -385,6 +388,13 @@ def bootswitch(layout):
     for strip in (charge["strips"][1], gateon["strips"][0], gateon["strips"][2], top_tap):
         drop(drawing, strip, top_y)
     track(drawing, top_y, charge["strips"][1].cx, 16.2)
+    top_column, top_over = 15.5, 14.4
+    top_x = cascode["gates"][0].cx - 0.08
+    rise(drawing, cascode["gates"][0], top_x, top_over)
+    track(drawing, top_over, top_x, top_column)
+    drawing.wire("met1", [(top_column, top_y), (top_column, top_over)], WIRE)
+    drawing.via(top_column, top_y, "met1", "met2")
+    drawing.via(top_column, top_over, "met1", "met2")
 
     # vss
     vss_y = 7.6
@@ -398,7 +408,7 @@ def bootswitch(layout):
     drawing.via(ring_x, ring_li.top, "li", "met1")
     drawing.wire("met1", [(ring_x, ring_li.top), (ring_x, vdd_y)], WIRE)
     drawing.via(ring_x, vdd_y, "met1", "met2")
-    rise(drawing, cascode["gates"][0], cascode["gates"][0].cx, vdd_y)
+    rise(drawing, cascode["gates"][1], cascode["gates"][1].cx + 0.08, vdd_y)
     vdd_column = 10.6
     drawing.wire("met1", [(vdd_column, 2.3), (vdd_column, vdd_y)], WIRE)
     drawing.via(vdd_column, vdd_y, "met1", "met2")

@@ -28,9 +28,11 @@ Xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 Xdischarge bottom phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * gate pull-down
-* The gate reaches vin + vdd, so the pull-down is cascoded from vdd.
-* 2/0.15 each: gate off in about 0.3 ns
-Xgatecasc gate vdd mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The gate reaches vin + vdd, so the pull-down is cascoded twice. The upper
+* cascode's gate rides on top, so neither cascode sees more than about vdd.
+* 2/0.15 each, drawn as one row with upper on the shared strip: gate off in about 0.4 ns
+Xgatetop gate top upper vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+Xgatecasc upper vdd mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 Xgateoff mid phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boosted gate drive
