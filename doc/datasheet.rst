@@ -52,14 +52,17 @@ boost capacitor drawn over the devices.
 
 .. image:: plots/switch_ron.png
 
-On the extracted switch the on-resistance at 1.6 V is 108 to 171 Ω across the corners and
-varies by at most 4.0% across 0.3 to 1.3 V (switch bench in ``make test``, 11 levels). The held
+On the extracted switch the on-resistance at 1.6 V is 108 to 173 Ω across the corners and
+varies by at most 4.7% across 0.3 to 1.3 V (switch bench in ``make test``, 11 levels). The held
 charge of a full-scale 20 kHz tone, with every phi1 starting from vrefp or vrefn, has THD of
 −122.3 dBc at ff_hot and −129.3 to −135.7 dBc at the other corners (sampler bench, harmonics 2
 to 9). The well junctions forward-bias by at most 0.25 V (ss_cold). The largest voltage across
-any device of the switch is 2.00 V at tt and ss_cold, 1.96 V at ss_hot and 2.12 V at ff_hot,
-above vdd plus 0.1 V, because the gate pull-down cascode holds the input plus a threshold while
-the gate is boosted. That row is open.
+any device of the switch is 1.99 V at tt, 1.80 V at ss_cold, 1.78 V at ss_hot and 2.11 V at
+ff_hot (``signoff sim signoff/ovedsm.toml sampler --corner CORNER``, extracted), above vdd plus
+0.1 V. The gate pull-down is cascoded twice, the upper cascode's gate on the boost capacitor's
+top plate, so no pull-down device sees more than about vdd. What remains is the boost
+capacitor's bottom plate, which dips about 0.2 V below vss while the gate charges and so puts
+vdd plus that dip across the kick device (phi to bottom). That row is open.
 
 OTAs
 ----

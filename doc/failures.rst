@@ -205,3 +205,13 @@ Bitstream compared bit for bit
    different bit sequence, so the bitstream is not a property of the circuit at that level. Decks
    are compared on the printed figures, which agree within 4e-5 for every coefficient, leakage
    and estimate.
+
+Switch pull-down cascode across the boosted gate
+   The single pull-down cascode of the bootstrapped switch, its gate on vdd, held the boosted
+   gate on its drain and its own source near vdd less a threshold, about 2.0 V at ss_cold. A
+   second cascode, its gate on the boost capacitor's top plate, now sits between the gate and
+   the first, and the stress at ss_cold fell from 2.00 V to 1.80 V (extracted). The figure is
+   now set at every corner by the bottom plate's dip below vss as the gate charges, which is
+   still open. Widening the input device to 4 µm and the kick device to 5 µm cut the dip to
+   about 0.03 V in the schematic at tt, but the kick node's charge then lifts the top plate
+   above vdd while the gate is still low, and the stress stays at 1.91 V.
