@@ -55,8 +55,8 @@ boost capacitor drawn over the devices.
 On the extracted switch the on-resistance at 1.6 V is 108 to 173 Ω across the corners and
 varies by at most 4.7% across 0.3 to 1.3 V (switch bench in ``make test``, 11 levels). The held
 charge of a full-scale 20 kHz tone, with every phi1 starting from vrefp or vrefn, has THD of
-−122.3 dBc at ff_hot and −129.3 to −135.7 dBc at the other corners (sampler bench, harmonics 2
-to 9). The well junctions forward-bias by at most 0.25 V (ss_cold). The largest voltage across
+−121.4 dBc at ff_hot and −127.6 to −134.1 dBc at the other corners (sampler bench, harmonics 2
+to 9). The well junctions forward-bias by at most 0.23 V (ss_cold). The largest voltage across
 any device of the switch is 1.99 V at tt, 1.80 V at ss_cold, 1.78 V at ss_hot and 2.11 V at
 ff_hot (``signoff sim signoff/ovedsm.toml sampler --corner CORNER``, extracted), above vdd plus
 0.1 V. The gate pull-down is cascoded twice, the upper cascode's gate on the boost capacitor's
