@@ -34,7 +34,9 @@ bench simulates them from their extracted layouts (capacitance only). The other 
 levels above them (the integrators and the modulator) are schematics with junction areas and
 estimated wire loads, and the From column says which netlists a row saw ("configured netlists"
 means the extracted cells with the schematic levels). The model and decimator rows are not
-measured yet. A cell shows the value nearest a bound at that corner (over 100 mismatch samples
+measured yet. The switch's second pull-down cascode and the clocks bench's raised phase loads
+came after that run, so their rows here are from the switch and clocks as they were before; the
+datasheet gives their present figures from single-bench runs. A cell shows the value nearest a bound at that corner (over 100 mismatch samples
 for comparator_resolve, 30 for the OTA1 offset and output common mode, and 8 for
 conversion_mismatch), and an empty cell is a corner where the row does not apply.
 
