@@ -635,13 +635,15 @@ def ota1(layout):
         drawing.wire("met4", [(x, lower["above"][net]), (x, upper["above"]["inp"] + 1.0)], 1.0)
         drawing.label("met4", net, x, upper["above"]["inp"] + 0.5)
 
-    def tail_fingers(gate, count):
-        return [item for i in range(count) for item in (gate, "tail" if i % 2 == 0 else "vdd")]
-
     # tail, its cmfb part in the middle and its mirror diode at the right end;
     # beside it the pmos cascode bias diode, its decoupling and the start-up pull-up
-    group = ["vdd"] * 3 + tail_fingers("pt", 22) + tail_fingers("ctrlg", 12) + tail_fingers("pt", 22) + ["pt"] * 4
-    aside = [{"nets": ["vdd", "pc", "vdd"], "length": 10, "lvt": True, "gap": 0.5},
+    gates = ["pt"] * 17 + ["ctrlg"] * 22 + ["pt"] * 17
+    group = ["vdd"] * 3
+    for i, gate in enumerate(gates):
+        group += [gate, "tail" if i % 2 == 0 else "vdd"]
+    group += ["vdd", "vdd"]
+    diode = {"nets": ["vdd", "pt", "pt", "pt", "pt"], "width": 9.58}
+    aside = [diode, {"nets": ["vdd", "pc", "vdd"], "length": 10, "lvt": True, "gap": 0.5},
              {"nets": ["vdd", "pc", "pc"], "width": 3.8, "length": 2, "lvt": True},
              {"nets": ["su", "vss", "vdd"], "width": 0.42, "length": 20, "gap": 1.5}]
     rows.y -= 2.0

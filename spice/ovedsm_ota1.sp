@@ -15,8 +15,10 @@ Xsinkc pc ibias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=12 ad=4.18 as=4.18 pd=2
 * 18.75/3 lvt: one unit of the top sources, vdsat 0.26 V at 125 C
 * a regular device would need about 1.45 V of vsg at ss_cold
 Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=3 ad=5.44 as=5.44 pd=38.08 ps=38.08
-* 10/1: one finger of the tail, whose noise is common mode
-Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 9.58/1 against the tail's 10/1 fingers: the mirror gives 4% more, so the cmfb
+* rests with the outputs at vcm instead of making up the shortfall of the tail
+* against the fixed sources
+Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=9.58 l=1 ad=2.78 as=2.78 pd=19.74 ps=19.74
 
 * bottom gate driver, 50 uA
 * the bottom gates hold about 95 pF, which the 10 uA input alone would take
@@ -50,10 +52,12 @@ Xdecn vss nc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 Xdecp vdd pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tail, 560 uA
-* 440/1 from the mirror and 120/1 under cmfb control, which trims the tail
-* and so the current into both folding nodes
-Xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8 w=440 l=1 nf=44 ad=63.8 as=66.7 pd=452.76 ps=473.34
-Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+* 340/1 from the mirror and 220/1 under cmfb control, which trims the tail
+* and so the current into both folding nodes. The mismatch of the mirrors
+* must be absorbed by the control share, and 22 of the 56 fingers keep the
+* output common mode it costs within 20 mV.
+Xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=1 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44
+Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=1 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96
 
 * input pair, body on the common source
 * lvt because a regular device needs 1.25 V of vsg at ss_cold, more than
