@@ -637,7 +637,7 @@ def ota1(layout):
 
     # tail, its cmfb part in the middle and its mirror diode at the right end;
     # beside it the pmos cascode bias diode, its decoupling and the start-up pull-up
-    gates = ["pt"] * 17 + ["ctrlg"] * 22 + ["pt"] * 17
+    gates = ["pt"] * 14 + ["ctrlg"] * 28 + ["pt"] * 14
     group = ["vdd"] * 3
     for i, gate in enumerate(gates):
         group += [gate, "tail" if i % 2 == 0 else "vdd"]

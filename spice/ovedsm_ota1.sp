@@ -52,12 +52,12 @@ Xdecn vss nc vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps
 Xdecp vdd pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tail, 560 uA
-* 340/1 from the mirror and 220/1 under cmfb control, which trims the tail
-* and so the current into both folding nodes. The mismatch of the mirrors
-* must be absorbed by the control share, and 22 of the 56 fingers keep the
-* output common mode it costs within 20 mV.
-Xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=1 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44
-Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=220 l=1 nf=22 ad=31.9 as=34.8 pd=226.38 ps=246.96
+* 280/1 from the mirror and 280/1 under cmfb control, which trims the tail
+* and so the current into both folding nodes. The control half must absorb
+* the mismatch of the mirrors, and half the tail keeps the output common mode
+* this costs within 20 mV.
+Xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
+Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 
 * input pair, body on the common source
 * lvt because a regular device needs 1.25 V of vsg at ss_cold, more than
