@@ -96,16 +96,19 @@ OTAs
      - 67.8° (ss_cold, differential in phi1)
      - 66.5° (tt and ss_hot, common mode in phi1)
    * - Input offset
-     - 0.61 mV sigma over 30 mismatch samples at tt (offset bench, extracted)
+     - 0.56 mV sigma over 30 mismatch samples at tt (offset bench, extracted)
      - not measured
    * - Output common mode under mismatch
-     - −52.4 to +5.3 mV from vcm over the same 30 samples
+     - −15.1 to +15.9 mV from vcm over the same 30 samples
      - not measured
 
 OTA2's current and gain were quoted from runs outside the project's benches in an earlier
-edition, and are left out until a bench prints them. OTA1's output common mode under mismatch
-is wider than the start-up row's 20 mV, because its CMFB trims only the 120 µA tail share, and
-is listed as an open item. The first integrator settles from a half-scale step (0.3 V
+edition, and are left out until a bench prints them. OTA1's CMFB controls half of the tail
+(28 of 56 fingers), because the control share must absorb the current mismatch of the mirrors,
+and the output common mode carries the control voltage this takes. The tail mirror diode is
+narrower than a tail finger (9.58 µm against 10 µm), so that the nominal output common mode
+rests within 0.3 mV of vcm on the offset bench (``signoff sim signoff/ovedsm.toml offset
+--corner tt --samples 30`` for the mismatch figures). The first integrator settles from a half-scale step (0.3 V
 differential) to 0.05% in 28.2 ns at ss_cold and 25.3 ns at ss_hot with the switches and OTA1
 extracted in the schematic level, and in 28.6 ns and 25.6 ns on the whole extracted core (settle
 bench in ``make test``). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged on the schematic

@@ -116,8 +116,12 @@ Common-mode offset under mismatch
    only the 120 µA tail share, so a current imbalance of the mirrors needs tens of millivolts of
    control, which the output common mode carries (−58.6 to −0.4 mV over 30 samples of the
    offset bench). The conversion is differential and stayed within 7.2e-4 of full scale. The
-   bench now measures the conversion in such a sample and leaves start-up unprinted. The offset
-   itself is not mended yet and stands as an own row in ``signoff/pending``.
+   bench now measures the conversion in such a sample and leaves start-up unprinted. The CMFB
+   now controls 28 of the 56 tail fingers instead of 12, and the tail mirror diode is 9.58 µm
+   wide against the 10 µm fingers, so that the mirrors balance with the control node at the
+   mirror gate. The offset bench then gives −15.1 to +15.9 mV over the same samples on the
+   extracted OTA1 (``signoff sim signoff/ovedsm.toml offset --corner tt --samples 30``). A split
+   of 22 control fingers left one sample at +20.6 mV.
 
 Start-up too close to the window
    The redesigned OTA1 takes 2.75 µs to start at tt, and the modulator bench, whose window had
