@@ -83,13 +83,13 @@ OTAs
      - bottom NMOS at l = 12 and top low-Vt PMOS at l = 3, vdsat 0.3 V and 0.26 V at 125 °C
      - l = 1
    * - Supply current
-     - 1025 to 1067 µA (ota1 bench, four corners)
+     - 1028 to 1070 µA (ota1 bench, four corners)
      - not printed by a bench
    * - Load and CMFB capacitors
      - 1.9 pF across the outputs, 0.4 pF and 0.2 pF a side
      - 0.1 pF and 0.1 pF a side, 0.2 pF output compensation a side
    * - DC gain
-     - 63.8 dB at ss_hot, 62.7 to 65.6 dB at the other corners (ota1 bench, extracted),
+     - 63.8 dB at ss_hot, 62.9 to 65.6 dB at the other corners (ota1 bench, extracted),
        61.4 dB at the ff, 1.6 V, 125 °C crossing (schematic)
      - not printed by a bench
    * - Lowest phase margin
@@ -109,9 +109,10 @@ and the output common mode carries the control voltage this takes. The tail mirr
 narrower than a tail finger (9.58 µm against 10 µm), so that the nominal output common mode
 rests within 0.3 mV of vcm on the offset bench (``signoff sim signoff/ovedsm.toml offset
 --corner tt --samples 30`` for the mismatch figures). The first integrator settles from a half-scale step (0.3 V
-differential) to 0.05% in 28.2 ns at ss_cold and 25.3 ns at ss_hot with the switches and OTA1
-extracted in the schematic level, and in 28.6 ns and 25.6 ns on the whole extracted core (settle
-bench in ``make test``). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged on the schematic
+differential) to 0.05% in 28.6 ns at ss_cold and 25.4 ns at ss_hot with the switches and OTA1
+extracted in the schematic level (``signoff sim signoff/ovedsm.toml settle --corner ss_cold``),
+and in 28.9 ns at ss_cold on the whole extracted core (``signoff sim signoff/ovedsm_int1.toml
+settle --corner ss_cold``). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged on the schematic
 (25.74 ns, ``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49`` and
 ``duty=0.51``).
 Each output swings 0.8 ± 0.3 V with every cascode and current source saturated at the four
