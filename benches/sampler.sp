@@ -232,7 +232,7 @@ foreach side p n
   let stress = larger(stress, larger(abs(bottom), abs(supply - mid)))
   let stress = larger(stress, larger(abs(gate - upper), abs(phib - mid)))
   let stress = larger(stress, larger(abs(top - upper), abs(upper - mid)))
-  let stress = larger(stress, abs(supply - upper))
+  let stress = larger(stress, larger(abs(supply - upper), abs(phi - mid)))
   let stress = larger(stress, larger(abs(mid), abs(kick - top)))
   let stress = larger(stress, larger(abs(kick - gate), abs(phi - supply)))
   let stress = larger(stress, larger(abs(phi - kick), abs(kick - supply)))

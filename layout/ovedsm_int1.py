@@ -291,10 +291,11 @@ def bootswitch(layout):
     welloff = mos(drawing, 1.72, 9.6, 1, ["phib"])
     cascode = mos(drawing, 2.72, 9.6, 2, ["top", "vdd"], pads=["high", "top"])
     pulldown = mos(drawing, 4.2, 9.6, 2, ["phib", "phib"])
-    kickon = mos(drawing, 6.0, 9.6, 1, ["phi"])
-    kickhold = mos(drawing, 7.3, 9.6, 1, ["gate"])
-    drawing.box("nsdm", 1.595, 9.475, 8.155, 11.725)
-    substrate_tap = tap(drawing, Box(8.7, 9.6, 9.11, 10.6), "p")
+    lift = mos(drawing, 6.0, 9.6, 2, ["phi"])
+    kickon = mos(drawing, 7.3, 9.6, 1, ["phi"])
+    kickhold = mos(drawing, 8.6, 9.6, 1, ["gate"])
+    drawing.box("nsdm", 1.595, 9.475, 9.455, 11.725)
+    substrate_tap = tap(drawing, Box(9.85, 9.6, 10.26, 10.6), "p")
 
     # pmos on the boosted rail, 4.5 um clear of the deep n-well
     drawing.box("nwell", 11.62, 3.82, 14.83, 6.18)
@@ -357,8 +358,10 @@ def bootswitch(layout):
     rise(drawing, charge["gates"][0], charge["gates"][0].cx, 7.4)
     track(drawing, 7.4, gate_right, charge["gates"][0].cx)
 
-    # mid, between the cascodes and the pull-down
+    # mid, between the cascodes, the pull-down and the lift; the li link passes
+    # under the pull-down's other strips
     bridge(drawing, cascode["strips"][2], pulldown["strips"][0], 9.3)
+    bridge(drawing, pulldown["strips"][0], lift["strips"][0], 9.3)
 
     # bottom plate
     bottom_y = 8.1
@@ -418,6 +421,9 @@ def bootswitch(layout):
     drop(drawing, charge["strips"][0], 2.3)
     track(drawing, 2.3, vdd_column, charge["strips"][0].cx)
     drop(drawing, kickoff["strips"][1], 9.1)
+    lift_vdd = lift["strips"][1]
+    drop(drawing, lift_vdd, 11.0)
+    drawing.wire("met2", [(lift_vdd.cx, 11.0), (lift_vdd.cx, vdd_y)], WIRE)
     drop(drawing, kickoff_tap, 9.1)
     track(drawing, 9.1, vdd_column, kickoff_tap.cx)
 
@@ -427,6 +433,7 @@ def bootswitch(layout):
     rise(drawing, pulldown["gates"][0], pulldown["gates"][0].cx, phib_y)
     track(drawing, phib_y, 0.13, pulldown["gates"][0].cx)
     rise(drawing, kickon["gates"][0], kickon["gates"][0].cx, phi_y)
+    rise(drawing, lift["gates"][0], lift["gates"][0].cx, phi_y)
     rise(drawing, kickoff["gates"][0], kickoff["gates"][0].cx, phi_y)
     track(drawing, phi_y, 0.13, kickoff["gates"][0].cx)
 

@@ -34,6 +34,12 @@ Xdischarge bottom phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 Xgatetop gate top upper vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
 Xgatecasc upper vdd mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
 Xgateoff mid phib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Lift through the cascodes: as phi rises it pulls the gate towards vdd - vth
+* from vdd, so the boost capacitor gives up less charge before Xinput ties the
+* bottom plate to the input, and the plate dips less below vss (the dip put
+* vdd plus the dip across Xkickon and Xkickoff). It sees at most vdd.
+* 2/0.15: as strong as Xgateoff, the gate starts rising with the kick
+Xlift vdd phi mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * boosted gate drive
 * 4/0.15: gate up in about 0.3 ns, drawn as two fingers of 2 around gate
