@@ -55,29 +55,29 @@ Results
      - ss_passives_low
      - ff_passives_high
    * - ron_ratio
-     - 1.034
      - 1.040
-     - 1.041
-     - 1.040
-     - 1.030
+     - 1.046
+     - 1.046
+     - 1.047
+     - 1.035
    * - thd_dbc
-     - −122.8
-     - −119.1
-     - −125.1
-     - −125.5
-     - −123.3
+     - −130.3
+     - −115.3
+     - −123.5
+     - −130.8
+     - −129.3
    * - well_forward_v
-     - 0.251
-     - 0.211
-     - 0.244
      - 0.165
-     - 0.189
+     - 0.147
+     - 0.145
+     - 0.138
+     - 0.183
    * - device_stress_v
-     - 2.200
-     - 1.813
-     - 1.826
-     - 1.925
-     - 2.118
+     - 2.026
+     - 1.645
+     - 1.659
+     - 1.640
+     - 2.063
    * - OTA1 dc_gain_db
      - 66.7
      - 61.4
@@ -127,9 +127,13 @@ Results
      - 0.67
      - 0.37
 
-Every transistor row of the specification and every own row held at every crossing except the
-switch's device stress, which misses its vdd plus 0.1 V limit here as it does at the locked
-corners (2.20 V at ss_cold_high against 2.08 V). It stays listed in ``signoff/pending``. The
+Every transistor row of the specification and every own row held at every crossing. The
+switch's largest device voltage is 2.03 V at ss_cold_high and 2.06 V at ff_passives_high against
+2.08 V, and 1.64 to 1.66 V at the 1.6 V crossings against 1.70 V. The
 lowest margins are OTA1's gain of 61.4 dB at ff_hot_low, the held operating point of the loops
 bench at 3.9 mV against 5 mV at ff_cold_low, and the first integrator's margin of 66.3° at
 ff_cold_low. The comparator was run without mismatch here.
+
+The switch and sampler columns come from a second run after the switch gained its lift device
+(``make crossings CROSSING_BENCHES="switch sampler"``). The other benches were not run again,
+and their figures predate that change.

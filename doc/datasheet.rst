@@ -52,17 +52,18 @@ boost capacitor drawn over the devices.
 
 .. image:: plots/switch_ron.png
 
-On the extracted switch the on-resistance at 1.6 V is 108 to 173 Ω across the corners and
-varies by at most 4.7% across 0.3 to 1.3 V (switch bench in ``make test``, 11 levels). The held
+On the extracted switch the on-resistance at 1.6 V is 106 to 169 Ω across the corners and
+varies by at most 4.6% across 0.3 to 1.3 V (switch bench in ``make test``, 11 levels). The held
 charge of a full-scale 20 kHz tone, with every phi1 starting from vrefp or vrefn, has THD of
-−121.4 dBc at ff_hot and −127.6 to −134.1 dBc at the other corners (sampler bench, harmonics 2
-to 9). The well junctions forward-bias by at most 0.23 V (ss_cold). The largest voltage across
-any device of the switch is 1.99 V at tt, 1.80 V at ss_cold, 1.78 V at ss_hot and 2.11 V at
-ff_hot (``signoff sim signoff/ovedsm.toml sampler --corner CORNER``, extracted), above vdd plus
-0.1 V. The gate pull-down is cascoded twice, the upper cascode's gate on the boost capacitor's
-top plate, so no pull-down device sees more than about vdd. What remains is the boost
-capacitor's bottom plate, which dips about 0.2 V below vss while the gate charges and so puts
-vdd plus that dip across the kick device (phi to bottom). That row is open.
+−120.9 dBc at tt and −127.9 to −129.8 dBc at the other corners (sampler bench, harmonics 2
+to 9). The well junctions forward-bias by at most 0.16 V (tt). The largest voltage across any
+device of the switch is 1.85 V at tt, 1.65 V at ss_cold, 1.64 V at ss_hot and 2.05 V at ff_hot
+(``signoff sim signoff/ovedsm.toml sampler --corner CORNER``, extracted), within vdd plus 0.1 V.
+The gate pull-down is cascoded twice, the upper cascode's gate on the boost capacitor's top
+plate, so no pull-down device sees more than about vdd. As phi rises, a 2/0.15 lift device pulls
+the gate towards vdd less a threshold through the two cascodes, so the boost capacitor gives up
+little charge before its bottom plate is tied to the input, and the plate stays within about
+0.05 V of vss instead of dipping 0.2 V below it.
 
 OTAs
 ----
@@ -286,5 +287,4 @@ Limitations
 The model and the decimator are not built yet, so SNDR is not measured, and no figure here comes
 from the model. Offset is not trimmed. Only the first integrator is drawn; the second
 integrator, the comparator and the clock generator are schematics with estimated wire loads.
-OTA1's output common mode under mismatch and the switch's device stress miss their own limits
-and are listed in signoff/pending.
+

@@ -172,11 +172,12 @@ Review of the first cut
        junction can forward-bias, and the boosted gate puts more than vdd across some devices.
      - minor
      - The well now follows the boost capacitor's bottom plate instead of the input, which
-       keeps the forward bias near 0.2 V on the drawn switch. The sampler bench prints the
-       peak forward bias and the largest voltage across any device of the switch.
+       keeps the forward bias under 0.2 V on the drawn switch. The pull-down is cascoded
+       twice, and a lift device raises the gate through the cascodes as phi rises, so the boost
+       capacitor's bottom plate no longer dips below vss. The sampler bench prints the peak
+       forward bias and the largest voltage across any device of the switch.
      - Own rows ``switch_well_forward`` (at most 0.3 V) and ``switch_device_stress_*`` (vdd
-       plus 0.1 V). The stress rows are not met (about 2.0 V) and are listed in
-       ``signoff/pending`` with their reason.
+       plus 0.1 V), judged on the extracted switch at every corner.
    * - F5
      - OTA1's untrimmed offset, about 1.9 mV sigma by hand, would fail 8 fixed seeds at 0.005
        of full scale about one time in fourteen.

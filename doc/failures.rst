@@ -219,3 +219,17 @@ Switch pull-down cascode across the boosted gate
    still open. Widening the input device to 4 µm and the kick device to 5 µm cut the dip to
    about 0.03 V in the schematic at tt, but the kick node's charge then lifts the top plate
    above vdd while the gate is still low, and the stress stays at 1.91 V.
+
+Boost capacitor's bottom plate below vss
+   As phi rose, the boost capacitor gave its charge to the main gate while its bottom plate
+   floated between the discharge device turning off and the input device turning on. The plate
+   dipped about 0.2 V below vss, which put vdd plus the dip across the kick devices (1.99 V at
+   tt, 1.80 V at ss_cold and 2.11 V at ff_hot, extracted). Widening the kick, input and
+   discharge devices together took only 0.05 V off (1.94 V at tt on a copy of the extracted
+   netlist). A 2/0.15 lift device from vdd to the pull-down's middle node, its gate on phi, now
+   pulls the gate towards vdd less a threshold through the two cascodes as the switch closes,
+   so little charge leaves the capacitor before the plate is tied to the input. The largest
+   device voltage fell to 1.85 V at tt, 1.65 V at ss_cold, 1.64 V at ss_hot and 2.05 V at
+   ff_hot (extracted), within vdd plus 0.1 V, and the well's forward bias to 0.16 V. A device
+   from vdd straight to the gate would have put the boosted gate against phi, 2.1 V across its
+   oxide as the switch opens.
