@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: flow/run.sh [RUN_FOLDER]   (default build/sinc_flow)
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -1,4 +1,4 @@
-# one corner a session: SINC_LIB, SINC_ODB, SINC_SPEF, SINC_SDC, SINC_REPORT
+# one corner per session, so that no clock latency mixes two corners
 read_liberty $::env(SINC_LIB)
 read_db $::env(SINC_ODB)
 read_spef $::env(SINC_SPEF)
