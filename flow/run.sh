@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
 set -euo pipefail
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=$(realpath -m "${1:-$root/build/sinc_flow}")
 
