@@ -251,12 +251,16 @@ Each figure of a drawn cell beside its schematic figure, both at the same corner
      - Extracted
    * - switch on-resistance ratio
      - tt, ss_cold, ss_hot, ff_hot
-     - 1.027, 1.027, 1.024, 1.032
-     - 1.035, 1.034, 1.030, 1.040
+     - 1.016, 1.016, 1.014, 1.020
+     - 1.042, 1.040, 1.036, 1.046
    * - sampler THD
      - tt, ss_cold, ss_hot, ff_hot
-     - −128.0, −139.5, −131.6, −126.3 dBc
-     - −131.4, −129.3, −135.7, −122.3 dBc
+     - −132.5, −137.9, −133.9, −122.6 dBc
+     - −120.9, −129.8, −127.9, −129.8 dBc
+   * - switch device stress
+     - tt, ss_cold, ss_hot, ff_hot
+     - 1.893, 1.733, 1.724, 2.051 V
+     - 1.850, 1.654, 1.640, 2.052 V
    * - OTA1 DC gain
      - ss_hot
      - 63.8 dB
@@ -270,8 +274,14 @@ Each figure of a drawn cell beside its schematic figure, both at the same corner
      - 27.5, 25.8 ns
      - 28.6, 25.6 ns (whole core)
 
-The schematic figures come from ``signoff sim signoff/ovedsm.toml BENCH --corner CORNER`` before
-the cells got their layout keys, and the extracted ones from ``make test``. The cell sizes and
+The switch's figures come from ``signoff sim CONFIG BENCH --corner CORNER`` on the present switch,
+with CONFIG signoff/ovedsm.toml for the extracted column and, for the schematic column, a copy of
+it outside the project without the switch's layout key. The OTA1 and settling figures come from
+``signoff sim signoff/ovedsm.toml BENCH --corner CORNER`` before the cells got their layout keys
+(schematic) and from ``make test`` (extracted). On the schematic the switch's device stress
+exceeds vdd plus 0.1 V at the slow corners by about 30 mV, because the drawn bottom plate's
+wiring capacitance, which holds the plate near vss as the switch closes, is missing there. The
+row judges the extracted switch, which meets it by 46 mV. The cell sizes and
 wiring figures come from ``signoff run signoff/ovedsm_int1.toml`` and ``signoff extract``.
 
 Power
