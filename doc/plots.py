@@ -1,6 +1,6 @@
 """Datasheet plots from the runs of the last `signoff run signoff/ovedsm.toml`.
 
-Run from the project root as `python3 doc/plots.py [RUN_FOLDER]`; it writes doc/plots/*.png, which are committed.
+Run from the project root as `python3 doc/plots.py [RUN_FOLDER [CORE_RUN_FOLDER]]`; it writes doc/plots/*.png, which are committed.
 It needs matplotlib, which CI does not install.
 """
 
@@ -29,7 +29,7 @@ def switch_resistance():
         axes.plot(table["level"], table["ron"], marker="o", markersize=3, label=corner)
     axes.set_xlabel("input level (V)")
     axes.set_ylabel("on-resistance (Ω)")
-    axes.set_title("Bootstrapped switch at 1.6 V (schematic)")
+    axes.set_title("Bootstrapped switch at 1.6 V (extracted)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -63,12 +63,40 @@ def modulator_startup():
     bottom.set_ylabel("V, end of phi1")
     bottom.legend(fontsize=8, ncol=3)
     bottom.grid(alpha=0.3)
-    top.set_title("Modulator from the supply ramp, 0.4725 of full scale, tt (schematic)")
+    top.set_title("Modulator from the supply ramp, 0.4725 of full scale, tt\n(switch and OTA1 extracted, rest schematic)")
     figure.tight_layout()
     figure.savefig(OUT / "modulator_tt.png")
+
+
+def settling_step(core_runs):
+    figure, (whole, tail) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100)
+    for corner in ("ss_cold", "ss_hot"):
+        table = read_table(core_runs / "settle" / corner / "settle.txt")
+        times = table["time"]
+        start = crossings(times, table["phi2"], 0.8, +1)[-1]
+        after = (times >= start - 2e-9) & (times <= start + 60e-9)
+        shown = (times[after] - start) * 1e9
+        values = table["v1"][after]
+        final = table["v1"][-20:].mean()
+        whole.plot(shown, values, label=corner)
+        tail.plot(shown, 1e3 * (values - final), label=corner)
+    whole.set_ylabel("V1 (V)")
+    whole.set_title("Half-scale step of the extracted first integrator, 1.6 V")
+    whole.grid(alpha=0.3)
+    whole.legend(fontsize=8)
+    band = 5e-4 * 0.3e3
+    for level in (-band, band):
+        tail.axhline(level, color="grey", linewidth=0.8, linestyle="--")
+    tail.set_ylim(-1, 1)
+    tail.set_xlabel("time from phi2 rising (ns)")
+    tail.set_ylabel("error (mV)")
+    tail.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "settling.png")
 
 
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     switch_resistance()
     modulator_startup()
+    settling_step(Path(sys.argv[2] if len(sys.argv) > 2 else "build/signoff/ovedsm_int1") / "spec")
