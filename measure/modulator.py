@@ -1,9 +1,16 @@
-"""The whole modulator from a supply ramp, converting a DC input.
+"""The whole modulator from a supply ramp, converting a DC input, and the model beside it.
 
 Run by sign-off as a command bench (python3 -m measure.modulator) from the project root. It writes
 the deck into SIGNOFF_DIR, runs ngspice with no operating point, and prints the figures of the
-256-cycle window. The model's estimate is not run here yet, so difference_fs is not printed.
-SIGNOFF_INPUT_FS, when set (signoff sim ... --at input_fs=0.5), replaces the DC input level.
+256-cycle window. SIGNOFF_INPUT_FS, when set (signoff sim ... --at input_fs=0.5), replaces the DC
+input level.
+
+The model's parameters are then fitted from block runs at the same corner (measure.fits, in
+SIGNOFF_DIR/model), never from this run's bits, and the model converts the same input over the
+same 256 cycles after a lead-in from reset. difference_fs compares the two DC estimates. One term
+is left out of the model here: the sampler's residual nonlinearity, whose fit needs the
+two-minute sampler run. At a DC input it only shifts the level by h2 u^2 + h3 u^3, under 3e-5 of
+full scale even for a sampler at the THD row's limit.
 """
 
 import os
@@ -15,8 +22,10 @@ import numpy as np
 
 from . import MeasureError, environment, print_figures
 from .edges import crossings, sample
+from .fits import fit
 from .loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, repeat_period,
                    startup_time, worst_deviation)
+from .model import run_model
 from .waves import column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +63,9 @@ CM_TOLERANCE = 0.02
 # int1 fit a handful of distinct states.
 INPUT_FS = 0.4725
 LONGEST_CYCLE = 128
+
+# cycles of the model from reset before its window, far beyond its settling
+MODEL_LEAD = 1024
 
 
 def sources(input_fs):
@@ -256,18 +268,41 @@ def figures(table, vdd, path, input_fs=INPUT_FS):
     return result
 
 
+def model_figures(folder, parameters, input_fs, estimate):
+    """The model's estimate over the window, its difference from the transistors' and its fitted integrators."""
+    values = {name: parameter.value for name, parameter in parameters.items()}
+    bits, v1, v2 = run_model(folder, values, WINDOW_CYCLES, lead=MODEL_LEAD, dc=input_fs)
+    model_estimate = dc_estimate(bits[:WINDOW_CYCLES], v1[0], v1[WINDOW_CYCLES], A1)
+    (a3,), leak1, _, _ = fit_integrator(v1, [-bits])
+    (a2, a4), leak2, _, _ = fit_integrator(v2, [v1, -bits])
+    return {
+        "model_estimate": model_estimate,
+        "difference_fs": abs(model_estimate - estimate),
+        "model_int1_a3": a3, "model_int1_leak": leak1,
+        "model_int2_a2": a2, "model_int2_a4": a4, "model_int2_leak": leak2,
+        "model_leak1": values["leak1"], "model_leak2": values["leak2"],
+        "model_ota1_offset": values["ota1_offset"],
+    }
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
         vdd = float(environment("SIGNOFF_VDD"))
+        temperature = float(environment("SIGNOFF_TEMP"))
         input_fs = input_level()
         stop = WINDOW_START + (WINDOW_CYCLES + 2) * PERIOD
         deck = write_deck(folder, header, netlist, vdd, stop, input_fs)
         run_ngspice(deck, folder)
         path = folder / "modulator.txt"
         result = figures(read_table(path), vdd, path, input_fs)
+
+        blocks = folder / "model"
+        blocks.mkdir(exist_ok=True)
+        parameters = fit(blocks, header, netlist, temperature, vdd, sampler=False)
+        result.update(model_figures(blocks, parameters, input_fs, result["estimate"]))
     except (MeasureError, ValueError) as error:
         print(f"measure.modulator: {error}", file=sys.stderr)
         return 1

@@ -27,7 +27,8 @@ LOOPS = [f"{level}_{mode}_{phase}" for level in ("int1", "int2")
          for mode in ("dm", "cm") for phase in ("phi1", "phi2")]
 
 
-def sampler(folder, vdd):
+def held_samples(folder, vdd):
+    """Times and held values of the sampler's last period of the tone."""
     path = folder / "sampler.txt"
     table = read_table(path)
     times = column(table, "time", path)
@@ -38,7 +39,11 @@ def sampler(folder, vdd):
     edges = edges[edges >= times[-1] - FIT_SPAN_S]
     if edges.size < 100:
         raise MeasureError(f"{path}: only {edges.size} strobe edges in the last {FIT_SPAN_S * 1e6:.0f} us")
-    values = sample(times, held, edges)
+    return edges, sample(times, held, edges)
+
+
+def sampler(folder, vdd):
+    edges, values = held_samples(folder, vdd)
     figures = {"thd_dbc": thd_dbc(edges, values, TONE_HZ), "samples": edges.size}
 
     path = folder / "junctions.txt"

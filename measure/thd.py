@@ -5,8 +5,8 @@ import numpy as np
 from . import MeasureError
 
 
-def harmonic_amplitudes(times, values, frequency, harmonics):
-    """Amplitudes of the fundamental and of harmonics 2..harmonics, fitted with a DC term."""
+def harmonic_phasors(times, values, frequency, harmonics):
+    """Complex amplitudes c_k of the fundamental and harmonics, values ~ sum Re(c_k exp(j k w t))."""
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     if times.shape != values.shape:
@@ -27,7 +27,27 @@ def harmonic_amplitudes(times, values, frequency, harmonics):
     matrix = np.column_stack(basis)
     coefficients, *_ = np.linalg.lstsq(matrix, values, rcond=None)
     pairs = coefficients[1:].reshape(-1, 2)
-    return np.hypot(pairs[:, 0], pairs[:, 1])
+    return pairs[:, 0] - 1j * pairs[:, 1]
+
+
+def harmonic_amplitudes(times, values, frequency, harmonics):
+    """Amplitudes of the fundamental and of harmonics 2..harmonics, fitted with a DC term."""
+    return np.abs(harmonic_phasors(times, values, frequency, harmonics))
+
+
+def signed_harmonics(times, values, frequency, harmonics):
+    """Harmonics 2..harmonics over the fundamental, each signed by its phase against it.
+
+    For values = A cos(th) + sum H_k cos(k th) the result is H_k / A, so a polynomial
+    u + c2 u^2 + c3 u^3 on a tone of amplitude A gives c2 A / 2 and c3 A^2 / 4.
+    """
+    phasors = harmonic_phasors(times, values, frequency, harmonics)
+    fundamental = phasors[0]
+    if abs(fundamental) == 0:
+        raise MeasureError("no fundamental in the record")
+    phase = np.angle(fundamental)
+    orders = np.arange(2, harmonics + 1)
+    return np.real(phasors[1:] * np.exp(-1j * orders * phase)) / abs(fundamental)
 
 
 def thd_dbc(times, values, frequency, harmonics=9):
