@@ -16,7 +16,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 NAMED := $(corner_$(CORNER))
 
-.PHONY: typ corners crossings layout mc test measure-test signoff core model sinc $(addprefix corner-,$(BENCHES))
+.PHONY: typ corners crossings layout mc test measure-test signoff core model model-levels sinc $(addprefix corner-,$(BENCHES))
 
 PACKAGES := build/python-packages.stamp
 
@@ -76,6 +76,25 @@ signoff: layout $(PACKAGES)
 core: layout $(PACKAGES)
 	signoff run $(CORE)
 
-model sinc:
+# the model at one locked corner, with its parameters, SNDR and spectrum
+# signoff sim exits non-zero for the unmet stretch row, so the run is judged by
+# the files it leaves, which the bench writes only once every fit has succeeded
+MODEL_CONFIG ?= $(CONFIG)
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_OUT = build/model/$(CORNER)
+MODEL_RUN = $(MODEL_OUT)/spec/model/$(CORNER)
+
+model: layout $(PACKAGES)
+	@case " $(MODEL_CORNERS) " in *" $(CORNER) "*) ;; *) \
+	  echo "make model: unknown corner '$(CORNER)' (use $(MODEL_CORNERS))" >&2; exit 2;; esac
+	rm -rf $(MODEL_OUT)
+	-signoff sim $(MODEL_CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL_OUT)
+	$(PYTHON) -m measure.model report $(MODEL_RUN) build/model/spectrum_$(CORNER).png
+
+# SNDR against the tone's level, on the parameters of the last make model
+model-levels: model
+	$(PYTHON) -m measure.model levels $(MODEL_RUN) | tee build/model/levels_$(CORNER).txt
+
+sinc:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1

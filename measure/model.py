@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasureError, environment, print_figures
-from .fits import fit
-from .spectrum import coherent_cycles, power_spectrum, sndr_db
+from .fits import Parameter, fit
+from .spectrum import coherent_cycles, power_spectrum, sndr_db, sndr_db_of_power
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "ovedsm_model.sv"
@@ -136,6 +136,66 @@ def parameter_table(parameters):
     return "\n".join(lines)
 
 
+def read_parameters(folder):
+    path = Path(folder) / "parameters.json"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no parameters (run the model bench first)")
+    try:
+        record = json.loads(path.read_text())
+        return {name: Parameter(float(entry["value"]), entry["unit"], entry["source"])
+                for name, entry in record.items()}
+    except (ValueError, KeyError, TypeError, AttributeError):
+        raise MeasureError(f"{path}: garbled parameters") from None
+
+
+def report(folder, picture):
+    """Parameter table and SNDR of a finished model run, and its spectrum as a picture."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    parameters = read_parameters(folder)
+    path = folder / "spectrum.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no spectrum")
+    fields = path.read_text().splitlines()[0].split()
+    try:
+        cycles, record, band = int(fields[2]), int(fields[4]), int(fields[6])
+        power = np.loadtxt(path)
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path}: garbled spectrum") from None
+    sndr = sndr_db_of_power(power, cycles, band)
+    print(parameter_table(parameters))
+    print(f"sndr_db = {sndr:.2f}")
+
+    # the tone's peak bin reads its own level in dBFS
+    scale = power[cycles] / AMPLITUDE ** 2
+    bins = np.arange(1, power.size)
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    axes.semilogx(bins * CLOCK_HZ / record, 10 * np.log10(power[1:] / scale + 1e-30), linewidth=0.5)
+    axes.axvline(band * CLOCK_HZ / record, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS, Kaiser window")
+    axes.set_ylim(-200, 0)
+    axes.set_title(f"model, {folder.name}: SNDR {sndr:.1f} dB in 24 kHz", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(picture)
+    print(f"spectrum: {picture}")
+
+
+def levels(folder, low_dbfs=-80, high_dbfs=0, step_db=5):
+    """SNDR against the tone's level, on a finished run's parameters."""
+    values = {name: parameter.value for name, parameter in read_parameters(folder).items()}
+    rows = []
+    for level in range(low_dbfs, high_dbfs + 1, step_db):
+        sndr, *_ = tone_sndr(folder, values, amplitude=10 ** (level / 20))
+        rows.append((level, sndr))
+        print(f"{level:4d} dBFS  {sndr:6.1f} dB", flush=True)
+    return rows
+
+
 def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
@@ -147,7 +207,9 @@ def main():
         values = {name: parameter.value for name, parameter in parameters.items()}
         sndr, cycles, spectrum, v1, v2 = tone_sndr(folder, values)
         spread = [sndr] + [tone_sndr(folder, values, seed=seed)[0] for seed in range(SEED + 1, SEED + SEEDS)]
-        (folder / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
+        record = {name: {"value": parameter.value, "unit": parameter.unit, "source": parameter.source}
+                  for name, parameter in parameters.items()}
+        (folder / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
         np.savetxt(folder / "spectrum.txt", spectrum, header=f"cycles {cycles} record {RECORD} band {BAND_BINS}")
     except (MeasureError, ValueError) as error:
         print(f"measure.model: {error}", file=sys.stderr)
@@ -161,5 +223,21 @@ def main():
     return 0
 
 
+def command(arguments):
+    """make model: report DIR PICTURE, or levels DIR."""
+    try:
+        if len(arguments) == 3 and arguments[0] == "report":
+            report(arguments[1], arguments[2])
+        elif len(arguments) == 2 and arguments[0] == "levels":
+            levels(arguments[1])
+        else:
+            print("usage: python3 -m measure.model [report DIR PICTURE | levels DIR]", file=sys.stderr)
+            return 2
+    except (MeasureError, ValueError) as error:
+        print(f"measure.model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command(sys.argv[1:]) if len(sys.argv) > 1 else main())

@@ -46,7 +46,13 @@ def sndr_db(samples, tone_bin, band_bins):
     The DC lobe and the tone's lobe are left out of the noise, and each is refilled with
     the mean of the bins beside it, so that the noise under them still counts.
     """
-    power = power_spectrum(samples)
+    return sndr_db_of_power(power_spectrum(samples), tone_bin, band_bins)
+
+
+def sndr_db_of_power(power, tone_bin, band_bins):
+    power = np.asarray(power, dtype=float)
+    if power.ndim != 1 or not np.all(np.isfinite(power)) or np.any(power < 0):
+        raise MeasureError("a power spectrum must be finite and not negative")
     if not 2 * LOBE_BINS < tone_bin < band_bins - LOBE_BINS:
         raise MeasureError(f"tone bin {tone_bin} must lie inside the band, clear of DC by {2 * LOBE_BINS} bins")
     if band_bins < 4 * LOBE_BINS + FILL_BINS or band_bins >= power.size:
