@@ -191,7 +191,7 @@ alter @vplateap[pulse] = [ 0.8 0.8 2n 0.2n 0.2n 1 2 ]
 alter @vplatean[pulse] = [ 0.8 0.8 2n 0.2n 0.2n 1 2 ]
 
 * output swing, one output driven through its hold from rail to rail
-dc vhp -1.2 1.2 10m
+dc vhp -0.9 0.9 20m
 let vout = v(outp) - v(outn)
 let vin = v(sump) - v(sumn)
 let side = v(outn)

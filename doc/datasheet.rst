@@ -283,8 +283,9 @@ test``). OTA1 draws 1.05 mA of it.
 Limitations
 -----------
 
-The model and the decimator are not built yet, so SNDR is not measured, and no figure here comes
-from the model. Offset is not trimmed. Only the first integrator is drawn; the second
+The decimator is not built yet. SNDR comes from the loop model alone, on parameters fitted from
+block runs at each corner (doc/model.rst), and no other figure here comes from the model. Offset
+is not trimmed. Only the first integrator is drawn; the second
 integrator, the comparator and the clock generator are schematics with estimated wire loads.
 OTA1's output common mode under mismatch and the switch's device stress miss their own limits
 and are listed in signoff/pending.

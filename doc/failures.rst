@@ -219,3 +219,25 @@ Switch pull-down cascode across the boosted gate
    still open. Widening the input device to 4 µm and the kick device to 5 µm cut the dip to
    about 0.03 V in the schematic at tt, but the kick node's charge then lifts the top plate
    above vdd while the gate is still low, and the stress stays at 1.91 V.
+
+Model
+-----
+
+Second opamp's gain read from a common-mode drive
+   The first ota2 deck set the phase of one plate's AC drive with ``alter vplatean ac = 0.5 180``,
+   which ngspice does not read as a magnitude and a phase. Both plates were driven alike, and the
+   gain read 31 dB against 62 dB from the swing sweep of the same run. The model then took a
+   leakage of 0.019 a cycle for the second integrator, past the 0.012 at which the noise-transfer
+   zero leaves the band, and SNDR read 89.5 dB at tt instead of 91.0 dB. Both drives now carry
+   their magnitude and phase on the source lines, as in the ota1 testbench.
+
+Planted fault at a length the kit does not model
+   The low-Vt PMOS of OTA1's input pair has no model bin under 0.35 µm, although the regular
+   1.8 V devices go down to 0.15 µm. A pair drawn at 0.15 µm would stop ngspice before any
+   figure, so the planted fault draws it at 0.35 µm, the least length the kit allows for it.
+
+Settling run too long for the model
+   The settle deck takes 140 s at tt, because it steps at 20 ps over six warm-up cycles and a
+   210 ns tail. The model takes its slew rate and time constant from a copy with two warm-up
+   cycles, a 60 ns tail and a 0.1 ns step limit, which takes 18 s and gives the same figures
+   at tt to three digits (63.1 V/µs and 2.51 ns).

@@ -316,7 +316,7 @@ def opamp_noise(frequencies, total, flicker, beta, referral):
 def run_ota1(folder, header, netlist):
     control = ["* output swing, one output driven through its hold from rail to rail",
                "set wr_singlescale", "set wr_vecnames",
-               "dc vhp -1.2 1.2 10m",
+               "dc vhp -0.9 0.9 20m",
                "let vout = v(outp) - v(outn)", "let vin = v(sump) - v(sumn)", "let side = v(outn)",
                "wrdata swing1.txt vout vin side"]
     text = bench_deck("ota1", header, netlist)
@@ -377,16 +377,16 @@ def run_sampler(folder, header, netlist, vdd):
 
 # all of them
 
-def fit(folder, header, netlist, temperature_c, vdd, sampler=True, settling=True):
-    """Every parameter of the model with its source; sampler and settling may be left ideal."""
+def fit(folder, header, netlist, temperature_c, vdd, sampler=True, settling=True, ota1_noise=True):
+    """Every parameter of the model with its source; sampler, settling and OTA1 noise may be left ideal."""
     folder = Path(folder)
     parameters = {}
 
     groups = netlist_capacitors()
     farads = capacitances(folder, header, groups)
     cs1, ci1, cs2a, cs2b, ci2 = (farads[name] for name in ("cs1", "ci1", "cs2a", "cs2b", "ci2"))
-    counts = ", ".join(f"{name} {farads[name] * 1e12:.4g} pF ({len(groups[name])} units)" for name in groups)
-    source = f"netlist capacitors at the corner: {counts}"
+    counts = ", ".join(f"{name} {farads[name] * 1e12:.4g} pF of {len(groups[name])}" for name in groups)
+    source = f"netlist capacitors, units measured at the corner: {counts}"
     parameters["a1"] = Parameter(cs1 / ci1, "", source)
     parameters["a3"] = Parameter(cs1 / ci1, "", "the same Cs1 over Ci1")
     parameters["a2"] = Parameter(cs2a / ci2, "", "Cs2a over Ci2")
@@ -405,10 +405,11 @@ def fit(folder, header, netlist, temperature_c, vdd, sampler=True, settling=True
     parameters["swing1"] = Parameter(swing1 / VREF, "ref",
                                      f"ota1 deck sweep, gain down 20 dB at {low1:.3f} V and {high1:.3f} V")
 
-    noise = run_ota1_noise(folder, header, netlist, temperature_c)
-    parameters["ota1_noise"] = Parameter(noise["ota1_noise_uv"] * 1e-6 * np.sqrt(OSR) / VREF, "fs",
-                                         f".noise estimate, noise deck: {noise['ota1_noise_uv']:.3g} uV in band "
-                                         f"x sqrt({OSR})")
+    if ota1_noise:
+        noise = run_ota1_noise(folder, header, netlist, temperature_c)
+        parameters["ota1_noise"] = Parameter(noise["ota1_noise_uv"] * 1e-6 * np.sqrt(OSR) / VREF, "fs",
+                                             f".noise estimate, noise deck: {noise['ota1_noise_uv']:.3g} uV "
+                                             f"in band x sqrt({OSR})")
 
     offset = run_offset(folder, header, netlist)
     parameters["ota1_offset"] = Parameter(-offset * 1e-3 / VREF, "fs",

@@ -7,10 +7,15 @@ input level.
 
 The model's parameters are then fitted from block runs at the same corner (measure.fits, in
 SIGNOFF_DIR/model), never from this run's bits, and the model converts the same input over the
-same 256 cycles after a lead-in from reset. difference_fs compares the two DC estimates. One term
-is left out of the model here: the sampler's residual nonlinearity, whose fit needs the
-two-minute sampler run. At a DC input it only shifts the level by h2 u^2 + h3 u^3, under 3e-5 of
-full scale even for a sampler at the THD row's limit.
+same 256 cycles after a lead-in from reset. difference_fs compares the two DC estimates. Three
+terms whose runs cost more than they can move a DC estimate are left out of the model here:
+- the sampler's residual nonlinearity, whose fit needs the two-minute sampler run. At a DC input
+  it only shifts the level by h2 u^2 + h3 u^3, under 3e-5 of full scale even for a sampler at the
+  THD row's limit.
+- OTA1's .noise estimate (kT/C stays in). Its 60 to 70 uV a sample moves a 256-cycle estimate by
+  a few microvolts of full scale.
+- slewing and settling. A step left 36 ns to settle with a time constant under 5 ns keeps an
+  error under 1e-3 of itself, much of it common to a1 and a3, which cancels at DC.
 """
 
 import os
@@ -301,7 +306,8 @@ def main():
 
         blocks = folder / "model"
         blocks.mkdir(exist_ok=True)
-        parameters = fit(blocks, header, netlist, temperature, vdd, sampler=False)
+        parameters = fit(blocks, header, netlist, temperature, vdd,
+                         sampler=False, settling=False, ota1_noise=False)
         result.update(model_figures(blocks, parameters, input_fs, result["estimate"]))
     except (MeasureError, ValueError) as error:
         print(f"measure.modulator: {error}", file=sys.stderr)

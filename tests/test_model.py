@@ -267,3 +267,13 @@ def test_model_with_a_garbled_parameter_fails(tmp_path):
         model.run_model(tmp_path, {"leak1": float("nan")}, 16)
     with pytest.raises(MeasureError):
         model.run_model(tmp_path, {"no_such_term": 1.0}, 16)
+
+
+def test_parameters_of_a_finished_run(tmp_path):
+    (tmp_path / "parameters.json").write_text('{"leak1": {"value": 1e-4, "unit": "", "source": "ota1 deck"}}')
+    assert model.read_parameters(tmp_path)["leak1"].value == pytest.approx(1e-4)
+    (tmp_path / "parameters.json").write_text('{"leak1": 1e-4}')
+    with pytest.raises(MeasureError):
+        model.read_parameters(tmp_path)
+    with pytest.raises(MeasureError):
+        model.read_parameters(tmp_path / "none")

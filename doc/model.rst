@@ -1,0 +1,150 @@
+Loop model
+==========
+
+The model, model/ovedsm_model.sv, is a real-number SystemVerilog description of the loop's
+difference equations, run in Icarus. Each rising clock edge is one cycle. The comparator decides
+on the held v2, the first integrator samples u, and then both integrators take their charge:
+
+.. code-block:: text
+
+   y[n]    = sign(v2[n] + comparator_offset)
+   u'[n]   = u[n] + h2 u[n]^2 + h3 u[n]^3 + ota1_offset + ktc1_noise e1 + ota1_noise e2
+   step1   = transfer1 (a1 u'[n] - a3 y[n]) - leak1 v1[n]
+   step2   = transfer2 (a2 (v1[n] + ota2_offset + ktc2_noise e3 + ota2_noise e4) - a4 y[n]) - leak2 v2[n]
+   v1[n+1] = clip(v1[n] + settled(step1, slew1, tau1), swing1)
+   v2[n+1] = clip(v2[n] + settled(step2, slew2, tau2), swing2)
+
+u is the differential input in units of full scale and v1 and v2 are differential in units of
+vrefp − vrefn (1 V). The e terms are unit normal draws from Icarus's $dist_normal on the seed
+parameter. settled() slews at the slew rate until the remaining error falls to slew · tau and
+then settles exponentially for the rest of settle_time. The outputs y, v1 and v2 change just after
+the rising edge and hold what the modulator bench reads at the end of phi1. With every parameter
+at its default the loop is ideal and gives 99.4 dB at −6 dBFS, with v1 within ±0.54 and v2 within
+±0.41.
+
+Parameters
+----------
+
+``python3 -m measure.model`` fits every parameter from short block runs at the corner (measure/fits.py).
+Each run is a project bench deck, or a shortened copy of one, on the corner's header and netlist,
+so the drawn switch and OTA1 are simulated as extracted and the rest as schematics. A run that
+fails, a failed measurement or a held operating point more than 5 mV from its clocked run fails the
+bench, and no parameter falls back to the ideal loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Fitted from
+   * - a1, a2, a3, a4
+     -
+     - Cs1/Ci1, Cs2a/Ci2 and Cs2b/Ci2 from the MIM units in spice/ovedsm_int1.sp and spice/ovedsm_int2.sp, each unit's capacitance measured by .ac at the corner
+   * - ktc1_noise
+     - full scale
+     - √(4kT/Cs1) a sample, both phases and sides, at the corner's temperature
+   * - ktc2_noise
+     - reference
+     - √(4kT(Cs2a + Cs2b))/Cs2a, referred to v1
+   * - ota1_noise
+     - full scale
+     - noise deck (.noise estimate on the held phi2 load), in-band figure × √256
+   * - ota2_noise
+     - reference
+     - ota2 deck (.noise estimate on the held phi2 load), the same method, × β(Cs2a + Cs2b)/Cs2a to refer it to v1
+   * - leak1, transfer1
+     -
+     - (Cs1/Ci1)/A and 1/(1 + (1 + Cs1/Ci1)/A), A from the ota1 deck's dc_gain_db
+   * - leak2, transfer2
+     -
+     - the same with (Cs2a + Cs2b)/Ci2 and the ota2 deck's gain
+   * - slew1, tau1
+     - reference/s, s
+     - settle deck with two warm-up cycles and a 60 ns tail: steepest slope over 0.5 ns, and the time between the last exits from 2% and 0.2% of the step over ln 10
+   * - slew2, tau2
+     - reference/s, s
+     - ota2 deck, a 1 V differential step on Cs2a from the held point, fitted alike
+   * - settle_time
+     - s
+     - phi2e high time at the settle deck's slow-corner gap (36.6 ns), at every corner
+   * - ota1_offset
+     - full scale
+     - offset deck, nominal, untrimmed, as the difference of the summing nodes
+   * - ota2_offset
+     - reference
+     - ota2 deck with the holds at 0 V, referred to v1
+   * - comparator_offset
+     - reference
+     - zero: it adds to v2 after both integrators, so the loop takes it up and neither the DC estimate nor the in-band noise moves
+   * - h2, h3
+     -
+     - sampler deck, the fitted 2nd and 3rd harmonics of the full-scale 20 kHz tone with their signs (2·HD2 and 4·HD3)
+   * - swing1, swing2
+     - reference
+     - one output of each opamp driven through its hold from rail to rail, twice the nearer distance from vcm at which the incremental gain falls to a tenth
+
+The kit's transistors make no noise in a transient run, so the model is where noise enters, and
+every opamp noise figure is an estimate from .noise. The block runs take about 2 minutes at tt
+without the sampler, and the sampler deck another 2.5 minutes.
+
+SNDR
+----
+
+The model runs 1024 cycles from reset and then records 65536 at OSR 256 with a −6 dBFS tone of 29
+cycles in the record (5437.5 Hz). The bits are windowed with a Kaiser window of β = 20, as in
+"System design and simulation verification of analog sigma-delta modulators" (in translation),
+section 8, whose sidelobes lie near −190 dB. The tone's power is the sum over its main lobe, ±7
+bins, and the noise and harmonics are summed over bins 0 to 128 (24 kHz) without the DC lobe and
+the tone's lobe. The noise under each left-out lobe is restored as the mean of the 16 nearest kept
+bins. The in-band noise of one record scatters by about 20% in power under this window (about 0.9
+dB of SNDR), so the bench prints the mean over eight noise seeds beside the first seed's figure.
+
+Results
+-------
+
+Each row is one run of ``signoff sim CONFIG model --corner CORNER --samples 0``, with CONFIG a
+configuration that includes signoff/ovedsm.toml and adds the model bench. The parameters come
+from the extracted switch and OTA1 with the rest schematic, and the SNDR from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db
+     - Mean of 8 seeds (least, greatest)
+     - ktc1_noise (µV)
+     - ota1_noise (µV)
+     - leak1
+     - leak2
+   * - tt
+     - 91.0
+     - 91.4 (90.1, 92.9)
+     - 128.7
+     - 60.7
+     - 1.05e-4
+     - 5.28e-4
+   * - ss_cold
+     - 92.6
+     - 93.0 (91.6, 94.4)
+     - 107.0
+     - 52.5
+     - 1.05e-4
+     - 4.71e-4
+   * - ss_hot
+     - 90.7
+     - 90.7 (89.1, 92.0)
+     - 139.8
+     - 66.4
+     - 1.29e-4
+     - 5.61e-4
+   * - ff_hot
+     - 89.9
+     - 90.0 (88.4, 91.2)
+     - 157.9
+     - 71.1
+     - 1.44e-4
+     - 6.90e-4
+
+The noise figures are per sample, and their in-band share is a sixteenth. The budget of the
+architecture gives 89 to 92 dB over the corners, which the model reproduces. kT/C of Cs1 sets the
+floor, and the 94 dB stretch row stays out of reach at Cs1 = 1 pF.

@@ -171,10 +171,13 @@ typical corner with a half-scale DC input and prints the bitstream mean among it
 | `make crossings` | each block's shortest benches once at the five crossings of runs/crossings.toml, recorded in doc/crossings.rst |
 | `make mc` | the comparator's 100 mismatch samples at ss_cold and the modulator's 8 at tt, all with fixed seeds |
 | `make test` | what CI runs: `pytest` on tests/, the layout, and both sign-off configurations whole |
-| `make model`, `make sinc` | not built yet; each says so and exits non-zero |
+| `make model CORNER=tt` | the model bench at one locked corner (tt, ss_cold, ss_hot or ff_hot): its parameters with their sources, its SNDR, and the spectrum in build/model/spectrum_CORNER.png |
+| `make model-levels CORNER=tt` | the same, then SNDR against the tone's level from −80 to 0 dBFS on those parameters, recorded in doc/model.rst |
+| `make sinc` | not built yet; says so and exits non-zero |
 
-The project needs ngspice, Python 3 with the packages pinned in requirements.txt (the measurement
-code needs numpy alone, so scipy is not installed), a Python with the klayout module for the
+The project needs ngspice, Icarus Verilog (iverilog and vvp) for the model, Python 3 with the
+packages pinned in requirements.txt (scipy gives the model's Kaiser window), matplotlib for the
+pictures of `make model` and doc/plots.py, which CI does not install, a Python with the klayout module for the
 layout script (PYTHON_EXE, or set KLAYOUT_PYTHON), Magic and netgen for sign-off's DRC and LVS,
 `patch` for the planted faults, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the open list in signoff/pending, which
@@ -193,7 +196,8 @@ off. SIGNOFF OPEN means that every failure is on the open list in signoff/pendin
 | offset | benches/offset.sp | OTA1's input offset and output common mode, one mismatch sample a run |
 | comparator | benches/comparator.sp | slower resolve time of ±30 mV, a wrong decision counting as the whole phase |
 | clocks | benches/clocks.sp | non-overlap, early-to-late skew, feedback gap |
-| modulator | measure/modulator.py | the whole modulator from a supply ramp with no operating point |
+| modulator | measure/modulator.py | the whole modulator from a supply ramp with no operating point, and the model's DC estimate over the same window on parameters fitted at the corner |
+| model | measure/model.py, measure/fits.py, benches/ota2.sp | SNDR of the loop model for a −6 dBFS tone, every parameter fitted from block runs at the corner (doc/model.rst) |
 | phase_loads | measure/phase_loads.py, run through runs/phase_loads.toml | charge of one edge over its swing on each phase line of the modulator, which sizes the clocks bench's loads |
 
 The modulator bench ramps vdd from 0 V over 1 µs with every other source ramping with it. Its
