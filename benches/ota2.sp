@@ -190,8 +190,8 @@ wrdata step2.txt v2
 alter @vplateap[pulse] = [ 0.8 0.8 2n 0.2n 0.2n 1 2 ]
 alter @vplatean[pulse] = [ 0.8 0.8 2n 0.2n 0.2n 1 2 ]
 
-* output swing, one output driven through its hold from rail to rail
-dc vhp -0.9 0.9 20m
+* output swing, both outputs driven apart through one hold from rail to rail
+dc vhp -1.5 1.5 25m
 let vout = v(outp) - v(outn)
 let vin = v(sump) - v(sumn)
 let side = v(outn)

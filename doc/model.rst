@@ -81,7 +81,7 @@ bench, and no parameter falls back to the ideal loop.
      - sampler deck, the fitted 2nd and 3rd harmonics of the full-scale 20 kHz tone with their signs (2·HD2 and 4·HD3)
    * - swing1, swing2
      - reference
-     - one output of each opamp driven through its hold from rail to rail, twice the nearer distance from vcm at which the incremental gain falls to a tenth
+     - the outputs of each opamp driven apart through one hold from rail to rail, twice the distance of one output from vcm where the incremental gain has fallen to a tenth, on the nearer side
 
 The kit's transistors make no noise in a transient run, so the model is where noise enters, and
 every opamp noise figure is an estimate from .noise. The block runs take about 2 minutes at tt
@@ -103,7 +103,8 @@ Results
 -------
 
 Each row is one run of ``signoff sim CONFIG model --corner CORNER --samples 0``, with CONFIG a
-configuration that includes signoff/ovedsm.toml and adds the model bench. The parameters come
+configuration that includes signoff/ovedsm.toml and adds the model bench, or of
+``make model CORNER=CORNER MODEL_CONFIG=CONFIG``, which gives the same figures. The parameters come
 from the extracted switch and OTA1 with the rest schematic, and the SNDR from the model.
 
 .. list-table::
@@ -148,3 +149,73 @@ from the extracted switch and OTA1 with the rest schematic, and the SNDR from th
 The noise figures are per sample, and their in-band share is a sixteenth. The budget of the
 architecture gives 89 to 92 dB over the corners, which the model reproduces. kT/C of Cs1 sets the
 floor, and the 94 dB stretch row stays out of reach at Cs1 = 1 pF.
+
+.. image:: plots/model_tt.png
+
+The spectrum above is the first seed's record at tt, from ``make model CORNER=tt``.
+
+Input level
+-----------
+
+SNDR against the tone's level, on the parameters of one corner's run, comes from
+``make model-levels CORNER=tt MODEL_CONFIG=CONFIG`` and the same at ff_hot (model, first noise
+seed). SNDR rises by 5 dB for each 5 dB of level up to −5 dBFS, and it would reach 0 dB
+near −97 dBFS. At 0 dBFS the second integrator reaches its swing and the loop overloads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level (dBFS)
+     - tt (dB)
+     - ff_hot (dB)
+   * - −80
+     - 18.2
+     - 16.2
+   * - −75
+     - 23.2
+     - 21.3
+   * - −70
+     - 28.1
+     - 26.6
+   * - −65
+     - 32.8
+     - 30.7
+   * - −60
+     - 37.5
+     - 36.3
+   * - −55
+     - 42.4
+     - 40.9
+   * - −50
+     - 47.3
+     - 45.5
+   * - −45
+     - 53.0
+     - 50.7
+   * - −40
+     - 58.1
+     - 56.3
+   * - −35
+     - 62.6
+     - 61.2
+   * - −30
+     - 67.9
+     - 66.6
+   * - −25
+     - 73.2
+     - 71.1
+   * - −20
+     - 77.5
+     - 76.2
+   * - −15
+     - 82.9
+     - 81.3
+   * - −10
+     - 87.9
+     - 86.6
+   * - −5
+     - 92.4
+     - 91.6
+   * - 0
+     - 55.8
+     - 56.7

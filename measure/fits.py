@@ -268,10 +268,11 @@ def step_response(times, values, start, final_window=2e-9, resolution=0.1e-9, sm
 
 
 def output_swing(vout, vin, side, vcm=VCM):
-    """Differential swing of an output driven through its hold, from a sweep.
+    """Differential swing from a sweep that drives the outputs apart, side being one of them.
 
     The limits are where the incremental gain falls to SWING_GAIN_DROP of its value at
-    vcm, and the swing is twice the nearer limit's distance from vcm.
+    vcm, and the swing is twice the nearer limit's distance from vcm, since the common-mode
+    loop moves the other output the opposite way.
     """
     vout, vin, side = (np.asarray(vector, dtype=float) for vector in (vout, vin, side))
     if not vout.shape == vin.shape == side.shape or vout.size < 20:
@@ -314,9 +315,9 @@ def opamp_noise(frequencies, total, flicker, beta, referral):
 # block runs
 
 def run_ota1(folder, header, netlist):
-    control = ["* output swing, one output driven through its hold from rail to rail",
+    control = ["* output swing, both outputs driven apart through one hold from rail to rail",
                "set wr_singlescale", "set wr_vecnames",
-               "dc vhp -0.9 0.9 20m",
+               "dc vhp -1.5 1.5 25m",
                "let vout = v(outp) - v(outn)", "let vin = v(sump) - v(sumn)", "let side = v(outn)",
                "wrdata swing1.txt vout vin side"]
     text = bench_deck("ota1", header, netlist)

@@ -274,10 +274,18 @@ def figures(table, vdd, path, input_fs=INPUT_FS):
 
 
 def model_figures(folder, parameters, input_fs, estimate):
-    """The model's estimate over the window, its difference from the transistors' and its fitted integrators."""
+    """The model's estimate over the window, its difference from the transistors' and its fitted integrators.
+
+    The integrators are fitted on a second run without the noise terms, because the
+    transistors make no noise in a transient run and a noisy fit over 256 cycles would
+    bury a leakage of a few 1e-4.
+    """
     values = {name: parameter.value for name, parameter in parameters.items()}
     bits, v1, v2 = run_model(folder, values, WINDOW_CYCLES, lead=MODEL_LEAD, dc=input_fs)
     model_estimate = dc_estimate(bits[:WINDOW_CYCLES], v1[0], v1[WINDOW_CYCLES], A1)
+
+    quiet = {name: 0.0 if name.endswith("_noise") else value for name, value in values.items()}
+    bits, v1, v2 = run_model(folder, quiet, WINDOW_CYCLES, lead=MODEL_LEAD, dc=input_fs)
     (a3,), leak1, _, _ = fit_integrator(v1, [-bits])
     (a2, a4), leak2, _, _ = fit_integrator(v2, [v1, -bits])
     return {
