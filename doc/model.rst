@@ -150,6 +150,77 @@ The noise figures are per sample, and their in-band share is a sixteenth. The bu
 architecture gives 89 to 92 dB over the corners, which the model reproduces. kT/C of Cs1 sets the
 floor, and the 94 dB stretch row stays out of reach at Cs1 = 1 pF.
 
+Agreement with the transistors
+------------------------------
+
+The modulator bench fits the model at its own corner, from the same block runs but without the
+sampler, OTA1's .noise run and the settle run (each moves a 256-cycle DC estimate by far less
+than 1e-4 of full scale, and together they would add about 2.5 minutes). The model then runs
+1024 cycles from reset and 256 more at the bench's DC input, 0.4725 of full scale, and its
+estimate is taken in the same form as the transistors'. The model's integrators are fitted over
+a second, noiseless run, because the transistors make no noise in a transient run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Transistors, tt
+     - Model, tt
+     - Transistors, ss_cold
+     - Model, ss_cold
+   * - estimate
+     - 0.47260
+     - 0.47240
+     - 0.47244
+     - 0.47240
+   * - int1_a3
+     - 0.1997
+     - 0.1999
+     - 0.1998
+     - 0.1999
+   * - int1_leak
+     - 1.00e-4
+     - 1.05e-4
+     - 1.50e-4
+     - 1.05e-4
+   * - int2_a2
+     - 0.4993
+     - 0.4994
+     - 0.4990
+     - 0.4994
+   * - int2_a4
+     - 0.1996
+     - 0.1997
+     - 0.1996
+     - 0.1998
+   * - int2_leak
+     - 5.11e-4
+     - 5.28e-4
+     - 4.65e-4
+     - 4.71e-4
+
+difference_fs is 2.0e-4 at tt and 3.8e-5 at ss_cold against the specification's 0.005, and an
+earlier run at ff_hot with the same fits gave 2.3e-4 (``signoff sim signoff/ovedsm.toml
+modulator --corner CORNER --samples 0``, the switches and OTA1 extracted, the rest schematic).
+At tt the model's own finite-gain residue is −1.0e-4, and the transistor loop carries a further
+offset of about +1e-4 that the model does not. In a mismatch sample each block deck draws its own
+mismatch, so the model's offset is then not the modulator's, and the agreement is judged on
+nominal runs alone.
+
+Planted fault
+-------------
+
+tests/faults/ota1_pair_min_length.patch draws OTA1's input pair at 0.35 µm, the least length of
+the kit's low-Vt PMOS, in the layout script and the schematic alike. OTA1's noise rises from 60.7
+to 73.2 µV a sample at tt and from 71.1 to 86.6 µV at ff_hot, and its gain falls from 65.6 to
+60.2 dB at tt and from 62.9 to 51.4 dB at ff_hot. SNDR stays at 91.4 dB at tt. At ff_hot the output swing
+at which OTA1's gain is down 20 dB shrinks from 0.66 to 0.49 of the reference, under the 0.54
+that v1 needs at −6 dBFS, the model clips v1 there and SNDR falls to 59.0 dB, so the sndr row
+catches the fault at that corner (``signoff sim CONFIG model --corner CORNER --samples 0`` on a
+patched copy after ``make layout``). The clip stands for a gain that falls off gradually, so
+59 dB overstates the loss, but an integrator whose gain is down to about 30 dB at the peaks of
+v1 is outside the model's linear terms.
+
 .. image:: plots/model_tt.png
 
 The spectrum above is the first seed's record at tt, from ``make model CORNER=tt``.

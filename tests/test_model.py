@@ -277,3 +277,16 @@ def test_parameters_of_a_finished_run(tmp_path):
         model.read_parameters(tmp_path)
     with pytest.raises(MeasureError):
         model.read_parameters(tmp_path / "none")
+
+
+def test_agreement_fits_the_model_without_its_noise(tmp_path):
+    from measure import modulator
+    from measure.fits import Parameter
+    values = {"leak1": 2e-4, "leak2": 5e-4, "ktc1_noise": 1e-3, "ktc2_noise": 1e-3, "ota1_offset": 0.0}
+    parameters = {name: Parameter(value, "", "test") for name, value in values.items()}
+    figures = modulator.model_figures(tmp_path, parameters, 0.4725, 0.4730)
+    assert figures["model_int1_leak"] == pytest.approx(2e-4, rel=1e-3)
+    assert figures["model_int2_leak"] == pytest.approx(5e-4, rel=1e-3)
+    assert figures["model_int1_a3"] == pytest.approx(0.2, rel=1e-6)
+    assert abs(figures["model_estimate"] - 0.4725) < 1e-3
+    assert figures["difference_fs"] == pytest.approx(abs(figures["model_estimate"] - 0.4730), abs=1e-12)
