@@ -200,7 +200,7 @@ a second, noiseless run, because the transistors make no noise in a transient ru
      - 4.71e-4
 
 difference_fs is 2.0e-4 at tt and 3.8e-5 at ss_cold against the specification's 0.005, and an
-earlier run at ff_hot with the same fits gave 2.3e-4 (``signoff sim signoff/ovedsm.toml
+ff_hot run whose fits also took in OTA1's noise and the settle run gave 2.3e-4 (``signoff sim signoff/ovedsm.toml
 modulator --corner CORNER --samples 0``, the switches and OTA1 extracted, the rest schematic).
 At tt the model's own finite-gain residue is −1.0e-4, and the transistor loop carries a further
 offset of about +1e-4 that the model does not. In a mismatch sample each block deck draws its own
