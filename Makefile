@@ -95,6 +95,7 @@ model: layout $(PACKAGES)
 model-levels: model
 	$(PYTHON) -m measure.model levels $(MODEL_RUN) | tee build/model/levels_$(CORNER).txt
 
-sinc:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# the decimator's testbench in Icarus, then its OpenROAD flow with the slacks
+sinc: $(PACKAGES)
+	$(SIM) sinc_rtl --corner tt --out build/sinc/rtl
+	$(SIM) sinc_flow --corner tt --out build/sinc/flow
