@@ -116,8 +116,10 @@ vg2p gate2p 0 0
 rg2n xint2.xs2n.gate gate2n 1g
 vg2n gate2n 0 0
 
-.ic v(v1p)=0.75 v(v1n)=0.85 v(xint1.sump)=0.4 v(xint1.sumn)=0.4
-.ic v(v2p)=0.7625 v(v2n)=0.8375 v(xint2.sump)=0.4 v(xint2.sumn)=0.4
+* integrators from rest: a forced state here made the initial point fail at
+* ss_cold and fall back to a transient one with OTA1 near its bottom rail,
+* which left the clocked run still starting up when the holds were taken
+.nodeset v(xint1.sump)=0.4 v(xint1.sumn)=0.4 v(xint2.sump)=0.4 v(xint2.sumn)=0.4
 
 * quantizer latch at bit 1
 * the sr latch holds while phi1 is low, so a free start lands on its

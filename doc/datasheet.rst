@@ -2,11 +2,12 @@ ovedsm datasheet
 ================
 
 ovedsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator
-on SKY130 1.8 V devices. It converts ±1 V differential about 0.8 V at 12.288 MHz with an
-oversampling ratio of 256. The sampling switch and OTA1 are drawn, and their figures come from
-the extracted layouts (capacitance only), while the other blocks are schematics with junction
-areas and estimated wire loads. Each figure names the run that made it and its source. The row
-figures of every corner are in the results tables of the README, from ``make test``.
+on SKY130 1.8 V devices, with a sinc3 decimator on sky130_fd_sc_hd. It converts ±1 V differential
+about 0.8 V at 12.288 MHz with an oversampling ratio of 256, and the decimator delivers 25-bit
+words at 48 kHz. The sampling switch and OTA1 are drawn, and their figures come from the
+extracted layouts (capacitance only), while the other blocks are schematics with junction areas
+and estimated wire loads. SNDR comes from a real-number model of the loop whose parameters are
+fitted from block runs at each corner. Each figure names the run that made it and its source.
 
 Operation
 ---------
@@ -27,6 +28,40 @@ start-up follower charge during that time. At 0.4725 of full scale the 256-cycle
 within 1.0e-4 of full scale at every corner, and within 1.3e-3 in each of 8 mismatch samples at
 tt with offsets untrimmed. These figures come from the modulator bench in ``make test``, with
 the switches and OTA1 extracted and the rest schematic.
+
+Pins
+----
+
+.. list-table:: Modulator (ovedsm_modulator)
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - input
+     - differential input, 0.8 V common mode, ±1 V differential full scale
+   * - vrefp, vrefn
+     - input
+     - references, 1.3 V and 0.3 V, full scale is their difference
+   * - vcm
+     - input
+     - output common mode of both integrators, 0.8 V
+   * - vcmi
+     - input
+     - common mode of the summing nodes and the sampling plates, 0.4 V
+   * - ibias1, ibias2
+     - input
+     - bias currents of OTA1 and OTA2, 10 µA each into the pin
+   * - clk
+     - input
+     - modulator clock, 12.288 MHz, 50 ± 1% duty
+   * - bit, bitb
+     - output
+     - the latched bit and its complement, bit high for +1, changing within the first 10 ns of phi1
+   * - vdd, vss
+     - supply
+     - 1.6 to 1.98 V
 
 Supply sequencing
 -----------------

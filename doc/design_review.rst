@@ -44,7 +44,9 @@ First review
      - The leakage of the first integrator was stated ten times too large.
      - minor
      - Leakage is (Cs1/Ci1)/A and the residue mean(V1)/A.
-     - ``model_agreement``, not built yet (the model comes later).
+     - ``model_agreement`` at every corner. The model takes leak1 as (Cs1/Ci1)/A with A from
+       the ota1 bench's gain at the corner, and prints it beside the transistors' fitted
+       ``int1_leak``.
    * - R5
      - A reference at 1.3 V ahead of a supply still at 0 V forward-biases the n-wells of the
        PMOS feedback switches.
@@ -56,13 +58,14 @@ First review
      - A rail input of all ones wraps a signed 25-bit sinc3 output to the most negative code.
      - serious
      - The bit counts as 0 or 1, so a word is the unsigned sum 0 to 2^24.
-     - ``sinc_bench_failures``, not built yet.
+     - ``sinc_bench_failures``, whose testbench adds runs of 1100 ones and 1100 zeros and
+       checks that they read exactly 2^24 and 0.
    * - R7
      - One 65536-bit model run gives too few decimator words, and an unknown bit after reset
        poisons every later word.
      - serious
      - The decimator bench runs at least 1024 words and the bit is known before reset ends.
-     - ``sinc_bench_checked`` and ``sinc_reset_unknown``, not built yet.
+     - ``sinc_bench_checked`` (1100 words compared) and ``sinc_reset_unknown``.
    * - R8
      - The sampler's 3072 cycles and a second transistor modulator run overran the CI budget.
      - serious
@@ -74,7 +77,7 @@ First review
      - Quantization noise of the ideal loop is 4.5 µV, not 3.5 µV, at −6 dBFS.
      - minor
      - The noise budget carries 4.5 µV.
-     - ``sndr``, not built yet.
+     - ``sndr`` at every corner (the ideal model loop gives 99.4 dB at −6 dBFS).
    * - R10
      - A sampler that only meets −84 dBc adds 5.6 µV at −6 dBFS and leaves the SNDR row 0.4 dB.
      - minor
@@ -142,7 +145,8 @@ Review of the first cut
        noise bench prints OTA1's in-band noise and the corner's budget, each a .noise estimate.
        Cs1 stays at 1 pF.
      - Own rows ``ota1_noise`` (at most 5 µV) and ``noise_budget`` (at least 89 dB) at every
-       corner, with ``noise_operating_point``. ``sndr`` when the model lands.
+       corner, with ``noise_operating_point``, and ``sndr`` at every corner, where the model
+       takes OTA1's noise from the same .noise estimate.
    * - F2
      - At exactly +0.5 of full scale the loop runs near short limit cycles. The bitstream mean
        is exactly 0.5 and V1 ends where it started, so the estimate does not depend on a1 and
@@ -154,7 +158,9 @@ Review of the first cut
        set through ``--at input_fs=…``, so ``make typ`` still runs exactly half scale.
      - ``conversion_typ`` and ``conversion`` at 0.4725, and own rows on the fitted
        ``int1_a3`` (0.19 to 0.21), ``int1_leak`` and ``int1_residual`` (at most 0.005) at
-       every corner.
+       every corner. ``model_agreement`` compares the model with the transistors at the same
+       level, and the modulator bench prints the model's coefficients and leakages beside the
+       fitted ones.
    * - F3
      - The cells to be drawn held estimated wire capacitors, two loop-break resistors and an
        n+ to p-well diode, none of which LVS can match, and no p-well to deep n-well junction.
@@ -287,6 +293,15 @@ Runs outside CI that a finding asks for are recorded here with the command that 
      - ``make -k -j4 crossings``: switch, sampler, ota1, settle, loops, comparator and clocks at
        ss 1.98 V −40 °C, ff 1.6 V 125 °C, ff 1.6 V −40 °C, ss with resistors and capacitors
        low, and ff with them high
-     - Every transistor row held. The switch's device stress missed its own limit there as at
-       the locked corners. The figures are in doc/crossings.rst (extracted switch, schematic
-       otherwise).
+     - Every transistor row held. The switch's device stress first missed its own limit there
+       as at the locked corners, and met it at every crossing once the switch had its lift
+       device (``make crossings CROSSING_BENCHES="switch sampler"``, 2.06 V at most against
+       2.08 V). The figures are in doc/crossings.rst (extracted switch, schematic otherwise).
+   * - F4
+     - ``signoff sim signoff/ovedsm.toml sampler --corner CORNER`` at tt, ss_cold, ss_hot and
+       ff_hot, before and after the lift device
+     - Largest device voltage 1.99, 1.80, 1.78 and 2.11 V before and 1.85, 1.65, 1.64 and
+       2.05 V after, against 1.9, 1.7, 1.7 and 2.08 V; well forward bias at most 0.16 V after.
+       THD −120.9 to −129.8 dBc after (extracted switch). ``signoff sim runs/phase_loads.toml
+       phase_loads --corner tt`` gives 94.7 fF on phi1 with the lift devices, within the 95 fF
+       that the clocks bench carries.

@@ -182,6 +182,18 @@ Metastable latch in the loops bench's first operating point
    The bench now starts the latch at bit 1, as the phase sources do (.ic on bitb), and every
    operating point converges without the fallback at the four corners.
 
+Loops bench's clocked run still starting up at ss_cold
+   After the switch gained its lift device, loops_operating_point read 7.2 mV at ss_cold
+   against 5 mV. The clocked run's initial point took the integrators' outputs from .ic, and
+   with that state forced it failed gmin and source stepping at ss_cold and fell back to a
+   transient point with OTA1's outputs near 0.1 V. Twelve cycles then left the output common
+   mode still rising by 40 mV a cycle when the holds were read, so the held point could not
+   match it (the folding nodes differed by 7.2 mV). Forty cycles brought it to 5.4 mV, and a
+   .nodeset on the outputs or more solver iterations left the fallback as it was. The
+   integrators now start from rest, with .nodeset on the summing nodes only. The initial
+   point converges at the four corners, the clocked run is settled within its twelve cycles,
+   and loops_operating_point reads 0.7 to 1.7 mV.
+
 Held point pulled by gate leakage of the larger input pair
    At 125 °C the larger OTA1 input pair left the loops bench's held point 4.5 mV from the
    clocked run after the two correcting passes. A third pass brings it under 1 mV.

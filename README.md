@@ -104,11 +104,7 @@ The rows from ota1_noise down are the project's own. They guard OTA1's noise est
 budget it leaves, its offset and output common mode under mismatch, the first and second
 integrators as built (fitted over the modulator's own 256 cycles), the drawn switch's junction
 bias and device stress, the held-phase operating points of the ota1, noise and loops benches, and
-the clock generator's timing. Open items, with their reasons, are listed in signoff/pending. At ss_cold the loops bench's first operating point, which only
-seeds OTA1's CMFB hold before the clocked run, converges by ngspice's transient fallback, and
-sign-off notes it. The held operating points that the margins and loops_operating_point are
-judged on converge normally, and loops_operating_point is 4.07 mV there against 5 mV, the least
-margin of the own rows.
+the clock generator's timing. Open items, with their reasons, are listed in signoff/pending.
 
 One modulator run at tt now takes 338 s of CPU on one thread (`/usr/bin/time signoff sim
 signoff/ovedsm.toml modulator --corner tt --samples 0`, user and system time, on an otherwise idle
