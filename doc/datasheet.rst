@@ -22,10 +22,10 @@ the end of phi1 in units of vrefp − vrefn.
 .. image:: plots/modulator_tt.png
 
 The modulator starts from a supply ramp of 1 µs with no operating point. Both output common
-modes settle within 20 mV of vcm 2.91 µs after the ramp starts at tt and 2.34 to 3.64 µs across
+modes settle within 20 mV of vcm 2.26 µs after the ramp starts at tt and 2.10 to 2.75 µs across
 the four corners. OTA1 holds about 95 pF of bottom-source gates, which its gate driver and
 start-up follower charge during that time. At 0.4725 of full scale the 256-cycle estimate is
-within 1.0e-4 of full scale at every corner, and within 1.3e-3 in each of 8 mismatch samples at
+within 1.1e-4 of full scale at every corner, and within 1.6e-3 in each of 8 mismatch samples at
 tt with offsets untrimmed. These figures come from the modulator bench in ``make test``, with
 the switches and OTA1 extracted and the rest schematic.
 
@@ -69,9 +69,270 @@ Supply sequencing
 Every reference, common-mode level, input and bias current must ramp with vdd and never stand
 more than 0.3 V above it. A reference ahead of the supply forward-biases the n-wells of the PMOS
 feedback switches. With all sources ramping together over 1 µs, the peak reference current
-during the ramp is 2.0 mA at tt (modulator bench in ``make test``, figure ref_peak_ma). It
-depends on the state in which the comparator's latch wakes, and has ranged from 1.3 to 2.7 mA
-between runs.
+during the ramp is 2.5 mA at tt (modulator bench in ``make test``, figure ref_peak_ma). It
+depends on the state in which the comparator's latch wakes, and was 1.2 to 2.9 mA over the four
+corners of the same run.
+
+Specification rows
+------------------
+
+Every row of the specification and every own row is listed below with the figure nearest its
+bound over the locked corners (tt at 1.8 V and 27 °C, ss_cold and ss_hot at 1.6 V with resistors
+and capacitors high, ff_hot at 1.98 V and 125 °C with them low), the netlists that made it and
+its bench. The figures come from one run of ``make test`` in a clean clone, which runs ``signoff
+run signoff/ovedsm.toml`` and ``signoff run signoff/ovedsm_int1.toml``. Mismatch rows take the
+worst sample, and stretch rows gate nothing. The source is sign-off's own record of the
+netlists that a run saw. The README gives the same runs corner by corner.
+
+..
+   rows: written by doc/results.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure (corner)
+     - Source
+     - Bench
+   * - switch_ron_ratio
+     - ≤ 1.25
+     - 1.046 (ff_hot)
+     - extracted drawn cells, schematic levels
+     - switch (ovedsm)
+   * - switch_thd
+     - ≤ -84 dBc
+     - -120.9 dBc (tt)
+     - extracted drawn cells, schematic levels
+     - sampler (ovedsm)
+   * - switch_thd_stretch (stretch)
+     - ≤ -92 dBc
+     - -120.9 dBc (tt)
+     - extracted drawn cells, schematic levels
+     - sampler (ovedsm)
+   * - ota1_dc_gain
+     - ≥ 60 dB
+     - 63.79 dB (ss_hot)
+     - extracted drawn cells, schematic levels
+     - ota1 (ovedsm)
+   * - int1_settling
+     - ≤ 35 ns
+     - 28.63 ns (ss_cold)
+     - schematic
+     - settle (ovedsm)
+   * - comparator_resolve
+     - ≤ 10 ns
+     - 0.8623 ns (ss_cold)
+     - schematic
+     - comparator (ovedsm)
+   * - sndr
+     - ≥ 88 dB
+     - 89.88 dB (ff_hot)
+     - model
+     - model (ovedsm)
+   * - sndr_stretch (stretch)
+     - ≥ 94 dB
+     - 89.88 dB (ff_hot)
+     - model
+     - model (ovedsm)
+   * - power
+     - ≤ 2.5 mW
+     - 2.352 mW (tt)
+     - schematic
+     - modulator (ovedsm)
+   * - conversion_typ
+     - ≤ 0.002
+     - 9.961e-05 (tt)
+     - schematic
+     - modulator (ovedsm)
+   * - conversion
+     - ≤ 0.005
+     - 0.000105 (ss_hot)
+     - schematic
+     - modulator (ovedsm)
+   * - conversion_mismatch
+     - ≤ 0.005
+     - 0.001633 (tt)
+     - schematic
+     - modulator (ovedsm)
+   * - startup
+     - ≤ 4 us
+     - 2.747 us (ss_cold)
+     - schematic
+     - modulator (ovedsm)
+   * - int1_phase_margin
+     - ≥ 60 deg
+     - 67.86 deg (ss_cold)
+     - schematic
+     - loops (ovedsm)
+   * - int2_phase_margin
+     - ≥ 60 deg
+     - 66.76 deg (ss_cold)
+     - schematic
+     - loops (ovedsm)
+   * - model_agreement
+     - ≤ 0.005
+     - 0.0002262 (ff_hot)
+     - schematic
+     - modulator (ovedsm)
+   * - sinc_bench_failures
+     - ≤ 0
+     - 0 (tt)
+     - RTL in Icarus
+     - sinc_rtl (ovedsm)
+   * - sinc_bench_checked
+     - ≥ 1000
+     - 1100 (tt)
+     - RTL in Icarus
+     - sinc_rtl (ovedsm)
+   * - sinc_reset_unknown
+     - ≤ 0
+     - 0 (tt)
+     - RTL in Icarus
+     - sinc_rtl (ovedsm)
+   * - sinc_setup_slow
+     - ≥ 0 ns
+     - 57.18 ns (tt)
+     - routed layout
+     - sinc_flow (ovedsm)
+   * - sinc_hold_slow
+     - ≥ 0 ns
+     - 0.4582 ns (tt)
+     - routed layout
+     - sinc_flow (ovedsm)
+   * - sinc_setup_fast
+     - ≥ 0 ns
+     - 59.95 ns (tt)
+     - routed layout
+     - sinc_flow (ovedsm)
+   * - sinc_hold_fast
+     - ≥ 0 ns
+     - 0.14 ns (tt)
+     - routed layout
+     - sinc_flow (ovedsm)
+   * - sinc_route_violations
+     - ≤ 0
+     - 0 (tt)
+     - routed layout
+     - sinc_flow (ovedsm)
+   * - ota1_operating_point
+     - ≤ 5 mV
+     - 0.05142 mV (ss_hot)
+     - extracted drawn cells, schematic levels
+     - ota1 (ovedsm)
+   * - loops_operating_point
+     - ≤ 5 mV
+     - 1.696 mV (ss_cold)
+     - schematic
+     - loops (ovedsm)
+   * - ota1_noise
+     - ≤ 5 uV
+     - 4.441 uV (ff_hot)
+     - extracted drawn cells, schematic levels
+     - noise (ovedsm)
+   * - noise_budget
+     - ≥ 89 dB
+     - 89.59 dB (ff_hot)
+     - extracted drawn cells, schematic levels
+     - noise (ovedsm)
+   * - noise_operating_point
+     - ≤ 5 mV
+     - 0.07911 mV (ss_cold)
+     - extracted drawn cells, schematic levels
+     - noise (ovedsm)
+   * - ota1_offset_sigma
+     - ≤ 1.2 mV
+     - 0.5636 mV (tt)
+     - extracted drawn cells, schematic levels
+     - offset (ovedsm)
+   * - ota1_output_cm
+     - ≥ -20 and ≤ 20 mV
+     - 15.94 mV (tt)
+     - extracted drawn cells, schematic levels
+     - offset (ovedsm)
+   * - int1_a3
+     - ≥ 0.19 and ≤ 0.21
+     - 0.1996 (ff_hot)
+     - schematic
+     - modulator (ovedsm)
+   * - int1_leakage
+     - ≤ 0.005
+     - 0.0001405 (ss_cold)
+     - schematic
+     - modulator (ovedsm)
+   * - int1_residual
+     - ≤ 0.005
+     - 1.677e-05 (ss_hot)
+     - schematic
+     - modulator (ovedsm)
+   * - conversion_off_limit_cycle
+     - ≤ 0
+     - 0 (tt)
+     - schematic
+     - modulator (ovedsm)
+   * - int2_a2
+     - ≥ 0.475 and ≤ 0.525
+     - 0.499 (ss_hot)
+     - schematic
+     - modulator (ovedsm)
+   * - int2_a4
+     - ≥ 0.19 and ≤ 0.21
+     - 0.1994 (ff_hot)
+     - schematic
+     - modulator (ovedsm)
+   * - int2_leakage
+     - ≤ 0.005
+     - 0.0006424 (ff_hot)
+     - schematic
+     - modulator (ovedsm)
+   * - int2_residual
+     - ≤ 0.005
+     - 6.66e-06 (tt)
+     - schematic
+     - modulator (ovedsm)
+   * - switch_well_forward
+     - ≤ 0.3 V
+     - 0.1595 V (tt)
+     - extracted drawn cells, schematic levels
+     - sampler (ovedsm)
+   * - switch_device_stress_tt
+     - ≤ 1.9 V
+     - 1.85 V (tt)
+     - extracted drawn cells, schematic levels
+     - sampler (ovedsm)
+   * - switch_device_stress_ss
+     - ≤ 1.7 V
+     - 1.654 V (ss_cold)
+     - extracted drawn cells, schematic levels
+     - sampler (ovedsm)
+   * - switch_device_stress_ff
+     - ≤ 2.08 V
+     - 2.052 V (ff_hot)
+     - extracted drawn cells, schematic levels
+     - sampler (ovedsm)
+   * - clock_gap
+     - ≥ 0.3 ns
+     - 0.99 ns (ff_hot)
+     - schematic
+     - clocks (ovedsm)
+   * - clock_skew
+     - ≥ 0.2 ns
+     - 0.38 ns (ff_hot)
+     - schematic
+     - clocks (ovedsm)
+   * - clock_feedback_gap
+     - ≥ 0.3 ns
+     - 0.98 ns (ff_hot)
+     - schematic
+     - clocks (ovedsm)
+   * - int1_settling
+     - ≤ 35 ns
+     - 28.92 ns (ss_cold)
+     - extracted core
+     - settle (ovedsm_int1)
+
+..
+   end of rows
 
 Sampling switch
 ---------------
@@ -148,12 +409,16 @@ and the output common mode carries the control voltage this takes. The tail mirr
 narrower than a tail finger (9.58 µm against 10 µm), so that the nominal output common mode
 rests within 0.3 mV of vcm on the offset bench (``signoff sim signoff/ovedsm.toml offset
 --corner tt --samples 30`` for the mismatch figures). The first integrator settles from a half-scale step (0.3 V
-differential) to 0.05% in 28.6 ns at ss_cold and 25.4 ns at ss_hot with the switches and OTA1
+differential) to 0.05% in 28.6 ns at ss_cold and 25.5 ns at ss_hot with the switches and OTA1
 extracted in the schematic level (``signoff sim signoff/ovedsm.toml settle --corner ss_cold``),
-and in 28.9 ns at ss_cold on the whole extracted core (``signoff sim signoff/ovedsm_int1.toml
+and in 28.9 ns at ss_cold and 25.7 ns at ss_hot on the whole extracted core (``signoff sim signoff/ovedsm_int1.toml
 settle --corner ss_cold``). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged on the schematic
 (25.74 ns, ``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49`` and
-``duty=0.51``).
+``duty=0.51``). The step on the whole extracted core is shown below (``make test``, core
+configuration, plotted by doc/plots.py).
+
+.. image:: plots/settling.png
+
 Each output swings 0.8 ± 0.3 V with every cascode and current source saturated at the four
 corners, with at least 10 mV to spare.
 
@@ -215,6 +480,62 @@ loads each line with that charge as a MIM unit. The least non-overlap is 0.99 ns
 the early lead at least 0.38 ns. The generator draws 30 µA at tt, 28 to 30 µA at the slow
 corners and 52 µA at ff_hot (``signoff sim signoff/ovedsm.toml clocks --corner CORNER``,
 schematic).
+
+Resolution
+----------
+
+SNDR is found on the loop model (doc/model.rst), a real-number description of the two delaying
+integrators and the comparator whose error terms are fitted from block runs at each corner:
+kT/C of Cs1 and of the second integrator's capacitors at the corner's temperature and MIM skew,
+OTA1's and OTA2's noise as .noise estimates, finite gain as leakage, slew and settling, untrimmed
+offsets, the sampler's fitted second and third harmonics, and the output swings. The model runs
+65536 samples at OSR 256 with a −6 dBFS tone at 5437.5 Hz, and the bitstream is windowed with a
+Kaiser window of β = 20 before the FFT.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR, first seed
+     - SNDR, mean of 8 seeds
+     - Noise budget (.noise estimate)
+   * - tt
+     - 92.1 dB
+     - 91.3 dB
+     - 91.0 dB
+   * - ss_cold
+     - 94.0 dB
+     - 93.1 dB
+     - 92.2 dB
+   * - ss_hot
+     - 90.5 dB
+     - 91.0 dB
+     - 90.4 dB
+   * - ff_hot
+     - 89.9 dB
+     - 90.1 dB
+     - 89.6 dB
+
+The first-seed figures are the sndr row's (model bench in ``make test``). The in-band noise of one
+record scatters by about ±1 dB with the noise seed, so the mean over eight seeds is printed beside
+it. The noise budget is the noise bench's SNR against kT/C of Cs1, OTA1's .noise estimate and
+4.5 µV of quantization, with the figures in the table of the OTAs section above. kT/C of Cs1
+sets the floor, and the worst corner is ff_hot, whose spectrum is shown below
+(``make model CORNER=ff_hot``).
+
+.. image:: plots/model_ff_hot.png
+
+SNDR rises by 5 dB for each 5 dB of level up to 93.0 dB at −5 dBFS (tt), and the loop overloads
+at 0 dBFS, where the second integrator reaches its swing (``make model-levels CORNER=tt`` and
+``CORNER=ff_hot``, model, first seed, plotted by doc/plots.py).
+
+.. image:: plots/model_levels.png
+
+The 256-cycle DC estimates of the model and of the transistors at 0.4725 of full scale differ by
+2.0e-4, 4.7e-5, 1.4e-5 and 2.3e-4 of full scale at tt, ss_cold, ss_hot and ff_hot (modulator
+bench in ``make test``). With OTA1's offset untrimmed, the transistor estimate stays within
+1.6e-3 of the input in each of 8 mismatch samples at tt, and OTA1's input offset has a sigma of
+0.56 mV over 30 mismatch samples (offset bench, extracted OTA1).
 
 Layout
 ------
@@ -307,7 +628,7 @@ Each figure of a drawn cell beside its schematic figure, both at the same corner
    * - settling
      - ss_cold, ss_hot
      - 27.5, 25.8 ns
-     - 28.6, 25.6 ns (whole core)
+     - 28.9, 25.7 ns (whole core)
 
 The switch's figures come from ``signoff sim CONFIG BENCH --corner CORNER`` on the present switch,
 with CONFIG signoff/ovedsm.toml for the extracted column and, for the schematic column, a copy of
@@ -319,6 +640,108 @@ wiring capacitance, which holds the plate near vss as the switch closes, is miss
 row judges the extracted switch, which meets it by 46 mV. The cell sizes and
 wiring figures come from ``signoff run signoff/ovedsm_int1.toml`` and ``signoff extract``.
 
+Decimator
+---------
+
+ovedsm_sinc3 turns the modulator's bit into 48 kHz words. It is a sinc3 decimator of the
+Hogenauer form, with three integrators at the 12.288 MHz modulator clock, a decimation by 256 and
+three combs at the word rate. Every register is 25 bits wide and wraps in two's complement, which
+the combs undo. The bit counts as 0 or 1, so each word is the unsigned sum of the last 766 bits
+weighted by the sinc3 impulse response, whose weights add up to 2^24.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - modulator clock, 12.288 MHz, every register on its rising edge
+   * - rst_n
+     - input
+     - asynchronous reset, active low, clears every register
+   * - bit_in
+     - input
+     - the modulator's bit, high for +1, sampled on the rising edge of clk
+   * - data[24:0]
+     - output
+     - the word, unsigned
+   * - valid
+     - output
+     - high for one clock with each new word
+
+Word format
+~~~~~~~~~~~
+
+The DC gain from the bit to the word is 2^24, so a bit stream of all ones reads 2^24 (16777216)
+and all zeros reads 0. Mid-scale, 2^23, stands for a differential input of zero, and a DC input
+x in units of full scale reads 2^23·(1 + x). A rail input of all ones reads exactly 2^24 and
+never wraps to the most negative code.
+
+Output timing
+~~~~~~~~~~~~~
+
+A new word is loaded into data on every 256th rising edge of clk, and valid is high for the one
+clock that follows the load. data then holds until the next load. The word loaded at edge e
+holds the bits sampled at edges e − 3 back to e − 768, so its centre of weight lies 385.5 clocks
+(31.4 µs) before the load.
+
+The first valid word is the third one after reset, loaded on the 768th rising edge after rst_n
+is released. Its oldest tap, of weight 1, falls on the clock before release, which the cleared
+integrators count as a zero bit. The two words before it carry the cleared history and come
+with valid low.
+
+Reset
+~~~~~
+
+bit_in must be at a known level (0 or 1) before rst_n is released and at every clock after it.
+The integrators never forget a bit, so one unknown bit after release leaves every later word
+unknown in simulation. The level of bit_in while rst_n is low does not reach the word.
+
+Verification
+~~~~~~~~~~~~
+
+The testbench (tb/ovedsm_sinc3_tb.sv) holds bit_in low through 300 clocks of reset, then feeds
+the decimator the model's bitstream for a 1 kHz tone at half of full scale, with runs of 1100
+ones and 1100 zeros forced on bit_in. It compares every valid word with a direct sinc3 sum of
+the same bits in 64-bit integers, checks that valid comes every 256 clocks from the 768th edge,
+checks that the words whose window lies within a rail run read exactly 2^24 and 0, and counts
+every unknown bit of data and valid from reset on. A wrong word, a wrong rail word and a
+misplaced valid each count as a failure, so one word can count twice. A misalignment of one clock
+between the reference and the RTL fails every word off the rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - words compared
+     - 1100
+   * - failures
+     - 0
+   * - unknown output bits
+     - 0
+
+These figures come from ``python3 -m measure.sinc_rtl``, which runs the RTL and the testbench in
+Icarus with the model at its default, ideal parameters. With the planted fault that delays the
+second comb by two words (tests/faults/comb_delay.patch), the same run reports 1101 failures.
+
+Implementation
+~~~~~~~~~~~~~~
+
+The decimator is synthesised, placed and routed on sky130_fd_sc_hd by the kit's stock
+OpenROAD flow at 12.288 MHz (flow/run.sh with flow/config.mk and flow/constraint.sdc). The die is
+153.2 µm square (23,481 µm²) and holds 1,120 logic cells, 186 of them flip-flops, and 270 tap
+cells. Detailed routing leaves no violations. Timed on the routed layout with its extracted
+parasitics and a 5% derate, one corner at a time, the worst setup and hold slacks are 57.18 ns
+and 0.458 ns at ss_n40C_1v60 and 59.95 ns and 0.140 ns at ff_n40C_1v95 (``make sinc``, bench
+sinc_flow). The fast Liberty is the kit's view at 1.95 V, the nearest to the 1.98 V corner, and
+both corners use the one nominal extraction. The flow takes about 2 minutes.
+
 Power
 -----
 
@@ -329,8 +752,11 @@ test``). OTA1 draws 1.05 mA of it.
 Limitations
 -----------
 
-The decimator is not built yet. SNDR comes from the loop model alone, on parameters fitted from
-block runs at each corner (doc/model.rst), and no other figure here comes from the model. Offset
-is not trimmed. Only the first integrator is drawn; the second
-integrator, the comparator and the clock generator are schematics with estimated wire loads.
-
+SNDR comes from the loop model alone, on parameters fitted from block runs at each corner, since
+the kit's transistors make no noise in a transient run. Every opamp noise figure is an estimate
+from .noise, and clock jitter is not modelled. Offset is not trimmed. Only the first integrator
+is drawn, and the second integrator, the comparator and the clock generator are schematics with
+estimated wire loads. The 94 dB stretch SNDR is out of reach at Cs1 = 1 pF, where kT/C of Cs1 sets
+the floor (without it the model gives 96.5 dB at tt). The planted fault that ties the main switch's body to vss changes the
+schematic alone, so the benches, which simulate the drawn switch, do not see it, and it stays a
+listed miss in signoff/pending.

@@ -3,8 +3,7 @@ Design review
 
 The plan was reviewed before circuit work by reviewers who had only the specification and the
 plan, and once more later from the plan alone. Each finding below gives the failing case, its
-severity, the fix taken and the test or run that covers it. A finding whose cover is not built
-yet says so, and its row or part stands in ``signoff/pending``.
+severity, the fix taken and the test or run that covers it.
 
 First review
 ------------

@@ -102,9 +102,8 @@ dB of SNDR), so the bench prints the mean over eight noise seeds beside the firs
 Results
 -------
 
-Each row is one run of ``signoff sim CONFIG model --corner CORNER --samples 0``, with CONFIG a
-configuration that includes signoff/ovedsm.toml and adds the model bench, or of
-``make model CORNER=CORNER MODEL_CONFIG=CONFIG``, which gives the same figures. The parameters come
+Each row is the model bench of one run of ``make test`` in a clean clone, the run of the
+README's tables. ``make model CORNER=CORNER`` runs the same bench at one corner. The parameters come
 from the extracted switch and OTA1 with the rest schematic, and the SNDR from the model.
 
 .. list-table::
@@ -118,29 +117,29 @@ from the extracted switch and OTA1 with the rest schematic, and the SNDR from th
      - leak1
      - leak2
    * - tt
-     - 91.0
-     - 91.4 (90.1, 92.9)
-     - 128.7
+     - 92.0
+     - 91.3 (89.8, 92.4)
+     - 128.8
      - 60.7
      - 1.05e-4
      - 5.28e-4
    * - ss_cold
-     - 92.6
-     - 93.0 (91.6, 94.4)
+     - 94.0
+     - 93.1 (90.7, 94.9)
      - 107.0
      - 52.5
      - 1.05e-4
      - 4.71e-4
    * - ss_hot
-     - 90.7
-     - 90.7 (89.1, 92.0)
+     - 90.5
+     - 91.0 (89.7, 92.7)
      - 139.8
      - 66.4
      - 1.29e-4
      - 5.61e-4
    * - ff_hot
      - 89.9
-     - 90.0 (88.4, 91.2)
+     - 90.1 (88.5, 91.6)
      - 157.9
      - 71.1
      - 1.44e-4
@@ -158,7 +157,8 @@ sampler, OTA1's .noise run and the settle run (each moves a 256-cycle DC estimat
 than 1e-4 of full scale, and together they would add about 2.5 minutes). The model then runs
 1024 cycles from reset and 256 more at the bench's DC input, 0.4725 of full scale, and its
 estimate is taken in the same form as the transistors'. The model's integrators are fitted over
-a second, noiseless run, because the transistors make no noise in a transient run.
+a second, noiseless run, because the transistors make no noise in a transient run. The table
+comes from the modulator bench in the same ``make test`` run.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ a second, noiseless run, because the transistors make no noise in a transient ru
    * - estimate
      - 0.47260
      - 0.47240
-     - 0.47244
+     - 0.47245
      - 0.47240
    * - int1_a3
      - 0.1997
@@ -179,9 +179,9 @@ a second, noiseless run, because the transistors make no noise in a transient ru
      - 0.1998
      - 0.1999
    * - int1_leak
-     - 1.00e-4
      - 1.05e-4
-     - 1.50e-4
+     - 1.05e-4
+     - 1.40e-4
      - 1.05e-4
    * - int2_a2
      - 0.4993
@@ -194,14 +194,14 @@ a second, noiseless run, because the transistors make no noise in a transient ru
      - 0.1996
      - 0.1998
    * - int2_leak
-     - 5.11e-4
+     - 5.05e-4
      - 5.28e-4
      - 4.65e-4
      - 4.71e-4
 
-difference_fs is 2.0e-4 at tt and 3.8e-5 at ss_cold against the specification's 0.005, and an
-ff_hot run whose fits also took in OTA1's noise and the settle run gave 2.3e-4 (``signoff sim signoff/ovedsm.toml
-modulator --corner CORNER --samples 0``, the switches and OTA1 extracted, the rest schematic).
+difference_fs is 2.0e-4 at tt, 4.7e-5 at ss_cold, 1.4e-5 at ss_hot and 2.3e-4 at ff_hot against
+the specification's 0.005 (modulator bench in ``make test``, the switches and OTA1 extracted, the
+rest schematic).
 At tt the model's own finite-gain residue is −1.0e-4, and the transistor loop carries a further
 offset of about +1e-4 that the model does not. In a mismatch sample each block deck draws its own
 mismatch, so the model's offset is then not the modulator's, and the agreement is judged on
@@ -229,8 +229,8 @@ Input level
 -----------
 
 SNDR against the tone's level, on the parameters of one corner's run, comes from
-``make model-levels CORNER=tt MODEL_CONFIG=CONFIG`` and the same at ff_hot (model, first noise
-seed). SNDR rises by 5 dB for each 5 dB of level up to −5 dBFS, and it would reach 0 dB
+``make model-levels CORNER=tt`` and the same at ff_hot (model, first noise seed), plotted in
+doc/plots/model_levels.png by doc/plots.py. SNDR rises by 5 dB for each 5 dB of level up to −5 dBFS, and it would reach 0 dB
 near −97 dBFS. At 0 dBFS the second integrator reaches its swing and the loop overloads.
 
 .. list-table::
@@ -267,26 +267,26 @@ near −97 dBFS. At 0 dBFS the second integrator reaches its swing and the loop 
      - 58.1
      - 56.3
    * - −35
-     - 62.6
-     - 61.2
+     - 62.8
+     - 61.1
    * - −30
-     - 67.9
-     - 66.6
+     - 68.0
+     - 66.7
    * - −25
-     - 73.2
+     - 72.9
      - 71.1
    * - −20
-     - 77.5
-     - 76.2
+     - 78.3
+     - 76.4
    * - −15
-     - 82.9
-     - 81.3
+     - 82.6
+     - 81.5
    * - −10
      - 87.9
-     - 86.6
+     - 86.3
    * - −5
-     - 92.4
-     - 91.6
+     - 93.0
+     - 91.5
    * - 0
-     - 55.8
+     - 55.9
      - 56.7

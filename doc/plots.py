@@ -95,8 +95,28 @@ def settling_step(core_runs):
     figure.savefig(OUT / "settling.png")
 
 
+def model_levels(folder=Path("build/model")):
+    """SNDR against level from the files that make model-levels leaves."""
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner in ("tt", "ff_hot"):
+        path = folder / f"levels_{corner}.txt"
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        levels = [float(row[0]) for row in rows]
+        sndr = [float(row[2]) for row in rows]
+        axes.plot(levels, sndr, marker="o", markersize=3, label=corner)
+    axes.axhline(88, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("tone level (dBFS)")
+    axes.set_ylabel("SNDR in 24 kHz (dB)")
+    axes.set_title("Model, 65536 samples, first noise seed")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "model_levels.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     switch_resistance()
     modulator_startup()
+    model_levels()
     settling_step(Path(sys.argv[2] if len(sys.argv) > 2 else "build/signoff/ovedsm_int1") / "spec")

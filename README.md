@@ -5,7 +5,7 @@ modulator for SKY130, the telemetry converter of a power-management chip. It sam
 bootstrapped switches with bottom-plate timing, so that the on-resistance stays flat across the
 input when the supply sags to 1.6 V on slow, cold silicon, where a transmission gate would leave a
 dead zone near mid-rail. The modulator runs at 12.288 MHz with an oversampling ratio of 256 for a
-24 kHz band, and a sinc3 decimator (not built yet) will deliver 25-bit words at 48 kHz. Full scale
+24 kHz band, and a sinc3 decimator on sky130_fd_sc_hd delivers 25-bit words at 48 kHz. Full scale
 is ±1 V differential about 0.8 V. References, bias currents and the clock come from outside.
 
 ```
@@ -33,63 +33,66 @@ ff_hot at 1.98 V and 125 °C with them low). The sampling switch and OTA1 are dr
 bench simulates them from their extracted layouts (capacitance only). The other blocks and the
 levels above them (the integrators and the modulator) are schematics with junction areas and
 estimated wire loads, and the From column says which netlists a row saw ("configured netlists"
-means the extracted cells with the schematic levels). The model and decimator rows are not
-measured yet. The switch's second pull-down cascode and the clocks bench's raised phase loads
-came after that run, so their rows here are from the switch and clocks as they were before; the
-datasheet gives their present figures from single-bench runs. A cell shows the value nearest a bound at that corner (over 100 mismatch samples
+means the extracted cells with the schematic levels). SNDR comes from the model, on parameters fitted from block runs at each corner, and the
+decimator rows from its RTL in Icarus and its routed layout. A cell shows the value nearest a bound at that corner (over 100 mismatch samples
 for comparator_resolve, 30 for the OTA1 offset and output common mode, and 8 for
 conversion_mismatch), and an empty cell is a corner where the row does not apply.
 
 <!-- results: written by doc/results.py -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| switch_ron_ratio | ≤ 1.25 |  | 1.035 | 1.034 | 1.03 | 1.04 | configured |
-| switch_thd | ≤ -84 | dBc | -131.4 | -129.3 | -135.7 | -122.3 | configured |
-| switch_thd_stretch (stretch) | ≤ -92 | dBc | -131.4 | -129.3 | -135.7 | -122.3 | configured |
-| ota1_dc_gain | ≥ 60 | dB |  |  | 63.8 |  | configured |
-| int1_settling | ≤ 35 | ns |  | 28.25 | 25.29 |  | schematic |
+| switch_ron_ratio | ≤ 1.25 |  | 1.042 | 1.04 | 1.036 | 1.046 | configured |
+| switch_thd | ≤ -84 | dBc | -120.9 | -129.8 | -127.9 | -129.8 | configured |
+| switch_thd_stretch (stretch) | ≤ -92 | dBc | -120.9 | -129.8 | -127.9 | -129.8 | configured |
+| ota1_dc_gain | ≥ 60 | dB |  |  | 63.79 |  | configured |
+| int1_settling | ≤ 35 | ns |  | 28.63 | 25.48 |  | schematic |
 | comparator_resolve | ≤ 10 | ns |  | 0.8623 |  |  | schematic |
-| sndr | ≥ 88 | dB |  |  |  |  | not measured yet |
-| sndr_stretch (stretch) | ≥ 94 | dB |  |  |  |  | not measured yet |
-| power | ≤ 2.5 | mW | 2.35 |  |  |  | schematic |
-| conversion_typ | ≤ 0.002 |  | 0.0001014 |  |  |  | schematic |
-| conversion | ≤ 0.005 |  | 0.0001014 | 6.299e-05 | 9.536e-05 | 8.813e-05 | schematic |
-| conversion_mismatch | ≤ 0.005 |  | 0.001302 |  |  |  | schematic |
-| startup | ≤ 4 | us | 2.909 | 3.438 | 3.642 | 2.34 | schematic |
-| int1_phase_margin | ≥ 60 | deg | 69.73 | 67.78 | 71.98 | 69.18 | schematic |
-| int2_phase_margin | ≥ 60 | deg | 66.49 | 67.09 | 66.48 | 69.2 | schematic |
-| model_agreement | ≤ 0.005 |  |  |  |  |  | not measured yet |
-| sinc_bench_failures | ≤ 0 |  |  |  |  |  | not measured yet |
-| sinc_bench_checked | ≥ 1000 |  |  |  |  |  | not measured yet |
-| sinc_reset_unknown | ≤ 0 |  |  |  |  |  | not measured yet |
-| sinc_setup_slow | ≥ 0 | ns |  |  |  |  | not measured yet |
-| sinc_hold_slow | ≥ 0 | ns |  |  |  |  | not measured yet |
-| sinc_setup_fast | ≥ 0 | ns |  |  |  |  | not measured yet |
-| sinc_hold_fast | ≥ 0 | ns |  |  |  |  | not measured yet |
-| sinc_route_violations | ≤ 0 |  |  |  |  |  | not measured yet |
-| ota1_operating_point | ≤ 5 | mV | 0.2188 | 0.1999 | 0.1897 | 0.1775 | configured |
-| loops_operating_point | ≤ 5 | mV | 0.9475 | 4.065 | 1.14 | 0.6403 | schematic |
-| ota1_noise | ≤ 5 | uV | 3.794 | 3.283 | 4.147 | 4.439 | configured |
+| sndr | ≥ 88 | dB | 92.05 | 93.97 | 90.48 | 89.88 | model |
+| sndr_stretch (stretch) | ≥ 94 | dB | 92.05 | 93.97 | 90.48 | 89.88 | model |
+| power | ≤ 2.5 | mW | 2.352 |  |  |  | schematic |
+| conversion_typ | ≤ 0.002 |  | 9.961e-05 |  |  |  | schematic |
+| conversion | ≤ 0.005 |  | 9.961e-05 | 5.081e-05 | 0.000105 | 9.194e-05 | schematic |
+| conversion_mismatch | ≤ 0.005 |  | 0.001633 |  |  |  | schematic |
+| startup | ≤ 4 | us | 2.258 | 2.747 | 2.747 | 2.096 | schematic |
+| int1_phase_margin | ≥ 60 | deg | 69.74 | 67.86 | 72.05 | 69.29 | schematic |
+| int2_phase_margin | ≥ 60 | deg | 67.04 | 66.76 | 68.1 | 69.92 | schematic |
+| model_agreement | ≤ 0.005 |  | 0.0001977 | 4.696e-05 | 1.449e-05 | 0.0002262 | schematic |
+| sinc_bench_failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
+| sinc_bench_checked | ≥ 1000 |  | 1100 |  |  |  | RTL in Icarus |
+| sinc_reset_unknown | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
+| sinc_setup_slow | ≥ 0 | ns | 57.18 |  |  |  | routed layout |
+| sinc_hold_slow | ≥ 0 | ns | 0.4582 |  |  |  | routed layout |
+| sinc_setup_fast | ≥ 0 | ns | 59.95 |  |  |  | routed layout |
+| sinc_hold_fast | ≥ 0 | ns | 0.14 |  |  |  | routed layout |
+| sinc_route_violations | ≤ 0 |  | 0 |  |  |  | routed layout |
+| ota1_operating_point | ≤ 5 | mV | 0.04645 | 0.03976 | 0.05142 | 0.05025 | configured |
+| loops_operating_point | ≤ 5 | mV | 1.049 | 1.696 | 1.1 | 0.6839 | schematic |
+| ota1_noise | ≤ 5 | uV | 3.795 | 3.283 | 4.148 | 4.441 | configured |
 | noise_budget | ≥ 89 | dB | 91 | 92.18 | 90.41 | 89.59 | configured |
-| noise_operating_point | ≤ 5 | mV | 0.2986 | 0.3452 | 0.295 | 0.1949 | configured |
-| ota1_offset_sigma | ≤ 1.2 | mV | 0.6141 |  |  |  | configured |
-| ota1_output_cm | ≥ -20 and ≤ 20 | mV | -52.36 |  |  |  | configured |
+| noise_operating_point | ≤ 5 | mV | 0.07755 | 0.07911 | 0.07362 | 0.0671 | configured |
+| ota1_offset_sigma | ≤ 1.2 | mV | 0.5636 |  |  |  | configured |
+| ota1_output_cm | ≥ -20 and ≤ 20 | mV | 15.94 |  |  |  | configured |
 | int1_a3 | ≥ 0.19 and ≤ 0.21 |  | 0.1997 | 0.1998 | 0.1997 | 0.1996 | schematic |
-| int1_leakage | ≤ 0.005 |  | 9.818e-05 | 0.0001349 | 8.957e-05 | 0.0001168 | schematic |
-| int1_residual | ≤ 0.005 |  | 3.282e-06 | 6.583e-06 | 1.777e-05 | 1.14e-05 | schematic |
+| int1_leakage | ≤ 0.005 |  | 0.0001049 | 0.0001405 | 9.485e-05 | 0.0001213 | schematic |
+| int1_residual | ≤ 0.005 |  | 5.609e-06 | 8.619e-06 | 1.677e-05 | 1.246e-05 | schematic |
 | conversion_off_limit_cycle | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic |
-| int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.499 | 0.4989 | 0.4991 | schematic |
+| int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.499 | 0.499 | 0.4991 | schematic |
 | int2_a4 | ≥ 0.19 and ≤ 0.21 |  | 0.1996 | 0.1996 | 0.1996 | 0.1994 | schematic |
-| int2_leakage | ≤ 0.005 |  | 0.0005108 | 0.0004758 | 0.0005376 | 0.0006495 | schematic |
-| int2_residual | ≤ 0.005 |  | 7.346e-07 | 4.648e-06 | 2.588e-06 | 7.743e-06 | schematic |
-| switch_well_forward | ≤ 0.3 | V | 0.2345 | 0.2539 | 0.1742 | 0.1716 | configured |
-| switch_device_stress_tt | ≤ 1.9 | V | 2.002 |  |  |  | configured |
-| switch_device_stress_ss | ≤ 1.7 | V |  | 2 | 1.965 |  | configured |
-| switch_device_stress_ff | ≤ 2.08 | V |  |  |  | 2.116 | configured |
-| clock_gap | ≥ 0.3 | ns | 1.22 | 1.89 | 1.81 | 0.99 | schematic |
-| clock_skew | ≥ 0.2 | ns | 0.43 | 0.62 | 0.67 | 0.37 | schematic |
-| clock_feedback_gap | ≥ 0.3 | ns | 1.2 | 1.84 | 1.78 | 0.97 | schematic |
+| int2_leakage | ≤ 0.005 |  | 0.0005047 | 0.0004648 | 0.0005409 | 0.0006424 | schematic |
+| int2_residual | ≤ 0.005 |  | 6.66e-06 | 3.393e-06 | 2.706e-06 | 5.389e-06 | schematic |
+| switch_well_forward | ≤ 0.3 | V | 0.1595 | 0.1147 | 0.1527 | 0.1584 | configured |
+| switch_device_stress_tt | ≤ 1.9 | V | 1.85 |  |  |  | configured |
+| switch_device_stress_ss | ≤ 1.7 | V |  | 1.654 | 1.64 |  | configured |
+| switch_device_stress_ff | ≤ 2.08 | V |  |  |  | 2.052 | configured |
+| clock_gap | ≥ 0.3 | ns | 1.22 | 1.89 | 1.82 | 0.99 | schematic |
+| clock_skew | ≥ 0.2 | ns | 0.45 | 0.64 | 0.69 | 0.38 | schematic |
+| clock_feedback_gap | ≥ 0.3 | ns | 1.22 | 1.87 | 1.81 | 0.98 | schematic |
 <!-- end of results -->
+
+In that run `signoff run signoff/ovedsm.toml` ended SIGNOFF OPEN: every row was met, and the one
+open item is the planted fault of the switch's body on vss, a listed miss in signoff/pending
+(its patch changes the schematic, while the benches simulate the drawn switch). The other three
+planted faults were caught.
 
 The drawn core, ovedsm_int1, is signed off on its own: zero DRC errors in KLayout's deck and in
 Magic's full rules, an LVS match, and the settling row on the whole extracted core.
@@ -97,7 +100,7 @@ Magic's full rules, an LVS match, and the settling row on the whole extracted co
 <!-- core results: written by doc/results.py -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| int1_settling | ≤ 35 | ns |  | 28.58 | 25.59 |  | layout |
+| int1_settling | ≤ 35 | ns |  | 28.92 | 25.72 |  | layout |
 <!-- end of core results -->
 
 The rows from ota1_noise down are the project's own. They guard OTA1's noise estimate and the
@@ -106,15 +109,19 @@ integrators as built (fitted over the modulator's own 256 cycles), the drawn swi
 bias and device stress, the held-phase operating points of the ota1, noise and loops benches, and
 the clock generator's timing. Open items, with their reasons, are listed in signoff/pending.
 
-One modulator run at tt now takes 338 s of CPU on one thread (`/usr/bin/time signoff sim
-signoff/ovedsm.toml modulator --corner tt --samples 0`, user and system time, on an otherwise idle
-machine), with the switches and the redesigned OTA1 extracted and the window at 4.5 µs. The deck
-itself was made 2.5 times cheaper on one netlist: 146 s against 367 s at tt, and 174 s against
-363 s at ss_cold, for the first cut's schematic with and without the 0.25 ns step cap, run side by
-side (Design review, section Review of the first cut, F6). The larger netlist of the drawn,
-redesigned OTA1 and the later window took back part of that. One whole CI run (`bash .ci/run` in
-a clean clone with an empty HOME, the run that made the tables above) took 20.8 minutes of wall
-time and 133 minutes of CPU on 8 cores.
+One modulator run at tt takes about 410 s of CPU on one thread (`/usr/bin/time signoff sim
+signoff/ovedsm.toml modulator --corner tt --samples 0`, user time), of which the transistor
+modulator is 338 s and the block runs that fit the model for the agreement the rest, with the
+switches and the redesigned OTA1 extracted and the window at 4.5 µs. The deck itself was made 2.5
+times cheaper on one netlist: 146 s against 367 s at tt, and 174 s against 363 s at ss_cold, for
+the first cut's schematic with and without the 0.25 ns step cap, run side by side (Design review,
+section Review of the first cut, F6). The larger netlist of the drawn, redesigned OTA1 and the
+later window took back part of that. The model bench takes about 4.7 minutes of CPU a corner
+and the decimator's flow about 2 minutes. One whole CI run (`bash .ci/run` in a clean clone with
+an empty HOME, the run that made the tables above) took 33.9 minutes of wall time and 187
+minutes of CPU on 8 cores, over the 30 minutes aimed at. The model bench at four corners, its
+planted fault at four more and the agreement fits added about 50 minutes of CPU to the 133 of
+the run before them.
 
 ## Blocks
 
@@ -128,6 +135,8 @@ time and 133 minutes of CPU on 8 cores.
 | ovedsm_int1 (drawn core) | spice/ovedsm_int1.sp | input switches, Cs1, Ci1, plate and feedback switches, output straps, OTA1 |
 | ovedsm_int2 (level) | spice/ovedsm_int2.sp | S2 switches, Cs2a, Cs2b, Ci2, switches, OTA2 |
 | ovedsm_modulator (level) | spice/ovedsm_modulator.sp | both integrators, comparator and clock generator |
+| ovedsm_sinc3 (logic) | rtl/ovedsm_sinc3.sv | sinc3 decimator, three integrators at 12.288 MHz, decimation by 256, three combs, 25-bit unsigned words |
+| ovedsm_model (model) | model/ovedsm_model.sv | real-number model of the loop's difference equations with every error term a parameter |
 
 The drawn cells hold kit devices only. OTA1's control line and the core's two output straps are
 drawn as kit metal resistors, across which the loops bench breaks the loops. The estimated wiring
@@ -168,10 +177,11 @@ typical corner with a half-scale DC input and prints the bitstream mean among it
 | `make mc` | the comparator's 100 mismatch samples at ss_cold and the modulator's 8 at tt, all with fixed seeds |
 | `make test` | what CI runs: `pytest` on tests/, the layout, and both sign-off configurations whole |
 | `make model CORNER=tt` | the model bench at one locked corner (tt, ss_cold, ss_hot or ff_hot): its parameters with their sources, its SNDR, and the spectrum in build/model/spectrum_CORNER.png |
-| `make model-levels CORNER=tt` | the same, then SNDR against the tone's level from −80 to 0 dBFS on those parameters, recorded in doc/model.rst |
-| `make sinc` | not built yet; says so and exits non-zero |
+| `make model-levels CORNER=tt` | the same, then SNDR against the tone's level from −80 to 0 dBFS on those parameters into build/model/levels_CORNER.txt, recorded in doc/model.rst and plotted by doc/plots.py |
+| `make sinc` | the decimator's testbench in Icarus (words compared, failures, unknown bits after reset), then its OpenROAD flow with the slacks at the slow and fast corners and the route violations |
 
-The project needs ngspice, Icarus Verilog (iverilog and vvp) for the model, Python 3 with the
+The project needs ngspice, Icarus Verilog (iverilog and vvp) for the model and the decimator's
+testbench, Yosys with read_slang and OpenROAD-flow-scripts (FLOW_HOME) for the decimator's flow, Python 3 with the
 packages pinned in requirements.txt (scipy gives the model's Kaiser window), matplotlib for the
 pictures of `make model` and doc/plots.py, which CI does not install, a Python with the klayout module for the
 layout script (PYTHON_EXE, or set KLAYOUT_PYTHON), Magic and netgen for sign-off's DRC and LVS,
@@ -194,6 +204,8 @@ off. SIGNOFF OPEN means that every failure is on the open list in signoff/pendin
 | clocks | benches/clocks.sp | non-overlap, early-to-late skew, feedback gap |
 | modulator | measure/modulator.py | the whole modulator from a supply ramp with no operating point, and the model's DC estimate over the same window on parameters fitted at the corner |
 | model | measure/model.py, measure/fits.py, benches/ota2.sp | SNDR of the loop model for a −6 dBFS tone, every parameter fitted from block runs at the corner (doc/model.rst) |
+| sinc_rtl | measure/sinc_rtl.py, tb/ovedsm_sinc3_tb.sv | the decimator fed by the model's bitstream and by rail runs, every word against a direct sinc3 sum, unknown output bits from reset on |
+| sinc_flow | measure/sinc_flow.py, flow/ | the kit's stock OpenROAD flow on the decimator: setup and hold slack at the slow and fast corners with a 5% derate, detailed-route violations |
 | phase_loads | measure/phase_loads.py, run through runs/phase_loads.toml | charge of one edge over its swing on each phase line of the modulator, which sizes the clocks bench's loads |
 
 The modulator bench ramps vdd from 0 V over 1 µs with every other source ramping with it. Its
