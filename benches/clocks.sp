@@ -15,7 +15,10 @@ vqb sqb 0 pulse({vdd} 0 {tfirst+1.9n} 0.2n 0.2n {tper-0.2n} {2*tper})
 rq sq q 1k
 rqb sqb qb 1k
 
-xdut clk q qb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vddc 0 ovedsm_clockgen
+* released, as after start-up
+rrst vddc rst_n 1k
+
+xdut clk rst_n q qb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vddc 0 ovedsm_clockgen
 
 * loads
 * each line's largest charge an edge over its swing in the modulator, tt, ss_cold,

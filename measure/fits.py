@@ -5,6 +5,7 @@ netlist, so the drawn cells are simulated as extracted. A parameter that cannot 
 raises MeasureError, and nothing falls back to the ideal loop.
 """
 
+import os
 import re
 import subprocess
 from dataclasses import dataclass
@@ -28,6 +29,9 @@ VREF = 1.0
 OPERATING_POINT_MV = 5.0
 # the point where an output stops swinging: its incremental gain a tenth of mid-scale
 SWING_GAIN_DROP = 0.1
+# No deck without mismatch gives OTA1 an offset, so the model takes none unless
+# one is set. Its spread over the mismatch samples is in the datasheet.
+OTA1_OFFSET_FS = 0.0
 
 # the settle bench's slow-corner phases: phi2e is high for half a period less the
 # 3.6 ns gap and the 0.5 ns early fall, and the model takes that at every corner
@@ -336,8 +340,18 @@ def run_ota1_noise(folder, header, netlist, temperature_c):
     return noise_figures(frequencies, total, flicker, values["beta"], values["cs1_pf"] * 1e-12, temperature_c)
 
 
-def run_offset(folder, header, netlist):
-    return run_deck(folder, "offset", bench_deck("offset", header, netlist), ["offset_mv"])["offset_mv"]
+def ota1_offset():
+    """OTA1's offset referred to the input, from SIGNOFF_OTA1_OFFSET_FS or the default."""
+    text = os.environ.get("SIGNOFF_OTA1_OFFSET_FS")
+    if text is None:
+        return OTA1_OFFSET_FS, "default"
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_OTA1_OFFSET_FS={text!r} is not a number") from None
+    if not abs(value) < 0.1:
+        raise MeasureError(f"SIGNOFF_OTA1_OFFSET_FS={text} is no offset")
+    return value, "set by --at ota1_offset_fs"
 
 
 def run_settle(folder, header, netlist):
@@ -412,9 +426,9 @@ def fit(folder, header, netlist, temperature_c, vdd, sampler=True, settling=True
                                              f".noise estimate, noise deck: {noise['ota1_noise_uv']:.3g} uV "
                                              f"in band x sqrt({OSR})")
 
-    offset = run_offset(folder, header, netlist)
-    parameters["ota1_offset"] = Parameter(-offset * 1e-3 / VREF, "fs",
-                                          f"offset deck, {offset:.4g} mV between the summing nodes, nominal")
+    offset, origin = ota1_offset()
+    parameters["ota1_offset"] = Parameter(offset, "fs", f"{origin}, untrimmed offset is a mismatch figure "
+                                          "(conversion_mismatch)")
 
     values, spectra, step2, (swing2, low2, high2) = run_ota2(folder, header, netlist)
     referral = (cs2a + cs2b) / cs2a

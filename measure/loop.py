@@ -58,20 +58,64 @@ def fit_integrator(state, drives):
     return solution[:-2], solution[-2], solution[-1], float(np.sqrt(np.mean(residual ** 2)))
 
 
-def startup_time(times, common_modes, target, tolerance):
-    """First time after which every common-mode record stays within tolerance of target."""
+def settled_after(times, outside, what):
+    """Time after the last sample flagged outside, or the first time if none is."""
     times = np.asarray(times, dtype=float)
-    last_outside = -1
-    for record in common_modes:
-        record = np.asarray(record, dtype=float)
-        if record.shape != times.shape:
-            raise MeasureError("a common-mode record differs in length from its times")
-        outside = np.nonzero(np.abs(record - target) > tolerance)[0]
-        if outside.size:
-            last_outside = max(last_outside, outside[-1])
-    if last_outside + 1 >= times.size:
-        raise MeasureError("the common modes never settle within the record")
-    return times[last_outside + 1] if last_outside >= 0 else times[0]
+    outside = np.asarray(outside, dtype=bool)
+    if outside.shape != times.shape:
+        raise MeasureError(f"the {what} record differs in length from its times")
+    flagged = np.nonzero(outside)[0]
+    if not flagged.size:
+        return times[0]
+    if flagged[-1] + 1 >= times.size:
+        raise MeasureError(f"the {what} never settle within the record")
+    return times[flagged[-1] + 1]
+
+
+def outside_range(records, low, high):
+    """Samples at which any record lies outside [low, high]."""
+    records = [np.asarray(record, dtype=float) for record in records]
+    if not records or any(record.shape != records[0].shape for record in records):
+        raise MeasureError("range records must be one or more of equal length")
+    if not low < high:
+        raise MeasureError("a range needs its low end below its high end")
+    return np.any([(record < low) | (record > high) for record in records], axis=0)
+
+
+def longest_run(bits):
+    """Length of the longest run of equal bits."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size == 0:
+        raise MeasureError("no bits to look for runs in")
+    changes = np.nonzero(np.diff(bits))[0]
+    edges = np.concatenate([[-1], changes, [bits.size - 1]])
+    return int(np.diff(edges).max())
+
+
+def ideal_bits(level, cycles, a1=0.2, a2=0.5, a4=0.2):
+    """Bits of the ideal loop from rest at a DC input, both integrators delaying, a3 = a1."""
+    state1 = state2 = 0.0
+    bits = np.empty(cycles)
+    for index in range(cycles):
+        bit = 1.0 if state2 > 0 else -1.0
+        bits[index] = bit
+        state1, state2 = state1 + a1 * (level - bit), state2 + a2 * state1 - a4 * bit
+    return bits
+
+
+def in_long_runs(bits, longest):
+    """Bits that belong to a run of equal bits longer than longest."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size == 0:
+        raise MeasureError("no bits to look for runs in")
+    flagged = np.zeros(bits.size, dtype=bool)
+    start = 0
+    for index in range(1, bits.size + 1):
+        if index == bits.size or bits[index] != bits[start]:
+            if index - start > longest:
+                flagged[start:index] = True
+            start = index
+    return flagged
 
 
 def worst_deviation(values, target):

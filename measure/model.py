@@ -2,8 +2,10 @@
 
 Run by sign-off as a command bench (python3 -m measure.model) from the project root. It fits
 every parameter from block runs at the corner (measure.fits), runs 65536 samples of a -6 dBFS
-tone, prints sndr_db and each parameter as figures, and leaves a table of the parameters with
-their sources on stderr. The parameters and the spectrum stay in SIGNOFF_DIR for make model.
+tone with each of eight fixed noise seeds, and prints sndr_db, the SNDR of their mean noise power,
+with the lowest and highest record beside it and each parameter as figures. A table of the
+parameters with their sources goes to stderr. The parameters and the first seed's spectrum stay in
+SIGNOFF_DIR for make model.
 """
 
 import json
@@ -28,8 +30,8 @@ TONE_HZ = 5e3
 AMPLITUDE = 0.5
 LEAD = 1024
 SEED = 1
-# one record's in-band noise power scatters by about 20% under the window, so the
-# mean over more noise seeds is printed beside the record of the first
+# one record's in-band noise power scatters by about 20% under the window, so
+# sndr_db is taken from the mean noise power of eight fixed seeds
 SEEDS = 8
 TIMEOUT_S = 600
 
@@ -167,7 +169,7 @@ def report(folder, picture):
         raise MeasureError(f"{path}: garbled spectrum") from None
     sndr = sndr_db_of_power(power, cycles, band)
     print(parameter_table(parameters))
-    print(f"sndr_db = {sndr:.2f}")
+    print(f"first seed's sndr = {sndr:.2f} dB (sndr_db above is the mean of {SEEDS} seeds)")
 
     # the tone's peak bin reads its own level in dBFS
     scale = power[cycles] / AMPLITUDE ** 2
@@ -178,7 +180,7 @@ def report(folder, picture):
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("dBFS, Kaiser window")
     axes.set_ylim(-200, 0)
-    axes.set_title(f"model, {folder.name}: SNDR {sndr:.1f} dB in 24 kHz", fontsize=10)
+    axes.set_title(f"model, {folder.name}, seed {SEED}: SNDR {sndr:.1f} dB in 24 kHz", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
     figure.savefig(picture)
@@ -215,8 +217,8 @@ def main():
         print(f"measure.model: {error}", file=sys.stderr)
         return 1
     print(parameter_table(parameters), file=sys.stderr)
-    figures = {"sndr_db": sndr, "sndr_seeds_db": mean_sndr(spread), "sndr_seeds_min_db": min(spread),
-               "sndr_seeds_max_db": max(spread), "tone_hz": cycles * CLOCK_HZ / RECORD,
+    figures = {"sndr_db": mean_sndr(spread), "sndr_lowest_db": min(spread), "sndr_highest_db": max(spread),
+               "sndr_first_db": sndr, "tone_hz": cycles * CLOCK_HZ / RECORD,
                "v1_peak": np.abs(v1).max(), "v2_peak": np.abs(v2).max()}
     figures.update(values)
     print_figures(figures)

@@ -5,9 +5,15 @@ the deck into SIGNOFF_DIR, runs ngspice with no operating point, and prints the 
 256-cycle window. SIGNOFF_INPUT_FS, when set (signoff sim ... --at input_fs=0.5), replaces the DC
 input level.
 
+The bench holds rst_n low until RELEASE, so the loop integrates nothing while the opamps come up.
+Start-up ends when the common modes are within 20 mV of vcm, every integrator output is back
+inside its range, and no run of equal bits is longer than the window's longest.
+
 The model's parameters are then fitted from block runs at the same corner (measure.fits, in
 SIGNOFF_DIR/model), never from this run's bits, and the model converts the same input over the
-same 256 cycles after a lead-in from reset. difference_fs compares the two DC estimates. Three
+same 256 cycles after a lead-in from reset. difference_fs compares the two DC estimates. A
+mismatch sample (SIGNOFF_SEED set) fits no model and prints no difference_fs, because no row
+judges the agreement on samples and the fits cost about 70 s a sample. Three
 terms whose runs cost more than they can move a DC estimate are left out of the model here:
 - the sampler's residual nonlinearity, whose fit needs the two-minute sampler run. At a DC input
   it only shifts the level by h2 u^2 + h3 u^3, under 3e-5 of full scale even for a sampler at the
@@ -28,8 +34,9 @@ import numpy as np
 from . import MeasureError, environment, print_figures
 from .edges import crossings, sample
 from .fits import fit
-from .loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, repeat_period,
-                   startup_time, worst_deviation)
+from .loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, ideal_bits,
+                   in_long_runs, longest_run, outside_range, repeat_period, settled_after,
+                   worst_deviation)
 from .model import run_model
 from .waves import column, read_table
 
@@ -39,8 +46,10 @@ LEVELS = ["spice/ovedsm_int1.sp", "spice/ovedsm_int2.sp", "spice/ovedsm_modulato
 CLOCK_HZ = 12.288e6
 PERIOD = 1 / CLOCK_HZ
 RAMP = 1e-6
-# the window opens after the longest start-up the startup row allows, and then some
-WINDOW_START = 4.5e-6
+# rst_n rises a microsecond after the ramp, when both opamps are biased at the
+# slow corners, and the window opens well after the loop has settled
+RELEASE = 2e-6
+WINDOW_START = 3.5e-6
 WINDOW_CYCLES = 256
 EDGE = 200e-12
 A1 = 0.2
@@ -60,6 +69,15 @@ VREFP = 1.3
 VREFN = 0.3
 BIAS = 10e-6
 CM_TOLERANCE = 0.02
+# each opamp output's range, 0.8 +- 0.3 V, widened to what the settled window
+# itself spans when that is more, plus a margin against noise
+OUTPUT_RANGE = (0.5, 1.1)
+RANGE_MARGIN = 0.05
+# A run of equal bits counts as start-up when it is longer than the ideal loop
+# ever makes from rest at the same input, by a quarter and at least two cycles.
+# At 0.9 of full scale the ideal loop itself holds one bit for 28 cycles.
+IDEAL_CYCLES = 4096
+RUN_MARGIN = 1.25
 
 # the ideal loop at 0.4725 repeats with no period over the window, and 256 x =
 # 120.96 sits next to an odd count of ones, so V1 must end about one a1 step
@@ -73,16 +91,28 @@ LONGEST_CYCLE = 128
 MODEL_LEAD = 1024
 
 
-def sources(input_fs):
-    """Bench sources: name, pin, level, series resistance."""
+def sources():
+    """Fixed bench sources: name, pin, level, series resistance."""
     return [
         ("vrefp", "vrefp", VREFP, 10),
         ("vrefn", "vrefn", VREFN, 10),
         ("vcm", "vcm", VCM, 10),
         ("vcmi", "vcmi", VCMI, 10),
-        ("vinp", "vinp", VCM + input_fs * (VREFP - VREFN) / 2, 100),
-        ("vinn", "vinn", VCM - input_fs * (VREFP - VREFN) / 2, 100),
     ]
+
+
+def input_pwl(side, input_fs, steps=()):
+    """Input of one side ramping with the supply, then stepping to each (time, level) in turn."""
+    sign = 1 if side == "p" else -1
+    level = VCM + sign * input_fs * (VREFP - VREFN) / 2
+    points = [(0.0, 0.0), (RAMP, level)]
+    for time, step_fs in steps:
+        if time <= points[-1][0]:
+            raise MeasureError("input steps must come after the ramp and in order")
+        points.append((time, level))
+        level = VCM + sign * step_fs * (VREFP - VREFN) / 2
+        points.append((time + EDGE, level))
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
 def input_level():
@@ -116,22 +146,27 @@ def clock_pwl(vdd, stop):
     return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
 
 
-def stimulus(vdd, stop, input_fs):
-    """Supply ramp, references, input, bias and clock, with the modulator as xdut."""
+def stimulus(vdd, stop, input_fs, steps=()):
+    """Supply ramp, references, input, bias, clock and reset, with the modulator as xdut."""
     lines = [
         "* supply and references ramp together",
         f"vvdd vdd 0 {ramp(vdd)}",
     ]
-    for name, pin, level, resistance in sources(input_fs):
+    for name, pin, level, resistance in sources():
         lines.append(f"v{name} {name}_source 0 {ramp(level)}")
         lines.append(f"r{name} {name}_source {pin} {resistance}")
+    for side in ("p", "n"):
+        lines.append(f"vvin{side} vin{side}_source 0 {input_pwl(side, input_fs, steps)}")
+        lines.append(f"rvin{side} vin{side}_source vin{side} 100")
     lines += [
         f"ibias1 0 ibias1 {ramp(BIAS)}",
         f"ibias2 0 ibias2 {ramp(BIAS)}",
         f"vclk clk_source 0 {clock_pwl(vdd, stop)}",
         "rclk clk_source clk 50",
+        f"vrst rst_source 0 pwl(0 0 {RELEASE:.6g} 0 {RELEASE + EDGE:.6g} {vdd:.6g})",
+        "rrst rst_source rst_n 50",
         "",
-        "xdut vinp vinn vrefp vrefn vcm vcmi ibias1 ibias2 clk bit bitb vdd 0 ovedsm_modulator",
+        "xdut vinp vinn vrefp vrefn vcm vcmi ibias1 ibias2 clk rst_n bit bitb vdd 0 ovedsm_modulator",
     ]
     return lines
 
@@ -150,14 +185,14 @@ def transient(stop):
     return f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"
 
 
-def write_deck(folder, header, netlist, vdd, stop, input_fs):
+def write_deck(folder, header, netlist, vdd, stop, input_fs, steps=()):
     lines = [
         "* ovedsm modulator from a supply ramp",
         f".include {header}",
         f".include {netlist}",
     ]
     lines += [f".include {ROOT / level}" for level in LEVELS]
-    lines += [""] + stimulus(vdd, stop, input_fs)
+    lines += [""] + stimulus(vdd, stop, input_fs, steps)
     lines += [
         "",
         ".control",
@@ -209,54 +244,132 @@ def run_ngspice(deck, folder):
         raise MeasureError(f"ngspice exited with {result.returncode}; see {log}")
 
 
-def figures(table, vdd, path, input_fs=INPUT_FS):
-    times = column(table, "time", path)
-    clock = column(table, "clock", path)
-    falls = crossings(times, clock, vdd / 2, -1)
-    falls = falls[falls > RAMP]
-    rises = crossings(times, clock, vdd / 2, +1)
-    rises = rises[rises > RAMP]
+class Record:
+    """Phase ends after the supply ramp, with every output at each end and the bit at each end of phi1."""
 
-    # ends of phi1, where V1, V2 and the bit are read
-    window = falls[falls >= WINDOW_START]
-    if window.size < WINDOW_CYCLES + 1:
-        raise MeasureError(f"{path}: {window.size} cycles after the window opens, need {WINDOW_CYCLES + 1}")
-    window = window[:WINDOW_CYCLES + 1]
-    v1 = sample(times, column(table, "v1p", path) - column(table, "v1n", path), window) / (VREFP - VREFN)
-    v2 = sample(times, column(table, "v2p", path) - column(table, "v2n", path), window) / (VREFP - VREFN)
-    bits = bits_from_levels(sample(times, column(table, "level", path), window), vdd / 2)
+    def __init__(self, table, vdd, path):
+        self.path = path
+        self.times = column(table, "time", path)
+        clock = column(table, "clock", path)
+        falls = crossings(self.times, clock, vdd / 2, -1)
+        rises = crossings(self.times, clock, vdd / 2, +1)
+        self.falls = falls[(falls > RAMP) & (falls < self.times[-1])]
+        ends = np.sort(np.concatenate([falls, rises]))
+        self.ends = ends[(ends > RAMP) & (ends < self.times[-1])]
+        self.outputs = {name: sample(self.times, column(table, name, path), self.ends)
+                        for name in ("v1p", "v1n", "v2p", "v2n")}
+        self.bits = bits_from_levels(sample(self.times, column(table, "level", path), self.falls), vdd / 2)
+        self.table = table
 
-    estimate = dc_estimate(bits[:WINDOW_CYCLES], v1[0], v1[WINDOW_CYCLES], A1)
-    result = {
-        "mean": bits[:WINDOW_CYCLES].mean(),
-        "estimate": estimate,
-        "error_fs": abs(estimate - input_fs),
-        "limit_cycle": repeat_period(bits[:WINDOW_CYCLES], LONGEST_CYCLE),
-    }
+    def window(self, start, cycles):
+        """Indices into falls of the cycles + 1 ends of phi1 from start on."""
+        first = np.searchsorted(self.falls, start)
+        if self.falls.size - first < cycles + 1:
+            raise MeasureError(f"{self.path}: {self.falls.size - first} cycles after {start * 1e6:.3g} us, "
+                               f"need {cycles + 1}")
+        return np.arange(first, first + cycles + 1)
 
-    # settled common modes at the end of every phase
-    ends = np.sort(np.concatenate([falls, rises]))
-    ends = ends[ends < times[-1]]
-    cm1 = sample(times, (column(table, "v1p", path) + column(table, "v1n", path)) / 2, ends)
-    cm2 = sample(times, (column(table, "v2p", path) + column(table, "v2n", path)) / 2, ends)
-    # A mismatch sample can hold a common mode off vcm by more than the start-up
-    # tolerance for good. The conversion is differential and still measured then,
-    # but start-up is left unprinted, so that its row fails wherever it is judged.
+    def states(self, indices):
+        """V1 and V2 at the given ends of phi1, differential, in units of the reference."""
+        at = self.falls[indices]
+        v1 = sample(self.times, column(self.table, "v1p", self.path) - column(self.table, "v1n", self.path), at)
+        v2 = sample(self.times, column(self.table, "v2p", self.path) - column(self.table, "v2n", self.path), at)
+        return v1 / (VREFP - VREFN), v2 / (VREFP - VREFN)
+
+    def settled(self, indices):
+        """Phase ends that lie inside a window."""
+        return (self.ends >= self.falls[indices[0]]) & (self.ends <= self.falls[indices[-1]])
+
+    def startup(self, indices, input_fs):
+        """Ends of start-up by the common modes, the integrator outputs and the bits.
+
+        The output ranges are those of the settled window, and the longest run of equal
+        bits allowed is the ideal loop's at the input. Nothing after the window counts.
+        """
+        ends = self.ends <= self.falls[indices[-1]]
+        out = {name: values[ends] for name, values in self.outputs.items()}
+        cm1 = (out["v1p"] + out["v1n"]) / 2
+        cm2 = (out["v2p"] + out["v2n"]) / 2
+        settled = self.settled(indices)[ends]
+        outside = np.zeros(cm1.size, dtype=bool)
+        for pair in (("v1p", "v1n"), ("v2p", "v2n")):
+            levels = np.concatenate([out[name][settled] for name in pair])
+            low = min(OUTPUT_RANGE[0], levels.min() - RANGE_MARGIN)
+            high = max(OUTPUT_RANGE[1], levels.max() + RANGE_MARGIN)
+            outside |= outside_range([out[name] for name in pair], low, high)
+        ideal = longest_run(ideal_bits(input_fs, IDEAL_CYCLES))
+        longest = max(int(np.ceil(RUN_MARGIN * ideal)), ideal + 2)
+        cycles = indices[-1] + 1
+        return {
+            "states": settled_after(self.ends[ends], outside, "integrator outputs"),
+            "bits": settled_after(self.falls[:cycles], in_long_runs(self.bits[:cycles], longest), "bits"),
+            "common_modes": settled_after(self.ends[ends], (np.abs(cm1 - VCM) > CM_TOLERANCE)
+                                          | (np.abs(cm2 - VCM) > CM_TOLERANCE), "common modes"),
+        }
+
+    def conversion(self, indices, input_fs):
+        """DC estimate of a window against its input, and the window's loop figures."""
+        v1, v2 = self.states(indices)
+        bits = self.bits[indices]
+        cycles = indices.size - 1
+        estimate = dc_estimate(bits[:cycles], v1[0], v1[cycles], A1)
+        return bits, v1, v2, {
+            "mean": bits[:cycles].mean(),
+            "estimate": estimate,
+            "error_fs": abs(estimate - input_fs),
+            "v1_peak": np.abs(v1).max(),
+            "v2_peak": np.abs(v2).max(),
+        }
+
+    def output_ranges(self, indices):
+        """Lowest and highest level of each output at the window's phase ends, in volts."""
+        settled = self.settled(indices)
+        result = {}
+        for name in ("v1p", "v1n", "v2p", "v2n"):
+            result[f"{name}_low"] = self.outputs[name][settled].min()
+            result[f"{name}_high"] = self.outputs[name][settled].max()
+        return result
+
+
+def startup_figures(record, indices, input_fs, path):
+    """Start-up figures, the latest of the three criteria being startup_us.
+
+    A mismatch sample can hold a common mode off vcm by more than the start-up
+    tolerance for good. The conversion is differential and still measured then, but
+    start-up is left unprinted, so that its row fails wherever it is judged.
+    """
     try:
-        startup = startup_time(ends, [cm1, cm2], VCM, CM_TOLERANCE)
+        ends = record.startup(indices, input_fs)
     except MeasureError as error:
         print(f"measure.modulator: {path}: {error}, so startup_us is not printed", file=sys.stderr)
-    else:
-        if startup > WINDOW_START - SETTLED_LEAD:
-            raise MeasureError(f"{path}: start-up ends at {startup * 1e6:.3g} us, too close to the "
-                               f"window at {WINDOW_START * 1e6:.3g} us")
-        result["startup_us"] = startup * 1e6
-    settled = ends >= window[0]
-    result["cm1_offset_mv"] = 1e3 * (worst_deviation(cm1[settled], VCM))
-    result["cm2_offset_mv"] = 1e3 * (worst_deviation(cm2[settled], VCM))
+        return {}
+    startup = max(ends.values())
+    window_start = record.falls[indices[0]]
+    if startup > window_start - SETTLED_LEAD:
+        raise MeasureError(f"{path}: start-up ends at {startup * 1e6:.3g} us, too close to the "
+                           f"window at {window_start * 1e6:.3g} us")
+    result = {"startup_us": startup * 1e6}
+    result.update({f"startup_{name}_us": time * 1e6 for name, time in ends.items()})
+    return result
 
+
+def figures(table, vdd, path, input_fs=INPUT_FS):
+    record = Record(table, vdd, path)
+    window = record.window(WINDOW_START, WINDOW_CYCLES)
+    bits, v1, v2, result = record.conversion(window, input_fs)
+    result["limit_cycle"] = repeat_period(bits[:WINDOW_CYCLES], LONGEST_CYCLE)
+    result.update(startup_figures(record, window, input_fs, path))
+
+    settled = record.settled(window)
+    out = record.outputs
+    result["cm1_offset_mv"] = 1e3 * worst_deviation(((out["v1p"] + out["v1n"]) / 2)[settled], VCM)
+    result["cm2_offset_mv"] = 1e3 * worst_deviation(((out["v2p"] + out["v2n"]) / 2)[settled], VCM)
+    result.update(record.output_ranges(window))
+
+    times = record.times
     pins = column(table, "p_pins", path) + column(table, "p_bias", path)
-    result["power_mw"] = average_power(times, pins, np.ones_like(pins), window[0], window[-1]) * 1e3
+    result["power_mw"] = average_power(times, pins, np.ones_like(pins), record.falls[window[0]],
+                                       record.falls[window[-1]]) * 1e3
 
     during = times <= RAMP
     result["ref_peak_ma"] = 1e3 * max(np.abs(column(table, "i_vrefp", path)[during]).max(),
@@ -268,7 +381,6 @@ def figures(table, vdd, path, input_fs=INPUT_FS):
     result.update({
         "int1_a3": a3, "int1_leak": leak1, "int1_residual": residual1,
         "int2_a2": a2, "int2_a4": a4, "int2_leak": leak2, "int2_residual": residual2,
-        "v1_peak": np.abs(v1).max(), "v2_peak": np.abs(v2).max(),
     })
     return result
 
@@ -312,11 +424,15 @@ def main():
         path = folder / "modulator.txt"
         result = figures(read_table(path), vdd, path, input_fs)
 
-        blocks = folder / "model"
-        blocks.mkdir(exist_ok=True)
-        parameters = fit(blocks, header, netlist, temperature, vdd,
-                         sampler=False, settling=False, ota1_noise=False)
-        result.update(model_figures(blocks, parameters, input_fs, result["estimate"]))
+        if os.environ.get("SIGNOFF_SEED"):
+            print("measure.modulator: mismatch sample, so the model is not fitted and difference_fs "
+                  "is not printed", file=sys.stderr)
+        else:
+            blocks = folder / "model"
+            blocks.mkdir(exist_ok=True)
+            parameters = fit(blocks, header, netlist, temperature, vdd,
+                             sampler=False, settling=False, ota1_noise=False)
+            result.update(model_figures(blocks, parameters, input_fs, result["estimate"]))
     except (MeasureError, ValueError) as error:
         print(f"measure.modulator: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-.subckt ovedsm_clockgen clk q qb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vdd vss
+.subckt ovedsm_clockgen clk rst_n q qb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vdd vss
 
 * clock input
 * 1/2: light load on the bench clock
@@ -11,6 +11,17 @@ xqa q qi vdd vss ovedsm_clockgen_inv wn=0.5 wp=1
 xqb qi qbuf vdd vss ovedsm_clockgen_inv wn=1 wp=2
 xqba qb qbi vdd vss ovedsm_clockgen_inv wn=0.5 wp=1
 xqbb qbi qbbuf vdd vss ovedsm_clockgen_inv wn=1 wp=2
+
+* integration hold
+* While rst_n is low, phi2e and the feedback lines stay off, so no charge
+* reaches either summing node while the opamps come up. The other phases run,
+* because the opamps' cmfb needs them. A release passes the latch only while
+* a1 is high, so run rises during phi1 and never cuts a phi2e pulse short.
+* 0.5/1 input inverter, 0.42/1 keeper: the transmission gate overrides it
+xrs rst_n rsb vdd vss ovedsm_clockgen_inv wn=0.5 wp=1
+xrl rsb held a1 a1n vdd vss ovedsm_clockgen_latch
+* held is high until a1 has seen rst_n high, and rsb clears run at once
+xrun held rsb run vdd vss ovedsm_clockgen_nor2 wn=0.5 wp=2
 
 * non-overlap core
 * each phase starts only after the other's late output has fallen, and the return
@@ -38,10 +49,13 @@ xd2 a2 a2d vdd vss ovedsm_clockgen_delay l=0.45
 * 2/2
 xg1e a1 a1d e1n vdd vss ovedsm_clockgen_nand2
 xg1 vdd a1d l1n vdd vss ovedsm_clockgen_nand2
-xg2e a2 a2d e2n vdd vss ovedsm_clockgen_nand2
-xg2 vdd a2d l2n vdd vss ovedsm_clockgen_nand2
-xgf1 qbuf a2d f1n vdd vss ovedsm_clockgen_nand2
-xgf0 qbbuf a2d f0n vdd vss ovedsm_clockgen_nand2
+* the phi2 family gates in three-input nands, run on top, so that phi2 and
+* phi2e still rise together
+* 3/3
+xg2e run a2 a2d e2n vdd vss ovedsm_clockgen_nand3
+xg2 vdd vdd a2d l2n vdd vss ovedsm_clockgen_nand3
+xgf1 run qbuf a2d f1n vdd vss ovedsm_clockgen_nand3
+xgf0 run qbbuf a2d f0n vdd vss ovedsm_clockgen_nand3
 
 * drivers
 * 4/8 last stage: 35 to 80 ff a line, switch gates and wire as measured in the
@@ -74,6 +88,25 @@ Xna y a m vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2
 Xnb m b vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
 Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+.ends
+
+* c is the input nearest ground
+.subckt ovedsm_clockgen_nand3 a b c y vdd vss w=3
+Xna y a m1 vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+Xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+Xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
+Xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* static latch, transparent while g is high
+.subckt ovedsm_clockgen_latch d q g gb vdd vss
+Xtn d g q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xtp d gb q vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfwd q qb vdd vss ovedsm_clockgen_inv wn=0.5 wp=1
+Xkn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
 .subckt ovedsm_clockgen_nor2 a b y vdd vss wn=1 wp=4

@@ -1,9 +1,9 @@
 * ovedsm_modulator: both integrators, comparator and clock generator
 
-.subckt ovedsm_modulator vinp vinn vrefp vrefn vcm vcmi ibias1 ibias2 clk bit bitb vdd vss
+.subckt ovedsm_modulator vinp vinn vrefp vrefn vcm vcmi ibias1 ibias2 clk rst_n bit bitb vdd vss
 
 * clocks and feedback gating
-xclock clk bit bitb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vdd vss
+xclock clk rst_n bit bitb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vdd vss
 + ovedsm_clockgen
 
 * first integrator
@@ -39,5 +39,6 @@ cw_v2p v2p vss 15f
 cw_v2n v2n vss 15f
 cw_bit bit vss 10f
 cw_bitb bitb vss 10f
+cw_rst_n rst_n vss 5f
 
 .ends ovedsm_modulator

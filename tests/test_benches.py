@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, modulator, phase_loads, post
+from measure import MeasureError, input_range, modulator, phase_loads, post
 from test_measure import ideal_loop, settle_record, two_pole_loop
 
 
@@ -115,10 +115,14 @@ def test_post_without_environment_fails(monkeypatch, capsys):
 
 # modulator
 
-def modulator_record(x, vdd=1.8, settle_at=2e-6):
+def modulator_record(x, vdd=1.8, settle_at=2e-6, stuck=None):
     period = modulator.PERIOD
     cycles = int((modulator.WINDOW_START + 300 * period) / period)
+    if callable(x):
+        x = x(np.arange(cycles + 1))
     v1, v2, bits = ideal_loop(x, cycles)
+    if stuck is not None:
+        bits[stuck] = 1.0
     times = np.arange(0, cycles * period, 0.5e-9)
     cycle = np.floor((times - 0.25 * period) / period).astype(int)
     offset = times - 0.25 * period - cycle * period
@@ -186,6 +190,74 @@ def test_modulator_figures_refuse_a_late_startup(tmp_path):
     record = modulator_record(modulator.INPUT_FS, settle_at=modulator.WINDOW_START - 0.2e-6)
     with pytest.raises(MeasureError, match="start-up"):
         modulator.figures(record, 1.8, tmp_path / "modulator.txt")
+
+
+def test_startup_waits_for_a_stuck_bit(tmp_path):
+    result = modulator.figures(modulator_record(modulator.INPUT_FS, stuck=slice(20, 31)), 1.8,
+                               tmp_path / "modulator.txt")
+    fall_31 = 0.75 * modulator.PERIOD + 31 * modulator.PERIOD
+    assert result["startup_bits_us"] == pytest.approx(fall_31 * 1e6, abs=0.01)
+    assert result["startup_us"] == pytest.approx(fall_31 * 1e6, abs=0.01)
+    assert result["startup_common_modes_us"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_startup_allows_the_runs_of_the_ideal_loop(tmp_path):
+    result = modulator.figures(modulator_record(0.9), 1.8, tmp_path / "modulator.txt", 0.9)
+    assert result["startup_bits_us"] < 1.1
+    assert result["error_fs"] < 1e-9
+
+
+def test_startup_waits_for_an_output_off_its_range(tmp_path):
+    record = modulator_record(modulator.INPUT_FS)
+    record["v2p"] = np.where(record["time"] < 2.6e-6, 1.45, record["v2p"])
+    result = modulator.figures(record, 1.8, tmp_path / "modulator.txt")
+    assert result["startup_states_us"] == pytest.approx(2.6, abs=0.1)
+    assert result["startup_us"] == result["startup_states_us"]
+
+
+# range
+
+def stepped(level):
+    step, _ = input_range.schedule()
+    period = modulator.PERIOD
+
+    def inputs(cycles):
+        falls = 0.75 * period + cycles * period
+        return np.where(falls < step, level, -level)
+    return inputs
+
+
+def test_range_step_falls_in_a_phi2_between_the_halves():
+    step, stop = input_range.schedule()
+    phase = (step - 0.75 * modulator.PERIOD) % modulator.PERIOD
+    assert phase == pytest.approx(modulator.PERIOD / 4, rel=0.05)
+    assert stop > step + input_range.HALF_CYCLES * modulator.PERIOD
+
+
+def test_range_figures_judge_each_half_on_its_own(tmp_path):
+    step, _ = input_range.schedule()
+    record = modulator_record(stepped(0.9))
+    result = input_range.figures(record, 1.8, tmp_path / "modulator.txt", 0.9, step)
+    assert result["estimate_positive"] == pytest.approx(0.9, abs=1e-9)
+    assert result["estimate_negative"] == pytest.approx(-0.9, abs=1e-9)
+    assert result["error_positive_fs"] < 1e-9 and result["error_negative_fs"] < 1e-9
+    assert result["startup_us"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_range_figures_see_a_step_a_cycle_late(tmp_path):
+    step, _ = input_range.schedule()
+    late = stepped(0.9)
+    record = modulator_record(lambda cycles: late(cycles - 1))
+    result = input_range.figures(record, 1.8, tmp_path / "modulator.txt", 0.9, step)
+    assert result["error_positive_fs"] < 1e-9
+    assert result["error_negative_fs"] == pytest.approx(1.8 / 128, rel=1e-6)
+
+
+def test_range_figures_refuse_a_step_inside_a_half(tmp_path):
+    step, _ = input_range.schedule()
+    with pytest.raises(MeasureError, match="between the halves"):
+        input_range.figures(modulator_record(stepped(0.9)), 1.8, tmp_path / "modulator.txt", 0.9,
+                            step + 3 * modulator.PERIOD)
 
 
 def test_input_level_from_the_environment(monkeypatch):

@@ -4,7 +4,8 @@ import pytest
 from measure import MeasureError
 from measure.edges import crossings, peak_after, sample
 from measure.loop import (average_power, bits_from_levels, dc_estimate, fit_integrator, repeat_period,
-                          ron_ratio, startup_time, worst_deviation)
+                          ron_ratio, worst_deviation, settled_after, outside_range,
+                          longest_run, in_long_runs, ideal_bits)
 from measure.margin import phase_margin, unity_frequency
 from measure.settling import settle_time
 from measure.thd import harmonic_amplitudes, thd_dbc
@@ -13,13 +14,14 @@ from measure.waves import read_table
 
 def ideal_loop(x, cycles, a1=0.2, a2=0.5, a3=0.2, a4=0.2, leak2=0.0):
     """Boser-Wooley loop by its difference equations, read at the end of phi1."""
+    inputs = np.broadcast_to(np.asarray(x, dtype=float), (cycles + 1,))
     v1 = np.zeros(cycles + 1)
     v2 = np.zeros(cycles + 1)
     bits = np.zeros(cycles + 1)
     for n in range(cycles + 1):
         bits[n] = 1.0 if v2[n] > 0 else -1.0
         if n < cycles:
-            v1[n + 1] = v1[n] + a1 * x - a3 * bits[n]
+            v1[n + 1] = v1[n] + a1 * inputs[n] - a3 * bits[n]
             v2[n + 1] = (1 - leak2) * v2[n] + a2 * v1[n] - a4 * bits[n]
     return v1, v2, bits
 
@@ -235,20 +237,6 @@ def test_integrator_fit_needs_varying_drives():
         fit_integrator(np.arange(20.0), [np.ones(20)])
 
 
-def test_startup_takes_the_later_record_in_either_order():
-    times = np.linspace(0, 10e-6, 1001)
-    early = 0.8 + 0.5 * (times < 2e-6)
-    late = 0.8 + 0.5 * (times < 3e-6)
-    assert startup_time(times, [early, late], 0.8, 0.02) == pytest.approx(3e-6, abs=2e-8)
-    assert startup_time(times, [late, early], 0.8, 0.02) == pytest.approx(3e-6, abs=2e-8)
-
-
-def test_startup_that_never_settles_fails():
-    times = np.linspace(0, 1e-6, 11)
-    with pytest.raises(MeasureError, match="never settle"):
-        startup_time(times, [np.full(11, 0.5)], 0.8, 0.02)
-
-
 def test_average_power_over_a_window():
     times = np.linspace(0, 1e-6, 1001)
     watts = np.where(times < 0.5e-6, 2e-3, 1e-3)
@@ -266,3 +254,47 @@ def test_worst_deviation_keeps_the_sign_of_the_farthest_value():
 def test_worst_deviation_of_nothing_fails():
     with pytest.raises(MeasureError):
         worst_deviation([], 0.8)
+
+
+# start-up criteria
+
+def test_settled_after_gives_the_time_after_the_last_flag():
+    times = np.arange(6.0)
+    assert settled_after(times, [True, False, True, False, False, False], "x") == 3.0
+    assert settled_after(times, [False, False, False, True, False, False], "x") == 4.0
+    assert settled_after(times, [False] * 6, "x") == 0.0
+
+
+def test_settled_after_fails_when_never_settled_or_garbled():
+    with pytest.raises(MeasureError, match="never settle"):
+        settled_after(np.arange(3.0), [False, False, True], "bits")
+    with pytest.raises(MeasureError, match="differs in length"):
+        settled_after(np.arange(3.0), [False, True], "bits")
+
+
+def test_outside_range_flags_either_record_in_either_order():
+    low = np.array([0.6, 0.4, 0.8])
+    high = np.array([0.7, 0.7, 1.2])
+    assert outside_range([low, high], 0.5, 1.1).tolist() == [False, True, True]
+    assert outside_range([high, low], 0.5, 1.1).tolist() == [False, True, True]
+    with pytest.raises(MeasureError):
+        outside_range([low, high[:2]], 0.5, 1.1)
+    with pytest.raises(MeasureError):
+        outside_range([low], 1.1, 0.5)
+
+
+def test_runs_of_equal_bits():
+    bits = np.array([1, 1, -1, -1, -1, 1, -1, -1, -1, -1], dtype=float)
+    assert longest_run(bits) == 4
+    assert longest_run(bits[::-1]) == 4
+    assert in_long_runs(bits, 3).tolist() == [False] * 6 + [True] * 4
+    assert in_long_runs(bits, 2).tolist() == [False, False, True, True, True, False] + [True] * 4
+    with pytest.raises(MeasureError):
+        longest_run([])
+
+
+def test_ideal_bits_follow_the_input_and_hold_long_runs_near_full_scale():
+    assert ideal_bits(0.4725, 4096).mean() == pytest.approx(0.4725, abs=2e-3)
+    assert ideal_bits(-0.3, 4096).mean() == pytest.approx(-0.3, abs=2e-3)
+    assert longest_run(ideal_bits(0.5, 4096)) == 4
+    assert longest_run(ideal_bits(0.9, 4096)) == 28

@@ -1,0 +1,92 @@
+"""The modulator from a supply ramp at a large DC input of each sign, converted in two halves.
+
+Run by sign-off as a command bench (python3 -m measure.input_range) from the project root. The input
+starts at +LEVEL of full scale (SIGNOFF_INPUT_FS when set), the loop converts 128 cycles, the
+input steps through its source to -LEVEL in the middle of a phi2, and the loop converts 128 more.
+Each half is judged by its own corrected estimate, which is exact for an ideal loop when the input
+is held within each cycle. Start-up is judged as on the modulator bench. No model is fitted.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasureError, environment, print_figures
+from .modulator import EDGE, PERIOD, RAMP, Record, run_ngspice, startup_figures, write_deck
+from .waves import read_table
+
+LEVEL = 0.9
+HALF_CYCLES = 128
+WINDOW_START = 3.5e-6
+
+
+def level():
+    text = os.environ.get("SIGNOFF_INPUT_FS")
+    if text is None:
+        return LEVEL
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_INPUT_FS={text!r} is not a number") from None
+    if not 0 < value < 1:
+        raise MeasureError(f"SIGNOFF_INPUT_FS={text} must lie between 0 and full scale")
+    return value
+
+
+def clock_fall(cycle):
+    """Midpoint of the bench clock's fall in the given cycle, as modulator.clock_pwl draws it."""
+    return 0.75 * PERIOD + cycle * PERIOD + EDGE / 2
+
+
+def schedule():
+    """The step's time, in the middle of the phi2 before the second half's first sample, and the stop."""
+    first = int(np.ceil((WINDOW_START - clock_fall(0)) / PERIOD))
+    step = clock_fall(first + HALF_CYCLES - 1) + PERIOD / 4
+    stop = clock_fall(first + 2 * HALF_CYCLES) + PERIOD / 4
+    return step, stop
+
+
+def figures(table, vdd, path, level_fs, step):
+    record = Record(table, vdd, path)
+    first = record.window(WINDOW_START, HALF_CYCLES)
+    second = record.window(step, HALF_CYCLES)
+    if second[0] != first[-1]:
+        raise MeasureError(f"{path}: the step at {step * 1e6:.4g} us does not fall between the halves")
+
+    result = startup_figures(record, first, level_fs, path)
+    for name, indices, target in (("positive", first, level_fs), ("negative", second, -level_fs)):
+        _, v1, v2, half = record.conversion(indices, target)
+        result[f"estimate_{name}"] = half["estimate"]
+        result[f"error_{name}_fs"] = half["error_fs"]
+        result[f"v1_peak_{name}"] = half["v1_peak"]
+        result[f"v2_peak_{name}"] = half["v2_peak"]
+    both = np.arange(first[0], second[-1] + 1)
+    result.update(record.output_ranges(both))
+    return result
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        vdd = float(environment("SIGNOFF_VDD"))
+        level_fs = level()
+        step, stop = schedule()
+        if step <= RAMP:
+            raise MeasureError("the step must come after the supply ramp")
+        deck = write_deck(folder, header, netlist, vdd, stop, level_fs, steps=[(step, -level_fs)])
+        run_ngspice(deck, folder)
+        path = folder / "modulator.txt"
+        result = figures(read_table(path), vdd, path, level_fs, step)
+    except (MeasureError, ValueError) as error:
+        print(f"measure.input_range: {error}", file=sys.stderr)
+        return 1
+    print_figures(result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
