@@ -16,7 +16,7 @@ corner_ss := ss_cold
 corner_ff := ff_hot
 NAMED := $(corner_$(CORNER))
 
-.PHONY: typ corners crossings layout mc test measure-test signoff core model model-levels sinc $(addprefix corner-,$(BENCHES))
+.PHONY: typ corners crossings range power layout mc test measure-test signoff core model model-levels sinc $(addprefix corner-,$(BENCHES))
 
 PACKAGES := build/python-packages.stamp
 
@@ -48,6 +48,23 @@ build/crossings/%.log: layout $(PACKAGES)
 	  --samples 0 --out build/crossings/$* > $@.part 2>&1; \
 	  if grep -q "^$(word 2,$(subst ., ,$*)) $(word 1,$(subst ., ,$*))[ :]" $@.part; then \
 	  mv $@.part $@; else cat $@.part; exit 1; fi
+
+# the range bench at ss_hot from half to 0.95 of full scale, each run converting
+# +level then -level; a run that fails leaves its log too
+RANGE_LEVELS := 0.5 0.6 0.7 0.8 0.9 0.95
+RANGE_RUNS := $(foreach level,$(RANGE_LEVELS),build/range/$(level).log)
+
+range: $(RANGE_RUNS)
+	@grep -h "^range ss_hot" $(RANGE_RUNS)
+
+build/range/%.log: layout $(PACKAGES)
+	@mkdir -p $(dir $@)
+	-signoff sim $(CONFIG) range --corner ss_hot --samples 0 --at input_fs=$* --out build/range/$* > $@.part 2>&1
+	@mv $@.part $@
+
+# power of each block at tt over the modulator bench's window
+power: layout $(PACKAGES)
+	signoff sim runs/power_split.toml power_split --corner tt --samples 0 --out build/power
 
 $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -4,7 +4,9 @@ Run by sign-off as a command bench (python3 -m measure.input_range) from the pro
 starts at +LEVEL of full scale (SIGNOFF_INPUT_FS when set), the loop converts 128 cycles, the
 input steps through its source to -LEVEL in the middle of a phi2, and the loop converts 128 more.
 Each half is judged by its own corrected estimate, which is exact for an ideal loop when the input
-is held within each cycle. Start-up is judged as on the modulator bench. No model is fitted.
+is held within each cycle, even while the second integrator is still coming off a rail. So the
+first half opens at a fixed time, and start-up is judged as on the modulator bench but may end
+inside it. No model is fitted.
 """
 
 import os
@@ -55,7 +57,7 @@ def figures(table, vdd, path, level_fs, step):
     if second[0] != first[-1]:
         raise MeasureError(f"{path}: the step at {step * 1e6:.4g} us does not fall between the halves")
 
-    result = startup_figures(record, first, level_fs, path)
+    result = startup_figures(record, first, level_fs, path, before_window=False)
     for name, indices, target in (("positive", first, level_fs), ("negative", second, -level_fs)):
         _, v1, v2, half = record.conversion(indices, target)
         result[f"estimate_{name}"] = half["estimate"]

@@ -69,10 +69,10 @@ VREFP = 1.3
 VREFN = 0.3
 BIAS = 10e-6
 CM_TOLERANCE = 0.02
-# each opamp output's range, 0.8 +- 0.3 V, widened to what the settled window
-# itself spans when that is more, plus a margin against noise
-OUTPUT_RANGE = (0.5, 1.1)
-RANGE_MARGIN = 0.05
+# An opamp output within this of a rail has its cascode and current source both
+# in triode, so the opamp has lost its gain. Start-up waits until every output
+# is clear of that band.
+RAIL_MARGIN = 0.1
 # A run of equal bits counts as start-up when it is longer than the ideal loop
 # ever makes from rest at the same input, by a quarter and at least two cycles.
 # At 0.9 of full scale the ideal loop itself holds one bit for 28 cycles.
@@ -260,6 +260,7 @@ class Record:
                         for name in ("v1p", "v1n", "v2p", "v2n")}
         self.bits = bits_from_levels(sample(self.times, column(table, "level", path), self.falls), vdd / 2)
         self.table = table
+        self.vdd = vdd
 
     def window(self, start, cycles):
         """Indices into falls of the cycles + 1 ends of phi1 from start on."""
@@ -283,20 +284,14 @@ class Record:
     def startup(self, indices, input_fs):
         """Ends of start-up by the common modes, the integrator outputs and the bits.
 
-        The output ranges are those of the settled window, and the longest run of equal
-        bits allowed is the ideal loop's at the input. Nothing after the window counts.
+        Every output must be clear of the rails by RAIL_MARGIN, and the longest run of
+        equal bits allowed is the ideal loop's at the input. Nothing after the window counts.
         """
         ends = self.ends <= self.falls[indices[-1]]
         out = {name: values[ends] for name, values in self.outputs.items()}
         cm1 = (out["v1p"] + out["v1n"]) / 2
         cm2 = (out["v2p"] + out["v2n"]) / 2
-        settled = self.settled(indices)[ends]
-        outside = np.zeros(cm1.size, dtype=bool)
-        for pair in (("v1p", "v1n"), ("v2p", "v2n")):
-            levels = np.concatenate([out[name][settled] for name in pair])
-            low = min(OUTPUT_RANGE[0], levels.min() - RANGE_MARGIN)
-            high = max(OUTPUT_RANGE[1], levels.max() + RANGE_MARGIN)
-            outside |= outside_range([out[name] for name in pair], low, high)
+        outside = outside_range(list(out.values()), RAIL_MARGIN, self.vdd - RAIL_MARGIN)
         ideal = longest_run(ideal_bits(input_fs, IDEAL_CYCLES))
         longest = max(int(np.ceil(RUN_MARGIN * ideal)), ideal + 2)
         cycles = indices[-1] + 1
@@ -331,8 +326,10 @@ class Record:
         return result
 
 
-def startup_figures(record, indices, input_fs, path):
+def startup_figures(record, indices, input_fs, path, before_window=True):
     """Start-up figures, the latest of the three criteria being startup_us.
+
+    With before_window, a start-up that ends less than SETTLED_LEAD before the window fails.
 
     A mismatch sample can hold a common mode off vcm by more than the start-up
     tolerance for good. The conversion is differential and still measured then, but
@@ -345,7 +342,7 @@ def startup_figures(record, indices, input_fs, path):
         return {}
     startup = max(ends.values())
     window_start = record.falls[indices[0]]
-    if startup > window_start - SETTLED_LEAD:
+    if before_window and startup > window_start - SETTLED_LEAD:
         raise MeasureError(f"{path}: start-up ends at {startup * 1e6:.3g} us, too close to the "
                            f"window at {window_start * 1e6:.3g} us")
     result = {"startup_us": startup * 1e6}

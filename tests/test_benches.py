@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasureError, input_range, modulator, phase_loads, post
+from measure import MeasureError, input_range, modulator, phase_loads, post, power_split
 from test_measure import ideal_loop, settle_record, two_pole_loop
 
 
@@ -209,7 +209,7 @@ def test_startup_allows_the_runs_of_the_ideal_loop(tmp_path):
 
 def test_startup_waits_for_an_output_off_its_range(tmp_path):
     record = modulator_record(modulator.INPUT_FS)
-    record["v2p"] = np.where(record["time"] < 2.6e-6, 1.45, record["v2p"])
+    record["v2p"] = np.where(record["time"] < 2.6e-6, 1.75, record["v2p"])
     result = modulator.figures(record, 1.8, tmp_path / "modulator.txt")
     assert result["startup_states_us"] == pytest.approx(2.6, abs=0.1)
     assert result["startup_us"] == result["startup_states_us"]
@@ -372,3 +372,41 @@ def test_phase_load_figures_in_femtofarads(tmp_path, monkeypatch):
     result = phase_loads.figures(table, tmp_path / "phase_loads.txt")
     assert result["phi1_ff"] == pytest.approx(20, rel=0.02)
     assert result["fb0b_ff"] == pytest.approx(240, rel=0.02)
+
+
+# power by block
+
+SWITCH_CELL = ".subckt ovedsm_bootswitch in out phi phib vdd vss\n.ends\n"
+
+
+def test_power_split_moves_each_listed_vdd_pin():
+    text = ("* level\n.subckt ovedsm_int2 a b vdd vss\nxs2p a c phi1 phi1b vdd vss ovedsm_bootswitch\n"
+            "xs2n b d phi1 phi1b vdd vss ovedsm_bootswitch\nxother a vdd vss other\n.ends\n")
+    split = power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs2p", "xs2n"]}, SWITCH_CELL)
+    lines = split.splitlines()
+    assert "xs2p a c phi1 phi1b vdd_second_switches vss ovedsm_bootswitch" in lines
+    assert "xs2n b d phi1 phi1b vdd_second_switches vss ovedsm_bootswitch" in lines
+    assert lines.index("vsupply_second_switches vdd vdd_second_switches 0") == lines.index("xother a vdd vss other") - 1
+    assert "xother a vdd vss other" in lines
+
+
+def test_power_split_refuses_a_missing_instance_or_wrong_ports():
+    text = ".subckt ovedsm_int2 a vdd vss\nxs2p a c phi1 vdd vss ovedsm_bootswitch\n.ends\n"
+    with pytest.raises(MeasureError, match="ports"):
+        power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs2p"]}, SWITCH_CELL)
+    with pytest.raises(MeasureError, match="found 0"):
+        power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs9"]}, SWITCH_CELL)
+
+
+def test_power_split_levels_hold_every_block():
+    for level, path in power_split.CELLS.items():
+        blocks = {block: instances for block, (where, instances) in power_split.BLOCKS.items() if where == level}
+        cells = "".join(f".subckt {name} " + " ".join(power_split.cell_ports(name, (power_split.ROOT / cell).read_text()))
+                        + "\n.ends\n" for name, cell in [("ovedsm_bootswitch", "spice/ovedsm_bootswitch.sp"),
+                                                          ("ovedsm_ota1", "spice/ovedsm_ota1.sp"),
+                                                          ("ovedsm_ota2", "spice/ovedsm_ota2.sp"),
+                                                          ("ovedsm_comparator", "spice/ovedsm_comparator.sp"),
+                                                          ("ovedsm_clockgen", "spice/ovedsm_clockgen.sp")])
+        split = power_split.split_supplies((power_split.ROOT / path).read_text(), level, blocks, cells)
+        for block in blocks:
+            assert f"vsupply_{block} vdd vdd_{block} 0" in split
