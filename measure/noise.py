@@ -10,15 +10,18 @@ BOLTZMANN = 1.380649e-23
 OSR = 256
 BAND_HZ = 24e3
 SAMPLED_FROM_HZ = 10e3
-# flicker below one bin of the 65536-sample SNDR record at 12.288 MHz lands in
-# the dc bins, which the SNDR leaves out
-FLICKER_FROM_HZ = 12.288e6 / 65536
+# the converter measures dc, so its words carry flicker from here up
+FLICKER_FROM_HZ = 10.0
 QUANTIZATION_V = 4.5e-6
 SIGNAL_RMS_V = 0.3536
+# operating-point holds of a bench, left out of its own noise
+HOLD_PREFIX = "rhold"
+FLICKER_PART = "1overf"
+# wrdata prints eleven digits, so parts and totals agree far closer than this
+SUM_TOLERANCE = 1e-6
 
 
-def read_spectra(path):
-    """Frequencies, total output density and summed flicker density (V^2/Hz) from wrdata of a noise plot."""
+def read_columns(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such data file")
@@ -40,23 +43,76 @@ def read_spectra(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: non-finite values")
+    if np.any(data < 0):
+        raise MeasureError(f"{path}: negative frequency or noise density")
+    return header, data
 
-    columns = {}
-    for index, name in enumerate(header):
-        columns.setdefault(name, index)
-    if "onoise_spectrum" not in columns:
+
+def device_spectra(path):
+    """Frequencies, each device's output density and its flicker part (V^2/Hz), from wrdata of a noise plot.
+
+    ngspice names a device's total onoise.NAME or onoise_NAME and each of its parts
+    with a further .PART or _PART. Every device's parts must add up to its total,
+    and the devices to onoise_spectrum.
+    """
+    header, data = read_columns(path)
+    names = header[1:]
+    repeated = sorted({name for name in names if names.count(name) > 1 and name != "frequency"})
+    if repeated:
+        raise MeasureError(f"{path}: repeated columns {', '.join(repeated)}")
+    if "onoise_spectrum" not in names:
         raise MeasureError(f"{path}: no onoise_spectrum column")
-    flicker_columns = [index for index, name in enumerate(header)
-                       if name.startswith("onoise") and name.endswith("1overf")]
-    if not flicker_columns:
+    index = {name: number for number, name in enumerate(header) if number > 0}
+
+    devices = {}
+    parts = {}
+    for name in names:
+        if not name.startswith("onoise") or name == "onoise_spectrum":
+            continue
+        stems = [name.rsplit(separator, 1)[0] for separator in "._" if separator in name]
+        owner = next((stem for stem in stems if stem != name and stem in index), None)
+        if owner is None:
+            devices[name] = index[name]
+        else:
+            parts.setdefault(owner, {})[name[len(owner) + 1:]] = index[name]
+    if not devices:
+        raise MeasureError(f"{path}: no device contributions (write the noise plot with ptspersum set)")
+    stray = sorted(set(parts) - set(devices))
+    if stray:
+        raise MeasureError(f"{path}: parts without a device total: {', '.join(stray)}")
+    if not any(FLICKER_PART in device_parts for device_parts in parts.values()):
         raise MeasureError(f"{path}: no flicker parts (write the noise plot with ptspersum set)")
 
-    frequencies = data[:, 0]
-    total = data[:, columns["onoise_spectrum"]] ** 2
-    flicker = np.sum(data[:, flicker_columns] ** 2, axis=1)
-    if np.any(data[:, [columns["onoise_spectrum"]] + flicker_columns] < 0):
-        raise MeasureError(f"{path}: negative noise density")
-    return frequencies, total, flicker
+    total = data[:, index["onoise_spectrum"]] ** 2
+    floor = SUM_TOLERANCE * total
+    density = {}
+    flicker = {}
+    for column, number in devices.items():
+        name = column[len("onoise") + 1:]
+        density[name] = data[:, number] ** 2
+        device_parts = parts.get(column, {})
+        if device_parts:
+            summed = sum(data[:, part] ** 2 for part in device_parts.values())
+            if np.any(np.abs(summed - density[name]) > SUM_TOLERANCE * density[name] + floor):
+                raise MeasureError(f"{path}: the parts of {name} do not add up to its total")
+        flicker[name] = (data[:, device_parts[FLICKER_PART]] ** 2 if FLICKER_PART in device_parts
+                         else np.zeros_like(total))
+    if np.any(np.abs(sum(density.values()) - total) > SUM_TOLERANCE * total):
+        raise MeasureError(f"{path}: the devices do not add up to onoise_spectrum")
+    return data[:, 0], density, flicker
+
+
+def read_spectra(path):
+    """Frequencies, the circuit's own output density and its flicker part (V^2/Hz), the holds left out.
+
+    A 1 Gohm hold puts kT/C on its node below a few tens of hertz, and on the output
+    a tail falling as 1/f^2 that outweighs the opamp up to about 10 kHz.
+    """
+    frequencies, density, flicker = device_spectra(path)
+    own = [name for name in density if not name.startswith(HOLD_PREFIX)]
+    if not own:
+        raise MeasureError(f"{path}: no device other than the holds")
+    return frequencies, sum(density[name] for name in own), sum(flicker[name] for name in own)
 
 
 def band_power(frequencies, density, low, high):
