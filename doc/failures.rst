@@ -267,3 +267,41 @@ Settling run too long for the model
    210 ns tail. The model takes its slew rate and time constant from a copy with two warm-up
    cycles, a 60 ns tail and a 0.1 ns step limit, which takes 18 s and gives the same figures
    at tt to three digits (63.1 V/µs and 2.51 ns).
+
+Start-up and input range
+------------------------
+
+Integration before the opamps were biased
+   With the phases running from about 0.5 µs, a large input charged the floating summing nodes
+   while OTA1's bottom-gate node was still coming up, and the charge landed on Ci1 when OTA1
+   woke. At 0.9 of full scale and ss_hot the bit then stayed 1 for 44 cycles, to 5.1 µs, while
+   the start-up figure, which watched only the common modes, read 2.8 µs. The clock generator
+   now holds phi2e and the feedback lines off until rst_n rises, so nothing reaches a summing
+   node before the bench releases rst_n at 2 µs. With the hold, V1 and V2 stay within 12 mV
+   of zero until the release in the runs made (modulator bench at ss_hot and 0.9 of full
+   scale, range bench at ss_cold).
+
+Start-up judged on the window's own longest run
+   The first start-up figure counted any run of equal bits longer than the longest in the
+   settled window as start-up. At 0.9 of full scale the loop holds one bit for up to 28 cycles
+   in normal operation, and a 28-cycle run that began before the window read as a start-up of
+   4.86 µs at ss_hot. The bound is now the longest run that the ideal loop makes from rest at the
+   same input, plus a quarter.
+
+Start-up judged on the window's own output range
+   The next figure let the outputs span whatever the window spanned, which at ss_cold and 0.9
+   of full scale included the second integrator's start-up overshoot (V2 up to 1.47, its outputs
+   within 0.08 V of the rails), so that overshoot passed as normal. Each output must now be at
+   least 0.1 V from either rail, where the output stack's two devices are both in triode.
+
+Range bench judged start-up past its first half
+   The first range bench looked for start-up over the whole record, and took the input's step
+   from +0.9 to −0.9 of full scale for a start-up at 17.6 µs. Only the record up to the end of
+   the first half is looked at now.
+
+Bottom gate driver sized down
+   OTA1's bottom gate driver draws 50 µA for good (91 µW at tt). Cut to two units (20 µA), it
+   left OTA1's output common mode near 1.0 V when rst_n was released at 2 µs at ss_hot, so the
+   loop started before OTA1 was biased, and its common modes settled only at 3.19 µs. The
+   driver was left at five units, because the hold's release and the range bench's start-up
+   (3.76 µs at ss_cold) leave no room for a slower bias.
