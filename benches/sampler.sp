@@ -34,6 +34,12 @@ Rphi2 phi2src phi2 50
 Vphi2e phi2esrc 0 pulse(0 {vdd} {gap} {edge} {edge} {width-early} {period})
 Rphi2e phi2esrc phi2e 50
 
+* step marks only, 3 ns to 0.5 ns before phi1e falls. The solver restarts at
+* each with a backward-Euler step and short steps, which clears the trapezoidal
+* ringing that 2 ns steps leave on the plates while tracking (25 uV at ff_hot),
+* so the held charge is read clean.
+Vmark mark 0 pulse(0 1 {half+gap+edge+width-early-3n} 1n 1n 0.5n {period})
+
 * bit, a first-order loop on the same tone, changing 5 ns into phi1
 Vq qsrc 0 pwl(0.00n {vdd} 46.44n {vdd} 46.64n 0 127.82n 0 128.02n {vdd} 209.20n {vdd} 209.40n 0
 + 290.58n 0 290.78n {vdd} 371.96n {vdd} 372.16n 0 453.34n 0 453.54n {vdd} 534.72n {vdd}
@@ -192,7 +198,12 @@ set wr_vecnames
 save topp botp topn botn phi1e inp inn phi1 phi1b vdd
 save xswitchp.gate xswitchp.well xswitchp.top xswitchp.bottom xswitchp.kick xswitchp.mid xswitchp.upper
 save xswitchn.gate xswitchn.well xswitchn.top xswitchn.bottom xswitchn.kick xswitchn.mid xswitchn.upper
-tran 0.1n 65u 0 0.2n
+* 2 us of lead-in, then one period of the tone for the fit. No tight step
+* cap: every corner of the phase and bit sources is a breakpoint, so each edge
+* gets short steps from truncation error alone, and 2 ns only bounds the quiet
+* stretches. A 0.2 ns cap took three times the steps for the same peaks
+* within 3 mV.
+tran 0.1n 52u 0 2n
 let vs = (v(topp) - v(botp)) - (v(topn) - v(botn))
 let strobe = v(phi1e)
 wrdata sampler.txt vs strobe
