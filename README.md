@@ -156,6 +156,7 @@ klayout.db into build/gds/, and doc/layout_plot.py makes the pictures in doc/plo
 | vcmi | 0.4 V | OTA input common mode |
 | ibias1, ibias2 | 10 µA each, into the pin | |
 | clk | 12.288 MHz, 50 ± 1% duty | |
+| rst_n | logic | low holds both integrators, high at least 1 µs after vdd reaches 1.6 V |
 | bit, bitb | logic | bit is high when the modulator's output is +1 |
 
 Every source must ramp with vdd and never stand more than 0.3 V above it. A reference that leads
@@ -179,11 +180,13 @@ typical corner with a half-scale DC input and prints the bitstream mean among it
 | `make model CORNER=tt` | the model bench at one locked corner (tt, ss_cold, ss_hot or ff_hot): its parameters with their sources, its SNDR, and the spectrum in build/model/spectrum_CORNER.png |
 | `make model-levels CORNER=tt` | the same, then SNDR against the tone's level from −80 to 0 dBFS on those parameters into build/model/levels_CORNER.txt, recorded in doc/model.rst and plotted by doc/plots.py |
 | `make sinc` | the decimator's testbench in Icarus (words compared, failures, unknown bits after reset), then its OpenROAD flow with the slacks at the slow and fast corners and the route violations |
+| `make range` | the range bench at ss_hot for 0.5, 0.6, 0.7, 0.8, 0.9 and 0.95 of full scale, each run converting +level then −level, recorded in doc/range.rst |
+| `make power` | the power of each block and pin at tt over the modulator bench's window (power_split bench) |
 
 The project needs ngspice, Icarus Verilog (iverilog and vvp) for the model and the decimator's
 testbench, Yosys with read_slang and OpenROAD-flow-scripts (FLOW_HOME) for the decimator's flow, Python 3 with the
-packages pinned in requirements.txt (scipy gives the model's Kaiser window), matplotlib for the
-pictures of `make model` and doc/plots.py, which CI does not install, a Python with the klayout module for the
+packages pinned in requirements.txt (scipy gives the model's Kaiser window, matplotlib the
+pictures of `make model` and doc/plots.py), which every make target installs, a Python with the klayout module for the
 layout script (PYTHON_EXE, or set KLAYOUT_PYTHON), Magic and netgen for sign-off's DRC and LVS,
 `patch` for the planted faults, and `signoff`, the sign-off command of this design flow. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the open list in signoff/pending, which
@@ -194,23 +197,25 @@ off. SIGNOFF OPEN means that every failure is on the open list in signoff/pendin
 | Bench | Deck or command | Figure |
 |---|---|---|
 | switch | benches/switch.sp, measure/post.py | on-resistance at 11 input levels, greatest over least |
-| sampler | benches/sampler.sp, measure/post.py | THD of the held charge of a full-scale 20 kHz tone, harmonics 2 to 9 fitted by least squares over one period, peak well forward bias and largest device voltage of the switch |
+| sampler | benches/sampler.sp, measure/post.py | THD of the held charge of a full-scale 20 kHz tone after a 2 µs lead-in, harmonics 2 to 9 fitted by least squares over one period, peak well forward bias and largest device voltage of the switch |
 | ota1 | benches/ota1.sp | differential DC gain with the integrator load, operating point against the clocked run |
 | settle | benches/settle.sp (benches/settle_drawn.sp for the extracted core), measure/post.py | time to settle within 0.05% of a half-scale step, final value after 200 ns of phi2 |
 | loops | benches/loops.sp, measure/post.py | lowest phase margin of the differential and common-mode loops of each integrator in phi1 and phi2 |
-| noise | benches/noise.sp, measure/noise.py | OTA1's in-band noise referred to the input and the budgeted SNR, a .noise estimate on the held phi2 integrator load |
+| noise | benches/noise.sp, measure/noise.py | OTA1's in-band noise referred to the input and the budgeted SNR, a .noise estimate of OTA1's own devices from 10 Hz on its phi2 load as placed in the modulator |
 | offset | benches/offset.sp | OTA1's input offset and output common mode, one mismatch sample a run |
 | comparator | benches/comparator.sp | slower resolve time of ±30 mV, a wrong decision counting as the whole phase |
 | clocks | benches/clocks.sp | non-overlap, early-to-late skew, feedback gap |
 | modulator | measure/modulator.py | the whole modulator from a supply ramp with no operating point, and the model's DC estimate over the same window on parameters fitted at the corner |
-| model | measure/model.py, measure/fits.py, benches/ota2.sp | SNDR of the loop model for a −6 dBFS tone, every parameter fitted from block runs at the corner (doc/model.rst) |
+| range | measure/input_range.py | the whole modulator from a supply ramp at +0.9 of full scale for 128 cycles, then stepped to −0.9 for 128 more, each half's estimate and the start-up |
+| model | measure/model.py, measure/fits.py, benches/ota2.sp | SNDR of the loop model for a −6 dBFS tone from the mean noise power of eight fixed seeds, with the lowest record beside it, every parameter fitted from block runs at the corner except OTA1's offset (doc/model.rst) |
 | sinc_rtl | measure/sinc_rtl.py, tb/ovedsm_sinc3_tb.sv | the decimator fed by the model's bitstream and by rail runs, every word against a direct sinc3 sum, unknown output bits from reset on |
 | sinc_flow | measure/sinc_flow.py, flow/ | the kit's stock OpenROAD flow on the decimator: setup and hold slack at the slow and fast corners with a 5% derate, detailed-route violations |
 | phase_loads | measure/phase_loads.py, run through runs/phase_loads.toml | charge of one edge over its swing on each phase line of the modulator, which sizes the clocks bench's loads |
+| power_split | measure/power_split.py, run through runs/power_split.toml (`make power`) | power of each block from its own supply current, and of each pin, over the modulator bench's window |
 
-The modulator bench ramps vdd from 0 V over 1 µs with every other source ramping with it. Its
-256-cycle window opens at 4.5 µs, after the longest start-up that the startup row allows, with a
-DC input of 0.4725 of full scale. At exactly half scale the
+The modulator bench ramps vdd from 0 V over 1 µs with every other source ramping with it, and
+holds rst_n low until 2 µs, so that the loop integrates nothing while the opamps come up. Its
+256-cycle window opens at 3.5 µs with a DC input of 0.4725 of full scale. At exactly half scale the
 loop falls into short limit cycles that bring V1 back to its start, so the estimate would not
 depend on a1 and the first integrator's fit would see few distinct states. The ideal loop at
 0.4725 repeats with no period over the window, and because 256 × 0.4725 = 120.96 lies next to an
@@ -219,10 +224,22 @@ level) sets the input through SIGNOFF_INPUT_FS, as `make typ` does. The DC estim
 mean corrected by the first integrator's end state, as given in doc/datasheet.rst. The same run
 fits both integrators' coefficients and leakage from its own cycles, prints the shortest period
 with which the window's bits repeat (limit_cycle, 0 when there is none up to 128 cycles) and the
-peak reference current during the ramp and each integrator's largest common-mode offset in the
-window. It fails when start-up ends less than 0.5 µs before the window opens. In a mismatch sample
-whose common mode never comes within 20 mV of vcm it still measures the conversion and leaves
-startup_us unprinted.
+peak reference current during the ramp, each integrator's largest common-mode offset in the
+window and each output's lowest and highest phase-end level in it (v1p_low and so on). Start-up
+ends at the latest of three times: both output common modes within 20 mV of vcm, every integrator
+output at least 0.1 V from either rail, and the end of the last run of equal bits longer than the
+ideal loop ever makes from rest at the same input, plus a quarter. The bench fails when start-up
+ends less than 0.5 µs before the window opens. In a mismatch sample (SIGNOFF_SEED set) it fits no
+model and prints no difference_fs, since no row judges the agreement there, and where a common
+mode never comes within 20 mV of vcm it still measures the conversion and leaves startup_us
+unprinted.
+
+The range bench runs the same deck at +0.9 of full scale (SIGNOFF_INPUT_FS, `--at input_fs=0.8`
+for another level), converts 128 cycles from 3.5 µs, steps the input through its source to the
+opposite level in the middle of a phi2, and converts 128 more. The corrected estimate is exact for
+an ideal loop whose input is held within each cycle, so each half is judged on its own, and start-up
+is judged as on the modulator bench but may end inside the first half. `make range` runs it at
+ss_hot from 0.5 to 0.95 of full scale, recorded in doc/range.rst.
 
 The deck has no step cap below 2 ns. Every corner of the bench clock's PWL is a breakpoint, so
 the edges get short steps from the truncation-error control, and ngspice solves with KLU.
