@@ -4,8 +4,8 @@
 + phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vdd vss
 
 * sampling switches on the first integrator's output
-xs2p v1p cs2ap phi1 phi1b vdd vss ovedsm_bootswitch
-xs2n v1n cs2an phi1 phi1b vdd vss ovedsm_bootswitch
+xs2p v1p cs2ap phi1 phi1b vdd vss ovedsm_bootswitch_s2
+xs2n v1n cs2an phi1 phi1b vdd vss ovedsm_bootswitch_s2
 
 * input capacitors cs2a, 0.5 pF a side, bottom plate on the input side
 Xcs2ap1 cs2bp cs2ap sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
@@ -82,9 +82,12 @@ Xci2n10 sump v2n sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * opamp
 xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota2
 
-* p-well to deep n-well of each sampling switch, as drawn (4.32 by 5.15 um)
-Xwellp xs2p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
-Xwelln xs2n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
+* p-well to deep n-well of each sampling switch
+* The cell is not drawn, so the well is an estimate: the input switch's
+* 4.32 by 5.15 um less the height and one finger of its larger devices,
+* about 3.8 by 3.15 um.
+Xwellp xs2p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=12.0 perim=13.9
+Xwelln xs2n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=12.0 perim=13.9
 
 * wiring, estimates
 Coutp cs2ap vss 3f

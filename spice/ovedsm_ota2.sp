@@ -12,18 +12,20 @@ Xsinkt pt ibias vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.09 as=1.09 pd=8.
 Xsinkc pc ibias vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=1 ad=1.09 as=1.09 pd=8.08 ps=8.08
 
 * pmos mirror diodes
-* 15/1: one finger of the top sources
-Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 30/1: two fingers of the top sources
+Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * 5/1: one finger of the tail
 Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode gate bias
-* 1/1 lvt: weak diode, top sources keep about 0.1 V over vdsat
-Xdiodec pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 15/1: 5 uA into the nmos cascode bias
-Xsourcen nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* 0.75/2: weak diode, folding nodes near 0.25 V
-Xdioden nc nc vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=2 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* 1.75/1 lvt: top sources keep 75 to 120 mV over vdsat; less costs gain
+* through their output conductance, more costs output range
+Xdiodec pc pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.75 l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
+* 30/1: 5 uA into the nmos cascode bias
+Xsourcen nc pb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 1/2: weak diode, folding nodes 0.17 to 0.22 V, 75 to 90 mV over the bottom
+* sources' vdsat
+Xdioden nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cascode gate decoupling
 * 5/10 mos capacitors, about 0.4 pF: the weak diodes alone recover too
@@ -51,22 +53,29 @@ Xfixn foldn ibias vss vss sky130_fd_pr__nfet_01v8 w=26.4 l=1 nf=4 ad=7.66 as=7.6
 Xctlp foldp ctrlg vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=6 ad=13.1 as=13.1 pd=60 ps=60
 Xctln foldn ctrlg vss vss sky130_fd_pr__nfet_01v8 w=45 l=1 nf=6 ad=13.1 as=13.1 pd=60 ps=60
 
+* output range
+* Each output must swing 0.8 +- 0.45 V with its cascodes saturated at 1.6 V.
+* The opamp carries no noise budget, so the cascodes and top sources are made
+* wide for a low vdsat: saturated over 0.33 to 1.27 V at ss_hot and 0.23 to
+* 1.37 V at ss_cold.
+
 * nmos cascodes
-* 30/1: about the first opamp's current density
-Xcasnp outp nc foldp vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=8.7 as=8.7 pd=40 ps=40
-Xcasnn outn nc foldn vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=3 ad=8.7 as=8.7 pd=40 ps=40
+* 80/1: vdsat 0.10 V at ss_hot
+Xcasnp outp nc foldp vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=107 ps=107
+Xcasnn outn nc foldn vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=107 ps=107
 
 * pmos cascodes
-* 80/1 lvt: regular devices leave no gate bias room at ss_cold
-Xcaspp outp pc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=23.2 as=23.2 pd=101 ps=101
-Xcaspn outn pc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=4 ad=23.2 as=23.2 pd=101 ps=101
+* 160/1 lvt: regular devices leave no gate bias room at ss_cold; vdsat 0.13 V
+* at ss_hot
+Xcaspp outp pc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=46.4 as=46.4 pd=202 ps=202
+Xcaspn outn pc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=46.4 as=46.4 pd=202 ps=202
 
 * top sources, 50 uA a side
 * the bottom sources then carry the whole tail, so no cascode turns off
 * while slewing
-* 150/1, 10 fingers of the mirror diode
-Xtopp srcp pb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=43.5 as=43.5 pd=182 ps=182
-Xtopn srcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=1 nf=10 ad=43.5 as=43.5 pd=182 ps=182
+* 300/1, 20 fingers, ten times the mirror diode: vdsat 0.10 V at ss_hot
+Xtopp srcp pb vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=87 as=87 pd=364 ps=364
+Xtopn srcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=1 nf=20 ad=87 as=87 pd=364 ps=364
 
 * output compensation
 * 0.2 pF a side: phi1 leaves only cs and cc on the outputs, and the margin of
