@@ -1,6 +1,6 @@
 first-integrator opamp noise on its phi2 load in the modulator, a .noise estimate
 .include $ROOT/spice/ovedsm_ota1.sp
-.include $ROOT/spice/ovedsm_bootswitch.sp
+.include $ROOT/spice/ovedsm_bootswitch_s2.sp
 
 .param period={1/12.288e6}
 .param gap=1.5n
@@ -56,10 +56,10 @@ rplaten platen_s platen 10
 * second integrator's input switches, open in phi2
 * cs2a stays behind them, on vcm in phi2 and on v1 in phi1, with its other
 * plate at vcmi
-xs2p v1p cs2ap phi1 phi1b vdd vss ovedsm_bootswitch
-xs2n v1n cs2an phi1 phi1b vdd vss ovedsm_bootswitch
-Xs2wellp xs2p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
-Xs2welln xs2n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=22.25 perim=18.94
+xs2p v1p cs2ap phi1 phi1b vdd vss ovedsm_bootswitch_s2
+xs2n v1n cs2an phi1 phi1b vdd vss ovedsm_bootswitch_s2
+Xs2wellp xs2p.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=12.0 perim=13.9
+Xs2welln xs2n.well vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=12.0 perim=13.9
 Xc2p1 vcmi cs2ap sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xc2p2 vcmi cs2ap sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 Xc2p3 vcmi cs2ap sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92

@@ -215,6 +215,178 @@ Review of the first cut
      - Those figures are dropped from the datasheet.
      - The datasheet.
 
+Review of the second channel
+----------------------------
+
+The D rows concern the second channel, which is not built yet. Each is covered by the dual bench
+and the two-channel decimator that come with ovedsm_dual, listed in signoff/pending, and none is
+covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - An osr change that restarts only the word count gives a wrong third word (1.16 of full
+       scale for a change at phase 200 of the ideal loop at 0.4725).
+     - serious
+     - osr is registered and takes effect at a strobe of the ratio in force, restarting both
+       word counters and withholding three words of each channel.
+     - ``sinc_bench_failures`` with osr changes in the bench, when the two-channel decimator is
+       built (not built yet).
+   * - D2
+     - A dual bench over 256 cycles at four corners would take CI past 120 minutes on 2 cores.
+     - serious
+     - The dual window is 128 cycles with channel 1 stepping at cycle 64, no model is fitted,
+       and the whole CI is held to a CPU budget.
+     - The CI's CPU time in the README. The dual bench is not built yet.
+   * - D3
+     - A shared output register with channel 1 processed one clock after channel 0 holds
+       channel 0's word for one clock only.
+     - minor
+     - Channel 1's third integrator is held at the common strobe and processed half a word later.
+     - ``sinc_rtl`` with two channels (not built yet).
+   * - D4
+     - One word counter for both channels marks channel 1's second word after reset valid.
+     - minor
+     - A 2-bit word counter for each channel.
+     - ``sinc_reset_unknown`` and ``sinc_bench_failures`` with two channels (not built yet).
+   * - D5
+     - The pair's power of about 4.7 mW judged against the 2.5 mW row fails by construction.
+     - minor
+     - The dual bench prints the pair's power as its own figure, and each channel's power stays
+       judged on the modulator bench.
+     - ``power`` on the modulator bench. The dual figure is not built yet.
+   * - D6
+     - The reference disturbance's time constant was put at tens of picoseconds, though the
+       charge flows while OTA1 settles its summing nodes, near 3.3 ns.
+     - minor
+     - Restated. About 0.1 µV is left at the end of phi2.
+     - ``crosstalk_fs`` on the dual bench (not built yet).
+   * - M1
+     - The sndr row was judged on one noise record, whose SNDR scatters by 0.76 dB rms with the
+       seed, so a loss of about 1 dB could pass or fail by the draw.
+     - serious
+     - sndr_db is the SNDR of the mean noise power of eight fixed-seed records at the corner's
+       parameters, with the lowest and highest records printed beside it.
+     - ``sndr`` at every corner.
+   * - M2
+     - The model took OTA1's offset from a deck without mismatch (4.3e-10 of full scale), so the
+       untrimmed offset that conversion_mismatch measures never reached it.
+     - minor
+     - OTA1's offset is a model parameter with a stated default of 0, set for a run with
+       ``--at ota1_offset_fs=X``. The datasheet gives the spread of the mismatch samples.
+     - ``conversion_mismatch`` and the datasheet.
+
+Review of the signed-off single channel
+---------------------------------------
+
+The L rows concern the drawn core and are left for its redraw. None of them is covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At 0.9 of full scale and ss_hot the loop integrated before OTA1 was biased, and the bit
+       stayed 1 for 44 cycles, to 5.1 µs, while the start-up figure read 2.8 µs.
+     - serious
+     - The clock generator holds phi2e and the feedback lines off until rst_n, a new pin, rises.
+       The benches release it at 2 µs. Start-up also counts every output within 0.1 V of a rail
+       and every run of equal bits longer than the ideal loop makes at the same input.
+     - ``startup`` at every corner on the modulator bench, and own row ``range_startup`` at
+       ss_cold and ss_hot on the range bench.
+   * - W2
+     - The ±1 V input range was claimed but never run. At 0.9 of full scale OTA2's cascodes sat
+       up to 371 mV inside triode at ss_hot.
+     - minor
+     - RANGE_FIX
+     - Own rows ``range_conversion_positive`` and ``range_conversion_negative`` at ss_cold and
+       ss_hot, and the sweep of ``make range`` in doc/range.rst.
+   * - W3
+     - The second integrator's input switches kicked OTA1's output common mode by about 52 mV at
+       every fall of phi1.
+     - minor
+     - KICK_FIX
+     - v1p_low, v1p_high, v1n_low and v1n_high on the modulator bench, the kick run under Runs.
+   * - N1
+     - The noise bench loaded OTA1 with Cs2a in phi2, which in the circuit is on vcm, so the
+       sampled noise read about 4% low.
+     - minor
+     - OTA1 drives its output straps, Ci1 with Cs1 on the summing nodes, the open second
+       integrator switches and the wiring estimates, as placed in the modulator.
+     - ``ota1_noise`` and ``noise_budget`` at every corner.
+   * - N2
+     - Flicker was integrated from 187.5 Hz although the converter measures DC rails.
+     - minor
+     - OTA1's own devices' noise is summed from ngspice's per-device output, leaving the 1 GΩ
+       holds out, and its flicker is integrated from 10 Hz.
+     - ``ota1_noise`` and ``noise_budget`` at every corner.
+   * - N3
+     - OTA1's bottom sources carry more gm than its pair and set half its noise, which forces
+       its load and its 1.90 mW.
+     - minor
+     - Recorded for the power work. The noise bench's per-device sums at ff_hot give the bottom
+       sources 49% and the pair 26% of OTA1's noise.
+     - ``power``.
+   * - N4
+     - OTA1's 50 µA bottom gate driver draws 91 µW for good.
+     - minor
+     - Not changed. Two units instead of five left OTA1 unbiased when rst_n rose at 2 µs at
+       ss_hot, and the start-up limit leaves no room for a later release (3.76 µs at ss_cold
+       and 0.9 of full scale). Turning the extra units off with the hold needs a new pin on the
+       drawn OTA1 and core, left for the core's redraw.
+     - ``power`` and ``startup``.
+   * - L1
+     - OTA1's 1.05 mA passes one via2 and a 0.26 µm strip of metal 2 at each supply joint.
+     - serious
+     - Left for the core's redraw.
+     - Not covered yet.
+   * - L2
+     - The MIM array has dummies only along its top row, which biases Cs1 against Ci1.
+     - minor
+     - Left for the core's redraw.
+     - Not covered yet.
+   * - L3
+     - Extraction adds the metal 4 over metal 3 overlap under every capm, about 4.3%.
+     - minor
+     - To be stated in the datasheet as a property of the kit's extraction rules.
+     - Not covered yet.
+   * - L4
+     - Each half of OTA1's input pair is contacted once through a 0.17 µm local-interconnect bar.
+     - minor
+     - Left for the core's redraw.
+     - Not covered yet.
+   * - L5
+     - A fixed track order leaves OTA1's inner nodes unequal by up to 13 fF.
+     - minor
+     - Left for the core's redraw.
+     - Not covered yet.
+   * - P1
+     - ota1_pair_min_length was said to move flicker noise, was caught only through OTA1's gain
+       and swing at ff_hot, and reran the model at four corners.
+     - minor
+     - Its text names the gain and swing it lowers. It is caught by ``ota1_dc_gain`` (57.6 dB at
+       ss_hot), one ota1 run, and still takes the model's SNDR to 55.9 dB at ff_hot.
+     - The fault run of ``make test``, and the model run under Runs.
+   * - P2
+     - bootswitch_body_on_vss patched the schematic while every bench simulates the drawn switch.
+     - minor
+     - The patch draws the main device on the substrate, outside the deep n-well, as well as
+       tying its body to vss in the schematic.
+     - ``switch_ron_ratio`` in the fault run of ``make test`` (1.259 at ss_cold on the extracted
+       switch).
+
 Runs
 ----
 

@@ -69,7 +69,7 @@ bench, and no parameter falls back to the ideal loop.
      - phi2e high time at the settle deck's slow-corner gap (36.6 ns), at every corner
    * - ota1_offset
      - full scale
-     - offset deck, nominal, untrimmed, as the difference of the summing nodes
+     - 0 by default, or ``--at ota1_offset_fs=X``. The untrimmed offset is a mismatch figure, which no deck without mismatch gives (the offset deck read 4.3e-10 of full scale nominal), and its spread over the mismatch samples is in the datasheet
    * - ota2_offset
      - reference
      - ota2 deck with the holds at 0 V, referred to v1
@@ -97,7 +97,9 @@ section 8, whose sidelobes lie near −190 dB. The tone's power is the sum over 
 bins, and the noise and harmonics are summed over bins 0 to 128 (24 kHz) without the DC lobe and
 the tone's lobe. The noise under each left-out lobe is restored as the mean of the 16 nearest kept
 bins. The in-band noise of one record scatters by about 20% in power under this window (about 0.9
-dB of SNDR), so the bench prints the mean over eight noise seeds beside the first seed's figure.
+dB of SNDR), so sndr_db, the figure of the sndr row, is the SNDR of the mean noise power of eight
+records with fixed seeds 1 to 8, and the lowest and highest records are printed beside it
+(sndr_lowest_db, sndr_highest_db), with the first seed's (sndr_first_db).
 
 Results
 -------
@@ -211,13 +213,18 @@ Planted fault
 -------------
 
 tests/faults/ota1_pair_min_length.patch draws OTA1's input pair at 0.35 µm, the least length of
-the kit's low-Vt PMOS, in the layout script and the schematic alike. OTA1's noise rises from 60.7
+the kit's low-Vt PMOS, in the layout script and the schematic alike. The fault run of ``make test``
+catches it on ota1_dc_gain, one ota1 run at ss_hot, where the extracted OTA1's gain falls to 57.6
+dB against 60 dB (``signoff sim signoff/ovedsm.toml ota1 --corner ss_hot`` on a patched copy after
+``make layout``). The model's figures below show what the same slip does to SNDR. OTA1's noise rises from 60.7
 to 73.2 µV a sample at tt and from 71.1 to 86.6 µV at ff_hot, and its gain falls from 65.6 to
 60.2 dB at tt and from 62.9 to 51.4 dB at ff_hot. SNDR stays at 91.4 dB at tt. At ff_hot the output swing
 at which OTA1's gain is down 20 dB shrinks from 0.66 to 0.49 of the reference, under the 0.54
 that v1 needs at −6 dBFS, the model clips v1 there and SNDR falls to 59.0 dB, so the sndr row
-catches the fault at that corner (``signoff sim CONFIG model --corner CORNER --samples 0`` on a
-patched copy after ``make layout``). The clip stands for a gain that falls off gradually, so
+would catch the fault at that corner too (``signoff sim CONFIG model --corner CORNER --samples 0``
+on a patched copy after ``make layout``). Rerun at ff_hot with the eight seeds, the patched copy
+gave a mean of 55.9 dB (53.97 to 58.12 dB, first seed 54.6 dB) with swing1 at 0.47 of the
+reference and leak1 at 5.4e-4, a gain of 51.4 dB. The clip stands for a gain that falls off gradually, so
 59 dB overstates the loss, but an integrator whose gain is down to about 30 dB at the peaks of
 v1 is outside the model's linear terms.
 

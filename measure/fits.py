@@ -21,7 +21,7 @@ from .thd import signed_harmonics
 from .waves import column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAF_CELLS = ("ovedsm_bootswitch", "ovedsm_ota1", "ovedsm_ota2", "ovedsm_comparator", "ovedsm_clockgen")
+LEAF_CELLS = ("ovedsm_bootswitch", "ovedsm_bootswitch_s2", "ovedsm_ota1", "ovedsm_ota2", "ovedsm_comparator", "ovedsm_clockgen")
 
 VCM = 0.8
 # full scale and the reference, both differential

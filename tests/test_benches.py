@@ -403,6 +403,7 @@ def test_power_split_levels_hold_every_block():
         blocks = {block: instances for block, (where, instances) in power_split.BLOCKS.items() if where == level}
         cells = "".join(f".subckt {name} " + " ".join(power_split.cell_ports(name, (power_split.ROOT / cell).read_text()))
                         + "\n.ends\n" for name, cell in [("ovedsm_bootswitch", "spice/ovedsm_bootswitch.sp"),
+                                                          ("ovedsm_bootswitch_s2", "spice/ovedsm_bootswitch_s2.sp"),
                                                           ("ovedsm_ota1", "spice/ovedsm_ota1.sp"),
                                                           ("ovedsm_ota2", "spice/ovedsm_ota2.sp"),
                                                           ("ovedsm_comparator", "spice/ovedsm_comparator.sp"),
