@@ -343,16 +343,26 @@ about 0.9 vdd in phi1, and a 3/0.15 body switch ties the well to the boost capac
 plate while on. That plate settles to the input, trails it as the switch closes and is
 discharged first as it opens, so the well never leads an n+ region by more than about 0.25 V.
 The well is pulled to vss while off, so no junction forward-biases when the plate is driven to a
-reference. The same cell samples v1 onto Cs2a. The drawn cell is 16.6 by 15.5 µm, set by the
-boost capacitor drawn over the devices.
+reference. The drawn cell is 16.6 by 15.5 µm, set by the boost capacitor drawn over the
+devices.
+
+The second integrator samples v1 onto Cs2a through ovedsm_bootswitch_s2, the same circuit sized
+for 0.5 pF: a 2/0.15 main device, a 0.1 pF boost capacitor, a minimum input device and a 2/0.15
+discharge device. As phi1 falls, the discharge device pulls the boost capacitor's bottom plate
+down while the input device is still on, and the charge it draws comes from OTA1's output, whose
+common mode is lightly loaded in phi1. The small input device against the wide discharge device
+keeps that charge near 10 fC, so the dip of OTA1's output common mode at the fall of phi1 is 9 to
+14 mV (modulator bench, averaged over the window), where the full input switch gave 40 to 59 mV.
+The cell is not drawn, and its well junction is an estimate.
 
 .. image:: plots/switch_ron.png
 
 On the extracted switch the on-resistance at 1.6 V is 106 to 169 Ω across the corners and
 varies by at most 4.6% across 0.3 to 1.3 V (switch bench in ``make test``, 11 levels). The held
 charge of a full-scale 20 kHz tone, with every phi1 starting from vrefp or vrefn, has THD of
-−120.9 dBc at tt and −127.9 to −129.8 dBc at the other corners (sampler bench, harmonics 2
-to 9). The well junctions forward-bias by at most 0.16 V (tt). The largest voltage across any
+SAMPLER_THD (sampler bench, harmonics 2 to 9, fitted over one tone period after a 2 µs lead-in).
+At these levels the fitted harmonics are mostly the integration error of the simulator: a run at
+tt with reltol ten times tighter read −146.9 dBc. The well junctions forward-bias by at most 0.16 V (tt). The largest voltage across any
 device of the switch is 1.85 V at tt, 1.65 V at ss_cold, 1.64 V at ss_hot and 2.05 V at ff_hot
 (``signoff sim signoff/ovedsm.toml sampler --corner CORNER``, extracted), within vdd plus 0.1 V.
 The gate pull-down is cascoded twice, the upper cascode's gate on the boost capacitor's top
@@ -419,14 +429,19 @@ configuration, plotted by doc/plots.py).
 
 .. image:: plots/settling.png
 
-Each output swings 0.8 ± 0.3 V with every cascode and current source saturated at the four
-corners, with at least 10 mV to spare.
+Each output of OTA1 swings 0.8 ± 0.3 V with every cascode and current source saturated at the
+four corners, with at least 10 mV to spare. OTA2 carries no noise budget, so its cascodes and
+top sources run at a vdsat near 0.1 V, and each of its outputs stays saturated over 0.33 to
+1.27 V at ss_hot and 0.23 to 1.37 V at ss_cold (DC sweeps of OTA2 alone, schematic).
 
-OTA1 noise is an estimate from .noise on the held phi2 configuration of its integrator load
-(noise bench), since ngspice has no periodic noise analysis. The output noise above 10 kHz is
-referred to the input by the feedback factor and to the band by √256, because the sampled noise
-is white over half the clock rate. The flicker parts of every device are added in the band from
-187.5 Hz, one bin of the 65536-sample SNDR record, to 24 kHz. The budget takes kT/C of Cs1 at
+OTA1 noise is an estimate from .noise on its phi2 load as it is placed in the modulator (noise
+bench), since ngspice has no periodic noise analysis. OTA1 drives its output straps, Ci1 with Cs1
+on the summing nodes, the open switches of the second integrator and the wiring estimates, and
+Cs2a is on vcm as in the circuit. Only OTA1's own devices and the kit resistors are summed, from
+ngspice's noise of each device, so that the 1 GΩ operating-point holds drop out. The output noise
+above 10 kHz is referred to the input by the feedback factor and to the band by √256, because the
+sampled noise is white over half the clock rate. The flicker parts are added in the band from
+10 Hz to 24 kHz, because the converter measures DC rails. The budget takes kT/C of Cs1 at
 the corner's temperature and capacitance and 4.5 µV of quantization against a −6 dBFS tone.
 
 .. list-table::
@@ -757,6 +772,7 @@ the kit's transistors make no noise in a transient run. Every opamp noise figure
 from .noise, and clock jitter is not modelled. Offset is not trimmed. Only the first integrator
 is drawn, and the second integrator, the comparator and the clock generator are schematics with
 estimated wire loads. The 94 dB stretch SNDR is out of reach at Cs1 = 1 pF, where kT/C of Cs1 sets
-the floor (without it the model gives 96.5 dB at tt). The planted fault that ties the main switch's body to vss changes the
-schematic alone, so the benches, which simulate the drawn switch, do not see it, and it stays a
-listed miss in signoff/pending.
+the floor (without it the model gives 96.5 dB at tt). Above 0.9 of full scale the second
+integrator's swing limits the input range (section Input range). OTA1's 50 µA bottom gate
+driver draws its current for good, because two units instead of five left OTA1 unbiased when
+rst_n was released at 2 µs at ss_hot.

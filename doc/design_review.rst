@@ -310,14 +310,21 @@ The L rows concern the drawn core and are left for its redraw. None of them is c
      - The ±1 V input range was claimed but never run. At 0.9 of full scale OTA2's cascodes sat
        up to 371 mV inside triode at ss_hot.
      - minor
-     - RANGE_FIX
+     - A range bench converts +0.9 and then −0.9 of full scale at ss_cold and ss_hot from the
+       supply ramp. OTA2's cascodes and top sources were widened for 0.8 ± 0.45 V with every
+       device saturated at 1.6 V (0.33 to 1.27 V at ss_hot, 0.23 to 1.37 V at ss_cold). At 0.9 of
+       full scale the loop itself asks V2 for up to about ±0.65 V a side, so OTA2 still leaves
+       saturation at some phase ends there, while the conversion holds within 2e-4.
      - Own rows ``range_conversion_positive`` and ``range_conversion_negative`` at ss_cold and
        ss_hot, and the sweep of ``make range`` in doc/range.rst.
    * - W3
      - The second integrator's input switches kicked OTA1's output common mode by about 52 mV at
        every fall of phi1.
      - minor
-     - KICK_FIX
+     - The second integrator samples through ovedsm_bootswitch_s2, a copy of the switch sized
+       for Cs2a (2/0.15 main device, 0.1 pF boost capacitor, minimum input device against a 2/0.15
+       discharge device). The kick fell to 9 to 14 mV (58.8 to 13.5 mV at tt, 46.3 to 9.4 mV at
+       ss_hot and 0.9 of full scale, schematic level with the drawn cells extracted).
      - v1p_low, v1p_high, v1n_low and v1n_high on the modulator bench, the kick run under Runs.
    * - N1
      - The noise bench loaded OTA1 with Cs2a in phi2, which in the circuit is on vcm, so the
@@ -476,3 +483,63 @@ Runs outside CI that a finding asks for are recorded here with the command that 
        THD −120.9 to −129.8 dBc after (extracted switch). ``signoff sim runs/phase_loads.toml
        phase_loads --corner tt`` gives 94.7 fF on phi1 with the lift devices, within the 95 fF
        that the clocks bench carries.
+   * - W1
+     - ``signoff sim signoff/ovedsm.toml modulator --corner ss_hot --at input_fs=0.9`` and
+       ``signoff sim signoff/ovedsm.toml range --corner ss_cold``, with the hold
+     - V1 and V2 stay within 0.012 of the reference until rst_n rises at 2 µs. At ss_hot and 0.9
+       of full scale the loop then converts within 1.9e-4 and start-up ends at 2.50 µs, set by
+       the common modes. At ss_cold the second integrator's start-up overshoot keeps an output
+       within 0.1 V of a rail until 3.76 µs (range bench before OTA2 was widened).
+   * - W3
+     - ``signoff sim signoff/ovedsm.toml modulator --corner tt`` and the same at ss_hot and ss_cold
+       with ``--at input_fs=0.9``, before and after the switch, the dip of OTA1's output common
+       mode between the fall of the clock and the start of integration, averaged over the window
+     - 58.8 to 13.5 mV at tt, 46.3 to 9.4 mV at ss_hot and 39.8 to 9.1 mV at ss_cold. error_fs,
+       power and the fitted coefficients moved by less than 2e-5, 5 µW and 1e-3. The new cell
+       on 0.5 pF in a scratch deck: 422 to 711 Ω over 0.45 to 1.15 V and the corners, settling
+       to 0.1 mV within 7.2 ns, device stress 1.86, 1.68, 1.67 and 2.02 V at tt, ss_cold, ss_hot
+       and ff_hot, well forward bias at most 0.14 V (schematic).
+   * - W2
+     - ``signoff sim signoff/ovedsm.toml loops --corner CORNER`` at the four corners, and a DC
+       sweep of OTA2 alone at ss_hot and ss_cold
+     - int2_pm_deg 64.0, 63.3, 64.4 and 67.2° at tt, ss_cold, ss_hot and ff_hot, against 67.0,
+       66.8, 68.1 and 69.9° before. OTA2's gain moved by at most 1 dB and its slew fell by about
+       10%, its power is unchanged (schematic).
+   * - N1, N2
+     - ``signoff sim signoff/ovedsm.toml noise --corner CORNER`` at the four corners, before and
+       after
+     - ota1_noise_uv 3.80, 3.28, 4.15 and 4.44 before and 4.09, 3.57, 4.48 and 4.74 after at tt,
+       ss_cold, ss_hot and ff_hot. The load alone raised the thermal part by 4 to 5%, the band
+       from 10 Hz the flicker part by 17 to 19% (extracted OTA1, .noise estimate).
+   * - P1
+     - ``signoff sim signoff/ovedsm.toml ota1 --corner ss_hot`` and ``model --corner ff_hot``
+       on a copy with tests/faults/ota1_pair_min_length.patch applied and ``make layout``
+     - dc_gain_db 57.6 at ss_hot, under the 60 dB of ota1_dc_gain. The model gave a mean of
+       55.9 dB over eight seeds at ff_hot, with swing1 0.47 and leak1 5.4e-4 (extracted OTA1).
+   * - P2
+     - ``signoff sim signoff/ovedsm.toml switch --corner CORNER`` at the four corners on a copy
+       with tests/faults/bootswitch_body_on_vss.patch applied and ``make layout``
+     - ron_ratio 1.216, 1.259, 1.220 and 1.174 at tt, ss_cold, ss_hot and ff_hot, against 1.25,
+       so the fault is caught at ss_cold with a margin of 0.009 (extracted switch). LVS of the
+       patched core matches.
+   * - Sampler cut
+     - ``/usr/bin/time signoff sim signoff/ovedsm.toml sampler --corner tt`` with the old deck
+       (0.2 ns steps over 65 µs) and the new one (2 µs lead-in, one tone period, steps up to 2 ns
+       with breakpoints before each held sample)
+     - 154 s of CPU before and 48 s after. Well forward bias 0.1595 and 0.1596 V, device stress
+       1.8496 V in both. THD −120.9 and −147.2 dBc: at these levels the fitted harmonics are the
+       integrator's own error, and a run with reltol ten times tighter gives −146.9 dBc. At
+       ff_hot the new deck gives −123.7 dBc against −129.8 dBc before (extracted switch).
+   * - Window and hold
+     - ``/usr/bin/time signoff sim signoff/ovedsm.toml modulator --corner tt`` before (window at
+       4.5 µs, no hold) and after (hold to 2 µs, window at 3.5 µs)
+     - 537 s and 517 s of CPU, of which the model's fits took 72 s after. error_fs 9.96e-5 and
+       1.38e-5, startup_us 2.26 and 2.10, power 2.352 and 2.354 mW, int1_a3 0.1997 and 0.1997,
+       int2_leak 5.05e-4 and 5.13e-4, difference_fs 2.0e-4 and 1.1e-4. The peak reference current
+       during the ramp fell from 2.5 mA to 0.4 µA, since no feedback switch closes before
+       rst_n rises.
+   * - Mismatch fits, model fault
+     - The modulator bench's mismatch samples, and the fault run of ota1_pair_min_length
+     - A sample no longer fits the model, which took 72 s of a 517 s run at tt. The model fault
+       reran the model at four corners, about 22 CPU-minutes, and now reruns the ota1 bench at
+       ss_hot, about 1 minute.

@@ -79,7 +79,7 @@ def write_deck(folder, header, netlist, vdd, stop):
     # the modulator level includes the core's loads by a relative name
     (folder / "ovedsm_int1_loads.sp").write_text((ROOT / "spice/ovedsm_int1_loads.sp").read_text())
     currents = [f"v.{PATHS[where]}vsupply_{block}#branch" for block, (where, _) in BLOCKS.items()]
-    pins = [f"v{pin}#branch" for pin in ("vvdd", "vvrefp", "vvrefn", "vvcm", "vvcmi", "vclk")]
+    pins = [f"{source}#branch" for source in ("vvdd", "vvrefp", "vvrefn", "vvcm", "vvcmi", "vclk")]
     lines = ["* ovedsm modulator with each block's supply sensed", f".include {header}", f".include {netlist}"]
     lines += [f".include {level}" for level in levels]
     lines += [""] + modulator.stimulus(vdd, stop, modulator.INPUT_FS)

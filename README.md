@@ -128,12 +128,13 @@ the run before them.
 | Cell | File | Contents |
 |---|---|---|
 | ovedsm_bootswitch (drawn) | spice/ovedsm_bootswitch.sp | bootstrapped NMOS switch in an isolated p-well, body tied to the boost capacitor's bottom plate while on |
+| ovedsm_bootswitch_s2 | spice/ovedsm_bootswitch_s2.sp | the same switch sized for Cs2a (2/0.15 main device, 0.1 pF boost capacitor), sampling v1 |
 | ovedsm_ota1 (drawn) | spice/ovedsm_ota1.sp | folded-cascode OTA, low-Vt PMOS input, switched-capacitor CMFB on a share of the tail, first integrator |
-| ovedsm_ota2 | spice/ovedsm_ota2.sp | the same topology sized for the second integrator |
+| ovedsm_ota2 | spice/ovedsm_ota2.sp | the same topology sized for the second integrator, with wide cascodes and top sources for 0.8 ± 0.45 V at 1.6 V |
 | ovedsm_comparator | spice/ovedsm_comparator.sp | StrongARM latch and NAND SR latch |
-| ovedsm_clockgen | spice/ovedsm_clockgen.sp | non-overlapping phases with early copies, feedback gating |
+| ovedsm_clockgen | spice/ovedsm_clockgen.sp | non-overlapping phases with early copies, feedback gating, phi2e and the feedback lines held off while rst_n is low |
 | ovedsm_int1 (drawn core) | spice/ovedsm_int1.sp | input switches, Cs1, Ci1, plate and feedback switches, output straps, OTA1 |
-| ovedsm_int2 (level) | spice/ovedsm_int2.sp | S2 switches, Cs2a, Cs2b, Ci2, switches, OTA2 |
+| ovedsm_int2 (level) | spice/ovedsm_int2.sp | S2 switches (ovedsm_bootswitch_s2), Cs2a, Cs2b, Ci2, switches, OTA2 |
 | ovedsm_modulator (level) | spice/ovedsm_modulator.sp | both integrators, comparator and clock generator |
 | ovedsm_sinc3 (logic) | rtl/ovedsm_sinc3.sv | sinc3 decimator, three integrators at 12.288 MHz, decimation by 256, three combs, 25-bit unsigned words |
 | ovedsm_model (model) | model/ovedsm_model.sv | real-number model of the loop's difference equations with every error term a parameter |
