@@ -303,7 +303,8 @@ The L rows concern the drawn core and are left for its redraw. None of them is c
      - serious
      - The clock generator holds phi2e and the feedback lines off until rst_n, a new pin, rises.
        The benches release it at 2 µs. Start-up also counts every output within 0.1 V of a rail
-       and every run of equal bits longer than the ideal loop makes at the same input.
+       and every run of equal bits longer than the ideal loop makes at the same input or its
+       negative.
      - ``startup`` at every corner on the modulator bench, and own row ``range_startup`` at
        ss_cold and ss_hot on the range bench.
    * - W2

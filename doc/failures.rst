@@ -285,8 +285,12 @@ Start-up judged on the window's own longest run
    The first start-up figure counted any run of equal bits longer than the longest in the
    settled window as start-up. At 0.9 of full scale the loop holds one bit for up to 28 cycles
    in normal operation, and a 28-cycle run that began before the window read as a start-up of
-   4.86 µs at ss_hot. The bound is now the longest run that the ideal loop makes from rest at the
-   same input, plus a quarter.
+   4.86 µs at ss_hot. The bound became the longest run that the ideal loop makes from rest at the
+   same input, plus a quarter. The ideal loop's first bit from rest is −1, though, so at +0.7 of
+   full scale it never runs longer than 7 cycles, while at −0.7 it runs 11, and the sweep of
+   ``make range`` read a start-up of 4.21 µs at 0.7 from an 11-cycle run of the transistor loop.
+   The bound is now the longer of the ideal loop's longest runs at the input and at its
+   negative, plus a quarter.
 
 Start-up judged on the window's own output range
    The next figure let the outputs span whatever the window spanned, which at ss_cold and 0.9

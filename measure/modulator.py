@@ -74,8 +74,10 @@ CM_TOLERANCE = 0.02
 # is clear of that band.
 RAIL_MARGIN = 0.1
 # A run of equal bits counts as start-up when it is longer than the ideal loop
-# ever makes from rest at the same input, by a quarter and at least two cycles.
-# At 0.9 of full scale the ideal loop itself holds one bit for 28 cycles.
+# makes from rest at the same input or its negative, by a quarter and at least
+# two cycles. From rest the ideal loop's first bit is -1, so the two signs start
+# from mirrored states and between them cover runs that other starting states
+# give. At 0.9 of full scale the ideal loop holds one bit for 28 cycles.
 IDEAL_CYCLES = 4096
 RUN_MARGIN = 1.25
 
@@ -292,7 +294,7 @@ class Record:
         cm1 = (out["v1p"] + out["v1n"]) / 2
         cm2 = (out["v2p"] + out["v2n"]) / 2
         outside = outside_range(list(out.values()), RAIL_MARGIN, self.vdd - RAIL_MARGIN)
-        ideal = longest_run(ideal_bits(input_fs, IDEAL_CYCLES))
+        ideal = max(longest_run(ideal_bits(level, IDEAL_CYCLES)) for level in (input_fs, -input_fs))
         longest = max(int(np.ceil(RUN_MARGIN * ideal)), ideal + 2)
         cycles = indices[-1] + 1
         return {

@@ -119,9 +119,11 @@ def figures(table, vdd, path):
     result = {}
     listed = 0.0
     for block, (where, _) in BLOCKS.items():
-        current = -column(table, f"v.{PATHS[where]}vsupply_{block}#branch", path)
+        current = column(table, f"v.{PATHS[where]}vsupply_{block}#branch", path)
         result[f"{block}_mw"] = mean_mw(supply, current)
         listed += result[f"{block}_mw"]
+    # the bench's sources deliver current out of their positive node, so their branch
+    # currents are negated, while each block's 0 V source carries it from vdd inwards
     result["vdd_mw"] = mean_mw(supply, -column(table, "vvdd#branch", path))
     result["vdd_rest_mw"] = result["vdd_mw"] - listed
     pins = 0.0

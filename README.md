@@ -229,7 +229,7 @@ peak reference current during the ramp, each integrator's largest common-mode of
 window and each output's lowest and highest phase-end level in it (v1p_low and so on). Start-up
 ends at the latest of three times: both output common modes within 20 mV of vcm, every integrator
 output at least 0.1 V from either rail, and the end of the last run of equal bits longer than the
-ideal loop ever makes from rest at the same input, plus a quarter. The bench fails when start-up
+ideal loop makes from rest at the same input or its negative, plus a quarter. The bench fails when start-up
 ends less than 0.5 µs before the window opens. In a mismatch sample (SIGNOFF_SEED set) it fits no
 model and prints no difference_fs, since no row judges the agreement there, and where a common
 mode never comes within 20 mV of vcm it still measures the conversion and leaves startup_us
