@@ -21,13 +21,13 @@ the end of phi1 in units of vrefp − vrefn.
 
 .. image:: plots/modulator_tt.png
 
-The modulator starts from a supply ramp of 1 µs with no operating point. Both output common
-modes settle within 20 mV of vcm 2.26 µs after the ramp starts at tt and 2.10 to 2.75 µs across
-the four corners. OTA1 holds about 95 pF of bottom-source gates, which its gate driver and
-start-up follower charge during that time. At 0.4725 of full scale the 256-cycle estimate is
-within 1.1e-4 of full scale at every corner, and within 1.6e-3 in each of 8 mismatch samples at
-tt with offsets untrimmed. These figures come from the modulator bench in ``make test``, with
-the switches and OTA1 extracted and the rest schematic.
+The modulator starts from a supply ramp of 1 µs with no operating point. While rst_n is low the
+clock generator keeps phi2e and the feedback lines off, so nothing reaches either summing node
+while OTA1 charges its 95 pF of bottom-source gates and the common-mode loops settle. The other
+phases run, because the opamps' CMFB needs them. The benches release rst_n at 2 µs. Start-up ends
+when both output common modes are within 20 mV of vcm, every integrator output is at least 0.1 V
+from either rail, and no run of equal bits is longer than the ideal loop makes at the same input.
+CI_STARTUP
 
 Pins
 ----
@@ -56,6 +56,11 @@ Pins
    * - clk
      - input
      - modulator clock, 12.288 MHz, 50 ± 1% duty
+   * - rst_n
+     - input
+     - integration hold: low keeps phi2e and the feedback lines off, so both integrators hold;
+       raise it at least 1 µs after vdd, the references and the bias currents reach their levels.
+       A rise is taken during phi1, so no phi2 is cut short
    * - bit, bitb
      - output
      - the latched bit and its complement, bit high for +1, changing within the first 10 ns of phi1
@@ -68,10 +73,8 @@ Supply sequencing
 
 Every reference, common-mode level, input and bias current must ramp with vdd and never stand
 more than 0.3 V above it. A reference ahead of the supply forward-biases the n-wells of the PMOS
-feedback switches. With all sources ramping together over 1 µs, the peak reference current
-during the ramp is 2.5 mA at tt (modulator bench in ``make test``, figure ref_peak_ma). It
-depends on the state in which the comparator's latch wakes, and was 1.2 to 2.9 mA over the four
-corners of the same run.
+feedback switches. rst_n must stay low while the supply ramps and for at least 1 µs after the
+ramp ends, 2 µs from the ramp's start in the benches. CI_REFPEAK
 
 Specification rows
 ------------------
@@ -496,6 +499,19 @@ the early lead at least 0.38 ns. The generator draws 30 µA at tt, 28 to 30 µA 
 corners and 52 µA at ff_hot (``signoff sim signoff/ovedsm.toml clocks --corner CORNER``,
 schematic).
 
+Input range
+-----------
+
+The modulator converts DC inputs up to ±0.9 of full scale (±0.9 V differential) within 0.005 of
+full scale and starts within 4 µs at 1.6 V on slow silicon. The range bench starts from the supply
+ramp at +0.9 of full scale, converts 128 cycles, steps the input to −0.9 and converts 128 more.
+CI_RANGE A sweep at ss_hot (doc/range.rst, ``make range``) converted every level from 0.5 to 0.95
+of full scale of both signs within 1.5e-3, but at 0.95 the second integrator held an output within
+0.1 V of a rail until 4.82 µs, past the start-up limit. At 0.9 the loop asks the second integrator
+for about ±0.65 V a side, more than its 0.8 ± 0.45 V with every device saturated, so for a few
+cycles at a time OTA2 leaves saturation while the conversion stays within 5e-4. No level above
+0.95 of full scale was run.
+
 Resolution
 ----------
 
@@ -760,9 +776,16 @@ both corners use the one nominal extraction. The flow takes about 2 minutes.
 Power
 -----
 
-The modulator takes 2.35 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
+The modulator takes CI_POWER at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
 bias currents and the clock, averaged over the 256-cycle window (modulator bench in ``make
-test``). OTA1 draws 1.05 mA of it.
+test``). The table splits it by block, each block's supply current through a 0 V source of its
+own, averaged over the same window (``make power``, the power_split bench at tt, with the switch
+and OTA1 extracted and the rest schematic).
+
+POWER_TABLE
+
+OTA1 takes four fifths of the power, because its bottom current sources set half its noise and so
+its load (Design review, N3), and its 50 µA bottom gate driver serves start-up as well.
 
 Limitations
 -----------

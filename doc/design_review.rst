@@ -196,9 +196,9 @@ Review of the first cut
        steps a cycle, and opened the window at 5 µs although start-up ends by 1.32 µs.
      - serious
      - The deck has no cap below 2 ns and relies on the clock's PWL corners as breakpoints,
-       solves with KLU, and opens the window at 4.5 µs, after the longest start-up the
-       ``startup`` row allows. It fails when start-up ends less than
-       0.5 µs before the window.
+       solves with KLU, and opened the window at 4.5 µs, after the longest start-up the
+       ``startup`` row allows, and at 3.5 µs since the hold of W1. It fails when start-up ends
+       less than 0.5 µs before the window.
      - The README's run time, and the comparison under Runs below.
    * - F7
      - The clocks bench loaded phi1 and phi1b with 1.1 pF each, and the phi1 driver was sized
