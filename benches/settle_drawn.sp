@@ -3,7 +3,7 @@ first integrator, half-scale step settling, drawn core
 .include $ROOT/spice/ovedsm_int2.sp
 .include $ROOT/spice/ovedsm_ota2.sp
 * the second integrator's input switches, which the drawn core does not bring
-.include $ROOT/spice/ovedsm_bootswitch.sp
+.include $ROOT/spice/ovedsm_bootswitch_s2.sp
 
 * phase timing of the slow corner
 * duty is the clock's high share of the period, which phi1 lies within

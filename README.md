@@ -171,7 +171,7 @@ typical corner with a half-scale DC input and prints the bitstream mean among it
 
 | Command | What it runs |
 |---|---|
-| `make typ` | the modulator bench at tt, 1.8 V, 27 °C, at exactly half scale (`--at input_fs=0.5`) |
+| `make typ` | the modulator bench at tt, 1.8 V, 27 °C, at exactly half scale (`--at input_fs=0.5`), failing on any missed row but conversion_off_limit_cycle, which half scale misses by design |
 | `make corners CORNER=ss VDD=1.6 TEMP=-40` | every circuit and block bench at one corner (CORNER is tt, ss or ff) |
 | `make layout` | the layout script, which writes the drawn cells to build/gds/ |
 | `make core` | the layout and `signoff run signoff/ovedsm_int1.toml`: DRC, LVS, extraction and settling of the drawn core, and its planted layout fault |
