@@ -27,7 +27,13 @@ while OTA1 charges its 95 pF of bottom-source gates and the common-mode loops se
 phases run, because the opamps' CMFB needs them. The benches release rst_n at 2 µs. Start-up ends
 when both output common modes are within 20 mV of vcm, every integrator output is at least 0.1 V
 from either rail, and no run of equal bits is longer than the ideal loop makes at the same input.
-CI_STARTUP
+Start-up ends 2.14 µs after the ramp starts at tt and 2.10 to 2.75 µs across the four corners,
+set by the common modes. At 0.4725 of full scale the 256-cycle estimate is within 9.3e-5 of full
+scale at every corner. In 8 mismatch samples at tt the estimate less the input spreads from
+−5.7e-4 to +7.2e-4 of full scale (mean +8.6e-5, sigma 4.8e-4), which is the untrimmed offset of
+the whole modulator, chiefly OTA1's. The model takes no offset by default, and ``--at
+ota1_offset_fs=X`` on the model or modulator bench sets one. These figures come from the
+modulator bench in ``make test``, with the switches and OTA1 extracted and the rest schematic.
 
 Pins
 ----
@@ -74,7 +80,9 @@ Supply sequencing
 Every reference, common-mode level, input and bias current must ramp with vdd and never stand
 more than 0.3 V above it. A reference ahead of the supply forward-biases the n-wells of the PMOS
 feedback switches. rst_n must stay low while the supply ramps and for at least 1 µs after the
-ramp ends, 2 µs from the ramp's start in the benches. CI_REFPEAK
+ramp ends, 2 µs from the ramp's start in the benches. Because no feedback switch closes before rst_n rises, the peak reference
+current during the ramp is 0.16 to 0.51 µA over the four corners (modulator bench in ``make test``,
+figure ref_peak_ma), where it was 1.2 to 2.9 mA when the loop ran from the start of the ramp.
 
 Specification rows
 ------------------
@@ -363,7 +371,7 @@ The cell is not drawn, and its well junction is an estimate.
 On the extracted switch the on-resistance at 1.6 V is 106 to 169 Ω across the corners and
 varies by at most 4.6% across 0.3 to 1.3 V (switch bench in ``make test``, 11 levels). The held
 charge of a full-scale 20 kHz tone, with every phi1 starting from vrefp or vrefn, has THD of
-SAMPLER_THD (sampler bench, harmonics 2 to 9, fitted over one tone period after a 2 µs lead-in).
+−147.2 dBc at tt, −140.7 dBc at ss_cold, −132.6 dBc at ss_hot and −123.7 dBc at ff_hot (sampler bench, harmonics 2 to 9, fitted over one tone period after a 2 µs lead-in).
 At these levels the fitted harmonics are mostly the integration error of the simulator: a run at
 tt with reltol ten times tighter read −146.9 dBc. The well junctions forward-bias by at most 0.16 V (tt). The largest voltage across any
 device of the switch is 1.85 V at tt, 1.65 V at ss_cold, 1.64 V at ss_hot and 2.05 V at ff_hot
@@ -406,8 +414,8 @@ OTAs
        61.4 dB at the ff, 1.6 V, 125 °C crossing (schematic)
      - not printed by a bench
    * - Lowest phase margin
-     - 67.8° (ss_cold, differential in phi1)
-     - 66.5° (tt and ss_hot, common mode in phi1)
+     - 68.0° (ss_cold, differential in phi1)
+     - 63.3° (ss_cold, common mode in phi1)
    * - Input offset
      - 0.56 mV sigma over 30 mismatch samples at tt (offset bench, extracted)
      - not measured
@@ -457,29 +465,29 @@ the corner's temperature and capacitance and 4.5 µV of quantization against a �
      - kT/C
      - Budget SNR
    * - tt
-     - 3.33 µV
-     - 1.82 µV
-     - 3.79 µV
+     - 3.48 µV
+     - 2.15 µV
+     - 4.10 µV
      - 8.05 µV
-     - 91.0 dB
+     - 90.9 dB
    * - ss_cold
-     - 2.81 µV
-     - 1.70 µV
-     - 3.28 µV
+     - 2.95 µV
+     - 2.02 µV
+     - 3.57 µV
      - 6.69 µV
-     - 92.2 dB
+     - 92.1 dB
    * - ss_hot
-     - 3.68 µV
-     - 1.91 µV
-     - 4.15 µV
+     - 3.87 µV
+     - 2.26 µV
+     - 4.49 µV
      - 8.74 µV
-     - 90.4 dB
+     - 90.3 dB
    * - ff_hot
-     - 4.01 µV
-     - 1.91 µV
-     - 4.44 µV
+     - 4.19 µV
+     - 2.24 µV
+     - 4.75 µV
      - 9.87 µV
-     - 89.6 dB
+     - 89.5 dB
 
 The figures are from the noise bench in ``make test`` on the extracted OTA1 (.noise estimate).
 
@@ -505,7 +513,9 @@ Input range
 The modulator converts DC inputs up to ±0.9 of full scale (±0.9 V differential) within 0.005 of
 full scale and starts within 4 µs at 1.6 V on slow silicon. The range bench starts from the supply
 ramp at +0.9 of full scale, converts 128 cycles, steps the input to −0.9 and converts 128 more.
-CI_RANGE A sweep at ss_hot (doc/range.rst, ``make range``) converted every level from 0.5 to 0.95
+In ``make test`` the estimates are within 9.6e-5 (+0.9) and 1.6e-4 (−0.9) of full
+scale at ss_cold and within 1.8e-4 and 4.3e-4 at ss_hot, and start-up ends at 2.83 µs at ss_cold
+and 3.48 µs at ss_hot, where the second integrator's outputs come off the rails last. A sweep at ss_hot (doc/range.rst, ``make range``) converted every level from 0.5 to 0.95
 of full scale of both signs within 1.5e-3, but at 0.95 the second integrator held an output within
 0.1 V of a rail until 4.82 µs, past the start-up limit. At 0.9 the loop asks the second integrator
 for about ±0.65 V a side, more than its 0.8 ± 0.45 V with every device saturated, so for a few
@@ -527,29 +537,29 @@ Kaiser window of β = 20 before the FFT.
    :header-rows: 1
 
    * - Corner
-     - SNDR, first seed
      - SNDR, mean of 8 seeds
+     - Lowest and highest record
      - Noise budget (.noise estimate)
    * - tt
-     - 92.1 dB
-     - 91.3 dB
-     - 91.0 dB
+     - 91.2 dB
+     - 89.4 and 92.7 dB
+     - 90.9 dB
    * - ss_cold
-     - 94.0 dB
-     - 93.1 dB
-     - 92.2 dB
+     - 92.8 dB
+     - 90.5 and 93.9 dB
+     - 92.1 dB
    * - ss_hot
-     - 90.5 dB
-     - 91.0 dB
-     - 90.4 dB
+     - 90.7 dB
+     - 89.0 and 92.5 dB
+     - 90.3 dB
    * - ff_hot
      - 89.9 dB
-     - 90.1 dB
-     - 89.6 dB
+     - 88.3 and 91.0 dB
+     - 89.5 dB
 
-The first-seed figures are the sndr row's (model bench in ``make test``). The in-band noise of one
-record scatters by about ±1 dB with the noise seed, so the mean over eight seeds is printed beside
-it. The noise budget is the noise bench's SNR against kT/C of Cs1, OTA1's .noise estimate and
+The means are the sndr row's (model bench in ``make test``), the SNDR of the mean noise power of
+eight records with fixed seeds, because the in-band noise of one record scatters by about ±1 dB
+with the seed. The noise budget is the noise bench's SNR against kT/C of Cs1, OTA1's .noise estimate and
 4.5 µV of quantization, with the figures in the table of the OTAs section above. kT/C of Cs1
 sets the floor, and the worst corner is ff_hot, whose spectrum is shown below
 (``make model CORNER=ff_hot``).
@@ -558,15 +568,17 @@ sets the floor, and the worst corner is ff_hot, whose spectrum is shown below
 
 SNDR rises by 5 dB for each 5 dB of level up to 93.0 dB at −5 dBFS (tt), and the loop overloads
 at 0 dBFS, where the second integrator reaches its swing (``make model-levels CORNER=tt`` and
-``CORNER=ff_hot``, model, first seed, plotted by doc/plots.py).
+``CORNER=ff_hot``, model, first seed, plotted by doc/plots.py, on the parameters before the noise
+bench's load and band edge changed). A later run of ``make model-levels CORNER=tt`` gave 92.5 dB
+at −5 dBFS and the overload at 0 dBFS alike.
 
 .. image:: plots/model_levels.png
 
 The 256-cycle DC estimates of the model and of the transistors at 0.4725 of full scale differ by
-2.0e-4, 4.7e-5, 1.4e-5 and 2.3e-4 of full scale at tt, ss_cold, ss_hot and ff_hot (modulator
-bench in ``make test``). With OTA1's offset untrimmed, the transistor estimate stays within
-1.6e-3 of the input in each of 8 mismatch samples at tt, and OTA1's input offset has a sigma of
-0.56 mV over 30 mismatch samples (offset bench, extracted OTA1).
+1.1e-4, 2.4e-5, 2.8e-5 and 2.1e-4 of full scale at tt, ss_cold, ss_hot and ff_hot (modulator
+bench in ``make test``). With offsets untrimmed, the transistor estimate stays within 7.2e-4 of
+the input in each of 8 mismatch samples at tt (section Operation gives the spread), and OTA1's
+input offset has a sigma of 0.56 mV over 30 mismatch samples (offset bench, extracted OTA1).
 
 Layout
 ------
@@ -776,16 +788,42 @@ both corners use the one nominal extraction. The flow takes about 2 minutes.
 Power
 -----
 
-The modulator takes CI_POWER at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
+The modulator takes 2.35 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
 bias currents and the clock, averaged over the 256-cycle window (modulator bench in ``make
 test``). The table splits it by block, each block's supply current through a 0 V source of its
 own, averaged over the same window (``make power``, the power_split bench at tt, with the switch
 and OTA1 extracted and the rest schematic).
 
-POWER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power (µW)
+   * - OTA1 with its CMFB and bias
+     - 1894
+   * - OTA2 with its CMFB and bias
+     - 371
+   * - clock generator
+     - 53
+   * - input switches (two)
+     - 6.0
+   * - comparator and SR latch
+     - 2.5
+   * - second integrator's switches (two)
+     - 1.5
+   * - bias currents into ibias1 and ibias2
+     - 14.6
+   * - vrefp and vrefn
+     - 8.5 and −1.9
+   * - vcm, vcmi and clk
+     - under 0.1 each
+   * - total
+     - 2349
+
+A negative figure is a pin that takes power back from the circuit.
 
 OTA1 takes four fifths of the power, because its bottom current sources set half its noise and so
-its load (Design review, N3), and its 50 µA bottom gate driver serves start-up as well.
+its load (Design review, section Review of the signed-off single channel, N3), and its 50 µA bottom gate driver serves start-up as well.
 
 Limitations
 -----------

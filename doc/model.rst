@@ -84,8 +84,9 @@ bench, and no parameter falls back to the ideal loop.
      - the outputs of each opamp driven apart through one hold from rail to rail, twice the distance of one output from vcm where the incremental gain has fallen to a tenth, on the nearer side
 
 The kit's transistors make no noise in a transient run, so the model is where noise enters, and
-every opamp noise figure is an estimate from .noise. The block runs take about 2 minutes at tt
-without the sampler, and the sampler deck another 2.5 minutes.
+every opamp noise figure is an estimate from .noise. The whole model bench takes about 4 minutes
+of CPU a corner, of which the sampler deck is under 1 minute and the eight Icarus records about
+12 s.
 
 SNDR
 ----
@@ -112,40 +113,40 @@ from the extracted switch and OTA1 with the rest schematic, and the SNDR from th
    :header-rows: 1
 
    * - Corner
-     - sndr_db
-     - Mean of 8 seeds (least, greatest)
+     - sndr_db, mean of 8 seeds
+     - Lowest, highest (first seed)
      - ktc1_noise (µV)
      - ota1_noise (µV)
      - leak1
      - leak2
    * - tt
-     - 92.0
-     - 91.3 (89.8, 92.4)
+     - 91.2
+     - 89.4, 92.7 (91.5)
      - 128.8
-     - 60.7
+     - 65.5
      - 1.05e-4
-     - 5.28e-4
+     - 5.41e-4
    * - ss_cold
-     - 94.0
-     - 93.1 (90.7, 94.9)
+     - 92.8
+     - 90.5, 93.9 (93.2)
      - 107.0
-     - 52.5
+     - 57.2
      - 1.05e-4
-     - 4.71e-4
+     - 5.26e-4
    * - ss_hot
-     - 90.5
-     - 91.0 (89.7, 92.7)
+     - 90.7
+     - 89.0, 92.5 (90.8)
      - 139.8
-     - 66.4
+     - 71.8
      - 1.29e-4
-     - 5.61e-4
+     - 5.77e-4
    * - ff_hot
      - 89.9
-     - 90.1 (88.5, 91.6)
+     - 88.3, 91.0 (90.3)
      - 157.9
-     - 71.1
+     - 76.0
      - 1.44e-4
-     - 6.90e-4
+     - 6.53e-4
 
 The noise figures are per sample, and their in-band share is a sixteenth. The budget of the
 architecture gives 89 to 92 dB over the corners, which the model reproduces. kT/C of Cs1 sets the
@@ -171,9 +172,9 @@ comes from the modulator bench in the same ``make test`` run.
      - Transistors, ss_cold
      - Model, ss_cold
    * - estimate
-     - 0.47260
+     - 0.47251
      - 0.47240
-     - 0.47245
+     - 0.47243
      - 0.47240
    * - int1_a3
      - 0.1997
@@ -181,33 +182,32 @@ comes from the modulator bench in the same ``make test`` run.
      - 0.1998
      - 0.1999
    * - int1_leak
+     - 1.04e-4
      - 1.05e-4
-     - 1.05e-4
-     - 1.40e-4
+     - 1.32e-4
      - 1.05e-4
    * - int2_a2
      - 0.4993
-     - 0.4994
-     - 0.4990
-     - 0.4994
+     - 0.4993
+     - 0.4989
+     - 0.4993
    * - int2_a4
      - 0.1996
      - 0.1997
      - 0.1996
-     - 0.1998
+     - 0.1997
    * - int2_leak
-     - 5.05e-4
-     - 5.28e-4
-     - 4.65e-4
-     - 4.71e-4
+     - 5.27e-4
+     - 5.41e-4
+     - 5.17e-4
+     - 5.26e-4
 
-difference_fs is 2.0e-4 at tt, 4.7e-5 at ss_cold, 1.4e-5 at ss_hot and 2.3e-4 at ff_hot against
+difference_fs is 1.1e-4 at tt, 2.4e-5 at ss_cold, 2.8e-5 at ss_hot and 2.1e-4 at ff_hot against
 the specification's 0.005 (modulator bench in ``make test``, the switches and OTA1 extracted, the
-rest schematic).
-At tt the model's own finite-gain residue is −1.0e-4, and the transistor loop carries a further
-offset of about +1e-4 that the model does not. In a mismatch sample each block deck draws its own
-mismatch, so the model's offset is then not the modulator's, and the agreement is judged on
-nominal runs alone.
+rest schematic). At tt the model's own finite-gain residue is −1.0e-4. A mismatch sample fits
+no model and prints no difference_fs, because each block deck would draw its own mismatch, so
+the model's offset would not be the modulator's, and the agreement is judged on nominal runs
+alone.
 
 Planted fault
 -------------
