@@ -246,6 +246,26 @@ Boost capacitor's bottom plate below vss
    from vdd straight to the gate would have put the boosted gate against phi, 2.1 V across its
    oxide as the switch opens.
 
+Noise bench loaded with the wrong capacitor
+   The noise bench put Cs2a on OTA1's outputs in phi2, where the circuit has it on vcm, and read
+   the sampled noise about 4% low. Its flicker was integrated from 187.5 Hz, though the converter
+   measures DC. OTA1 now drives its phi2 load as placed in the modulator, only OTA1's own devices
+   are summed so that the 1 GΩ holds drop out, and flicker counts from 10 Hz. ota1_noise rose from
+   4.44 to 4.74 µV at ff_hot, still under the 5 µV limit.
+
+Noise tests that compared nothing
+   The noise tests compared spectral densities near 1e-16 V²/Hz with pytest's approx, whose
+   default absolute tolerance of 1e-12 passes any two such numbers, so a doubled total would
+   have passed. Every density comparison now sets abs=0.
+
+Sampler fit past its bit pattern
+   The sampler's fit window ran from 15 to 65 µs, past the end of its bit sequence at 59.8 µs, so
+   its last 64 cycles held one reference instead of following the loop. The run is now a 2 µs
+   lead-in and one tone period, 2 to 52 µs, inside the pattern, with steps up to 2 ns. Steps that
+   long at first left trapezoidal ringing on the tracking plates, and THD read −107.7 dBc at
+   ff_hot. Breakpoints 3, 2, 1.5 and 0.5 ns before each fall of phi1e restart the integration
+   with a backward-Euler step and clear it (−123.7 dBc at ff_hot).
+
 Model
 -----
 
