@@ -11,11 +11,10 @@ inside it. No model is fitted.
 
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, environment, print_figures
+from . import MeasureError, run_bench, simulation_setting
 from .modulator import EDGE, PERIOD, RAMP, Record, run_ngspice, startup_figures, write_deck
 from .waves import read_table
 
@@ -69,25 +68,20 @@ def figures(table, vdd, path, level_fs, step):
     return result
 
 
+def measure():
+    folder, header, netlist, vdd = simulation_setting()
+    level_fs = level()
+    step, stop = schedule()
+    if step <= RAMP:
+        raise MeasureError("the step must come after the supply ramp")
+    deck = write_deck(folder, header, netlist, vdd, stop, level_fs, steps=[(step, -level_fs)])
+    run_ngspice(deck, folder)
+    path = folder / "modulator.txt"
+    return figures(read_table(path), vdd, path, level_fs, step)
+
+
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
-        level_fs = level()
-        step, stop = schedule()
-        if step <= RAMP:
-            raise MeasureError("the step must come after the supply ramp")
-        deck = write_deck(folder, header, netlist, vdd, stop, level_fs, steps=[(step, -level_fs)])
-        run_ngspice(deck, folder)
-        path = folder / "modulator.txt"
-        result = figures(read_table(path), vdd, path, level_fs, step)
-    except (MeasureError, ValueError) as error:
-        print(f"measure.input_range: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+    return run_bench("input_range", measure)
 
 
 if __name__ == "__main__":

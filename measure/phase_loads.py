@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, environment, print_figures
+from . import MeasureError, run_bench, simulation_setting
 from . import modulator
 from .edges import crossings
 from .waves import column, read_table
@@ -144,21 +144,16 @@ def figures(table, path):
     return result
 
 
+def measure():
+    folder, header, netlist, vdd = simulation_setting()
+    deck = write_deck(folder, header, netlist, vdd)
+    modulator.run_ngspice(deck, folder)
+    path = folder / "phase_loads.txt"
+    return figures(read_table(path), path)
+
+
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
-        deck = write_deck(folder, header, netlist, vdd)
-        modulator.run_ngspice(deck, folder)
-        path = folder / "phase_loads.txt"
-        result = figures(read_table(path), path)
-    except (MeasureError, ValueError) as error:
-        print(f"measure.phase_loads: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+    return run_bench("phase_loads", measure)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasureError, environment, print_figures
+from . import MeasureError, run_bench, simulation_setting
 from . import modulator
 from .edges import crossings
 from .loop import average_power
@@ -137,22 +137,17 @@ def figures(table, vdd, path):
     return result
 
 
+def measure():
+    folder, header, netlist, vdd = simulation_setting()
+    stop = modulator.WINDOW_START + (modulator.WINDOW_CYCLES + 2) * modulator.PERIOD
+    deck = write_deck(folder, header, netlist, vdd, stop)
+    modulator.run_ngspice(deck, folder)
+    path = folder / "power_split.txt"
+    return figures(read_table(path), vdd, path)
+
+
 def main():
-    try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
-        stop = modulator.WINDOW_START + (modulator.WINDOW_CYCLES + 2) * modulator.PERIOD
-        deck = write_deck(folder, header, netlist, vdd, stop)
-        modulator.run_ngspice(deck, folder)
-        path = folder / "power_split.txt"
-        result = figures(read_table(path), vdd, path)
-    except (MeasureError, ValueError) as error:
-        print(f"measure.power_split: {error}", file=sys.stderr)
-        return 1
-    print_figures(result)
-    return 0
+    return run_bench("power_split", measure)
 
 
 if __name__ == "__main__":

@@ -411,3 +411,11 @@ def test_power_split_levels_hold_every_block():
         split = power_split.split_supplies((power_split.ROOT / path).read_text(), level, blocks, cells)
         for block in blocks:
             assert f"vsupply_{block} vdd vdd_{block} 0" in split
+
+
+@pytest.mark.parametrize("bench", [input_range, power_split, phase_loads])
+def test_command_benches_fail_without_their_environment(bench, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    assert bench.main() == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err

@@ -89,10 +89,12 @@ conversion_mismatch), and an empty cell is a corner where the row does not apply
 | clock_feedback_gap | ≥ 0.3 | ns | 1.22 | 1.87 | 1.81 | 0.98 | schematic |
 <!-- end of results -->
 
-In that run `signoff run signoff/ovedsm.toml` ended SIGNOFF OPEN: every row was met, and the one
-open item is the planted fault of the switch's body on vss, a listed miss in signoff/pending
-(its patch changes the schematic, while the benches simulate the drawn switch). The other three
-planted faults were caught.
+In that run `signoff run signoff/ovedsm.toml` ended SIGNOFF OPEN: every row that has a bench was
+met, and the open items are the two rows of the second channel (dual_conversion_typ and
+dual_conversion), whose dual bench comes with the level ovedsm_dual, not built yet, all three
+listed in signoff/pending. All four planted faults were caught. The bench simulates OTA2, the
+comparator, the clock generator and the second integrator's switch (ovedsm_bootswitch_s2) from
+their schematics.
 
 The drawn core, ovedsm_int1, is signed off on its own: zero DRC errors in KLayout's deck and in
 Magic's full rules, an LVS match, and the settling row on the whole extracted core.
@@ -105,23 +107,24 @@ Magic's full rules, an LVS match, and the settling row on the whole extracted co
 
 The rows from ota1_noise down are the project's own. They guard OTA1's noise estimate and the
 budget it leaves, its offset and output common mode under mismatch, the first and second
-integrators as built (fitted over the modulator's own 256 cycles), the drawn switch's junction
-bias and device stress, the held-phase operating points of the ota1, noise and loops benches, and
-the clock generator's timing. Open items, with their reasons, are listed in signoff/pending.
+integrators as built (fitted over the modulator's own 256 cycles), the start-up and conversion at
+±0.9 of full scale on slow silicon at 1.6 V (range bench), the drawn switch's junction bias and
+device stress, the held-phase operating points of the ota1, noise and loops benches, and the
+clock generator's timing. Open items, with their reasons, are listed in signoff/pending.
 
-One modulator run at tt takes about 410 s of CPU on one thread (`/usr/bin/time signoff sim
-signoff/ovedsm.toml modulator --corner tt --samples 0`, user time), of which the transistor
-modulator is 338 s and the block runs that fit the model for the agreement the rest, with the
-switches and the redesigned OTA1 extracted and the window at 4.5 µs. The deck itself was made 2.5
-times cheaper on one netlist: 146 s against 367 s at tt, and 174 s against 363 s at ss_cold, for
-the first cut's schematic with and without the 0.25 ns step cap, run side by side (Design review,
-section Review of the first cut, F6). The larger netlist of the drawn, redesigned OTA1 and the
-later window took back part of that. The model bench takes about 4.7 minutes of CPU a corner
-and the decimator's flow about 2 minutes. One whole CI run (`bash .ci/run` in a clean clone with
-an empty HOME, the run that made the tables above) took 33.9 minutes of wall time and 187
-minutes of CPU on 8 cores, over the 30 minutes aimed at. The model bench at four corners, its
-planted fault at four more and the agreement fits added about 50 minutes of CPU to the 133 of
-the run before them.
+One modulator run at tt takes about 440 s of CPU on one thread (`/usr/bin/time signoff sim
+signoff/ovedsm.toml modulator --corner tt --samples 0`, user time, with the switches and OTA1
+extracted), of which about 70 s are the block runs that fit the model for the agreement. A
+mismatch sample skips those fits, and a range run takes about 410 s. The model bench takes about
+4 minutes a corner, the sampler bench under 1 minute and the decimator's flow about 4 minutes.
+Most of a modulator run goes to loading the extracted OTA1's 391 devices. One whole CI run (`bash
+.ci/run` in a clean clone with an empty HOME, the run that made the tables above) took CI_WALL
+of wall time and CI_CPU minutes of CPU (user and system) on 8 cores. That is over the 130
+CPU-minutes aimed at, and on 2 cores about CI_TWO minutes of wall time, within CI's 120. The
+cuts made here (the sampler's step, the window from 4.5 to 3.5 µs, no model fits in mismatch
+samples, the model's planted fault on the ota1 bench, OTA1's offset no longer fitted) saved
+about 35 CPU-minutes against the 187 of the run before them, and the range bench and the larger
+noise bench added about 20. The twelve modulator runs alone take about 90 of those minutes.
 
 ## Blocks
 
