@@ -113,12 +113,12 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - switch (ovedsm)
    * - switch_thd
      - ≤ -84 dBc
-     - -120.9 dBc (tt)
+     - -123.7 dBc (ff_hot)
      - extracted drawn cells, schematic levels
      - sampler (ovedsm)
    * - switch_thd_stretch (stretch)
      - ≤ -92 dBc
-     - -120.9 dBc (tt)
+     - -123.7 dBc (ff_hot)
      - extracted drawn cells, schematic levels
      - sampler (ovedsm)
    * - ota1_dc_gain
@@ -128,7 +128,7 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - ota1 (ovedsm)
    * - int1_settling
      - ≤ 35 ns
-     - 28.63 ns (ss_cold)
+     - 28.55 ns (ss_cold)
      - schematic
      - settle (ovedsm)
    * - comparator_resolve
@@ -138,32 +138,32 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - comparator (ovedsm)
    * - sndr
      - ≥ 88 dB
-     - 89.88 dB (ff_hot)
+     - 89.95 dB (ff_hot)
      - model
      - model (ovedsm)
    * - sndr_stretch (stretch)
      - ≥ 94 dB
-     - 89.88 dB (ff_hot)
+     - 89.95 dB (ff_hot)
      - model
      - model (ovedsm)
    * - power
      - ≤ 2.5 mW
-     - 2.352 mW (tt)
+     - 2.349 mW (tt)
      - schematic
      - modulator (ovedsm)
    * - conversion_typ
      - ≤ 0.002
-     - 9.961e-05 (tt)
+     - 1.11e-05 (tt)
      - schematic
      - modulator (ovedsm)
    * - conversion
      - ≤ 0.005
-     - 0.000105 (ss_hot)
+     - 9.269e-05 (ss_hot)
      - schematic
      - modulator (ovedsm)
    * - conversion_mismatch
      - ≤ 0.005
-     - 0.001633 (tt)
+     - 0.0007147 (tt)
      - schematic
      - modulator (ovedsm)
    * - startup
@@ -173,19 +173,29 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - modulator (ovedsm)
    * - int1_phase_margin
      - ≥ 60 deg
-     - 67.86 deg (ss_cold)
+     - 67.99 deg (ss_cold)
      - schematic
      - loops (ovedsm)
    * - int2_phase_margin
      - ≥ 60 deg
-     - 66.76 deg (ss_cold)
+     - 63.34 deg (ss_cold)
      - schematic
      - loops (ovedsm)
    * - model_agreement
      - ≤ 0.005
-     - 0.0002262 (ff_hot)
+     - 0.0002101 (ff_hot)
      - schematic
      - modulator (ovedsm)
+   * - dual_conversion_typ
+     - ≤ 0.002
+     - not measured
+     - 
+     - dual (ovedsm)
+   * - dual_conversion
+     - ≤ 0.005
+     - not measured
+     - 
+     - dual (ovedsm)
    * - sinc_bench_failures
      - ≤ 0
      - 0 (tt)
@@ -233,23 +243,23 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - ota1 (ovedsm)
    * - loops_operating_point
      - ≤ 5 mV
-     - 1.696 mV (ss_cold)
+     - 1.486 mV (ss_cold)
      - schematic
      - loops (ovedsm)
    * - ota1_noise
      - ≤ 5 uV
-     - 4.441 uV (ff_hot)
-     - extracted drawn cells, schematic levels
+     - 4.747 uV (ff_hot)
+     - schematic
      - noise (ovedsm)
    * - noise_budget
      - ≥ 89 dB
-     - 89.59 dB (ff_hot)
-     - extracted drawn cells, schematic levels
+     - 89.5 dB (ff_hot)
+     - schematic
      - noise (ovedsm)
    * - noise_operating_point
      - ≤ 5 mV
-     - 0.07911 mV (ss_cold)
-     - extracted drawn cells, schematic levels
+     - 0.06947 mV (ff_hot)
+     - schematic
      - noise (ovedsm)
    * - ota1_offset_sigma
      - ≤ 1.2 mV
@@ -268,12 +278,12 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - modulator (ovedsm)
    * - int1_leakage
      - ≤ 0.005
-     - 0.0001405 (ss_cold)
+     - 0.0001324 (ss_cold)
      - schematic
      - modulator (ovedsm)
    * - int1_residual
      - ≤ 0.005
-     - 1.677e-05 (ss_hot)
+     - 2.125e-05 (ss_hot)
      - schematic
      - modulator (ovedsm)
    * - conversion_off_limit_cycle
@@ -281,29 +291,44 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - 0 (tt)
      - schematic
      - modulator (ovedsm)
+   * - range_startup
+     - ≤ 4 us
+     - 3.479 us (ss_hot)
+     - schematic
+     - range (ovedsm)
+   * - range_conversion_positive
+     - ≤ 0.005
+     - 0.0001778 (ss_hot)
+     - schematic
+     - range (ovedsm)
+   * - range_conversion_negative
+     - ≤ 0.005
+     - 0.0004314 (ss_hot)
+     - schematic
+     - range (ovedsm)
    * - int2_a2
      - ≥ 0.475 and ≤ 0.525
-     - 0.499 (ss_hot)
+     - 0.4989 (ss_cold)
      - schematic
      - modulator (ovedsm)
    * - int2_a4
      - ≥ 0.19 and ≤ 0.21
-     - 0.1994 (ff_hot)
+     - 0.1995 (ff_hot)
      - schematic
      - modulator (ovedsm)
    * - int2_leakage
      - ≤ 0.005
-     - 0.0006424 (ff_hot)
+     - 0.0006147 (ff_hot)
      - schematic
      - modulator (ovedsm)
    * - int2_residual
      - ≤ 0.005
-     - 6.66e-06 (tt)
+     - 9.138e-06 (ff_hot)
      - schematic
      - modulator (ovedsm)
    * - switch_well_forward
      - ≤ 0.3 V
-     - 0.1595 V (tt)
+     - 0.1607 V (ff_hot)
      - extracted drawn cells, schematic levels
      - sampler (ovedsm)
    * - switch_device_stress_tt
@@ -313,7 +338,7 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - sampler (ovedsm)
    * - switch_device_stress_ss
      - ≤ 1.7 V
-     - 1.654 V (ss_cold)
+     - 1.655 V (ss_cold)
      - extracted drawn cells, schematic levels
      - sampler (ovedsm)
    * - switch_device_stress_ff
@@ -333,12 +358,12 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - clocks (ovedsm)
    * - clock_feedback_gap
      - ≥ 0.3 ns
-     - 0.98 ns (ff_hot)
+     - 0.99 ns (ff_hot)
      - schematic
      - clocks (ovedsm)
    * - int1_settling
      - ≤ 35 ns
-     - 28.92 ns (ss_cold)
+     - 28.88 ns (ss_cold)
      - extracted core
      - settle (ovedsm_int1)
 

@@ -544,3 +544,10 @@ Runs outside CI that a finding asks for are recorded here with the command that 
      - A sample no longer fits the model, which took 72 s of a 517 s run at tt. The model fault
        reran the model at four corners, about 22 CPU-minutes, and now reruns the ota1 bench at
        ss_hot, about 1 minute.
+   * - CPU budget
+     - ``/usr/bin/time bash .ci/run`` in a clean clone with an empty HOME, before and after the
+       cuts
+     - 187 CPU-minutes and 33.9 minutes of wall time before, 167 and 28.1 after, on 8 cores,
+       with the range bench added. The 130 CPU-minutes aimed at are not met. The twelve
+       modulator runs take about 100 minutes, most of it loading the extracted OTA1's devices,
+       which the core's redraw with fewer, wider fingers is to cut.

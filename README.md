@@ -42,21 +42,23 @@ conversion_mismatch), and an empty cell is a corner where the row does not apply
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
 | switch_ron_ratio | ≤ 1.25 |  | 1.042 | 1.04 | 1.036 | 1.046 | configured |
-| switch_thd | ≤ -84 | dBc | -120.9 | -129.8 | -127.9 | -129.8 | configured |
-| switch_thd_stretch (stretch) | ≤ -92 | dBc | -120.9 | -129.8 | -127.9 | -129.8 | configured |
+| switch_thd | ≤ -84 | dBc | -147.2 | -140.7 | -132.6 | -123.7 | configured |
+| switch_thd_stretch (stretch) | ≤ -92 | dBc | -147.2 | -140.7 | -132.6 | -123.7 | configured |
 | ota1_dc_gain | ≥ 60 | dB |  |  | 63.79 |  | configured |
-| int1_settling | ≤ 35 | ns |  | 28.63 | 25.48 |  | schematic |
+| int1_settling | ≤ 35 | ns |  | 28.55 | 25.26 |  | schematic |
 | comparator_resolve | ≤ 10 | ns |  | 0.8623 |  |  | schematic |
-| sndr | ≥ 88 | dB | 92.05 | 93.97 | 90.48 | 89.88 | model |
-| sndr_stretch (stretch) | ≥ 94 | dB | 92.05 | 93.97 | 90.48 | 89.88 | model |
-| power | ≤ 2.5 | mW | 2.352 |  |  |  | schematic |
-| conversion_typ | ≤ 0.002 |  | 9.961e-05 |  |  |  | schematic |
-| conversion | ≤ 0.005 |  | 9.961e-05 | 5.081e-05 | 0.000105 | 9.194e-05 | schematic |
-| conversion_mismatch | ≤ 0.005 |  | 0.001633 |  |  |  | schematic |
-| startup | ≤ 4 | us | 2.258 | 2.747 | 2.747 | 2.096 | schematic |
-| int1_phase_margin | ≥ 60 | deg | 69.74 | 67.86 | 72.05 | 69.29 | schematic |
-| int2_phase_margin | ≥ 60 | deg | 67.04 | 66.76 | 68.1 | 69.92 | schematic |
-| model_agreement | ≤ 0.005 |  | 0.0001977 | 4.696e-05 | 1.449e-05 | 0.0002262 | schematic |
+| sndr | ≥ 88 | dB | 91.23 | 92.77 | 90.7 | 89.95 | model |
+| sndr_stretch (stretch) | ≥ 94 | dB | 91.23 | 92.77 | 90.7 | 89.95 | model |
+| power | ≤ 2.5 | mW | 2.349 |  |  |  | schematic |
+| conversion_typ | ≤ 0.002 |  | 1.11e-05 |  |  |  | schematic |
+| conversion | ≤ 0.005 |  | 1.11e-05 | 7.405e-05 | 9.269e-05 | 7.636e-05 | schematic |
+| conversion_mismatch | ≤ 0.005 |  | 0.0007147 |  |  |  | schematic |
+| startup | ≤ 4 | us | 2.136 | 2.747 | 2.503 | 2.096 | schematic |
+| int1_phase_margin | ≥ 60 | deg | 69.81 | 67.99 | 72.59 | 69.39 | schematic |
+| int2_phase_margin | ≥ 60 | deg | 63.99 | 63.34 | 64.43 | 67.18 | schematic |
+| model_agreement | ≤ 0.005 |  | 0.0001091 | 2.373e-05 | 2.842e-05 | 0.0002101 | schematic |
+| dual_conversion_typ | ≤ 0.002 |  |  |  |  |  | not measured yet |
+| dual_conversion | ≤ 0.005 |  |  |  |  |  | not measured yet |
 | sinc_bench_failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
 | sinc_bench_checked | ≥ 1000 |  | 1100 |  |  |  | RTL in Icarus |
 | sinc_reset_unknown | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
@@ -66,27 +68,30 @@ conversion_mismatch), and an empty cell is a corner where the row does not apply
 | sinc_hold_fast | ≥ 0 | ns | 0.14 |  |  |  | routed layout |
 | sinc_route_violations | ≤ 0 |  | 0 |  |  |  | routed layout |
 | ota1_operating_point | ≤ 5 | mV | 0.04645 | 0.03976 | 0.05142 | 0.05025 | configured |
-| loops_operating_point | ≤ 5 | mV | 1.049 | 1.696 | 1.1 | 0.6839 | schematic |
-| ota1_noise | ≤ 5 | uV | 3.795 | 3.283 | 4.148 | 4.441 | configured |
-| noise_budget | ≥ 89 | dB | 91 | 92.18 | 90.41 | 89.59 | configured |
-| noise_operating_point | ≤ 5 | mV | 0.07755 | 0.07911 | 0.07362 | 0.0671 | configured |
+| loops_operating_point | ≤ 5 | mV | 0.9039 | 1.486 | 0.9705 | 0.6169 | schematic |
+| ota1_noise | ≤ 5 | uV | 4.096 | 3.574 | 4.485 | 4.747 | schematic |
+| noise_budget | ≥ 89 | dB | 90.89 | 92.06 | 90.3 | 89.5 | schematic |
+| noise_operating_point | ≤ 5 | mV | 0.067 | 0.06859 | 0.06322 | 0.06947 | schematic |
 | ota1_offset_sigma | ≤ 1.2 | mV | 0.5636 |  |  |  | configured |
 | ota1_output_cm | ≥ -20 and ≤ 20 | mV | 15.94 |  |  |  | configured |
 | int1_a3 | ≥ 0.19 and ≤ 0.21 |  | 0.1997 | 0.1998 | 0.1997 | 0.1996 | schematic |
-| int1_leakage | ≤ 0.005 |  | 0.0001049 | 0.0001405 | 9.485e-05 | 0.0001213 | schematic |
-| int1_residual | ≤ 0.005 |  | 5.609e-06 | 8.619e-06 | 1.677e-05 | 1.246e-05 | schematic |
+| int1_leakage | ≤ 0.005 |  | 0.0001043 | 0.0001324 | 0.0001079 | 0.00012 | schematic |
+| int1_residual | ≤ 0.005 |  | 4.64e-06 | 9.61e-06 | 2.125e-05 | 9.132e-06 | schematic |
 | conversion_off_limit_cycle | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic |
-| int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.499 | 0.499 | 0.4991 | schematic |
-| int2_a4 | ≥ 0.19 and ≤ 0.21 |  | 0.1996 | 0.1996 | 0.1996 | 0.1994 | schematic |
-| int2_leakage | ≤ 0.005 |  | 0.0005047 | 0.0004648 | 0.0005409 | 0.0006424 | schematic |
-| int2_residual | ≤ 0.005 |  | 6.66e-06 | 3.393e-06 | 2.706e-06 | 5.389e-06 | schematic |
-| switch_well_forward | ≤ 0.3 | V | 0.1595 | 0.1147 | 0.1527 | 0.1584 | configured |
+| range_startup | ≤ 4 | us |  | 2.828 | 3.479 |  | schematic |
+| range_conversion_positive | ≤ 0.005 |  |  | 9.56e-05 | 0.0001778 |  | schematic |
+| range_conversion_negative | ≤ 0.005 |  |  | 0.0001593 | 0.0004314 |  | schematic |
+| int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.4989 | 0.4989 | 0.4991 | schematic |
+| int2_a4 | ≥ 0.19 and ≤ 0.21 |  | 0.1996 | 0.1996 | 0.1996 | 0.1995 | schematic |
+| int2_leakage | ≤ 0.005 |  | 0.0005272 | 0.0005174 | 0.0005549 | 0.0006147 | schematic |
+| int2_residual | ≤ 0.005 |  | 9.589e-07 | 4.92e-06 | 2.628e-06 | 9.138e-06 | schematic |
+| switch_well_forward | ≤ 0.3 | V | 0.1596 | 0.1152 | 0.1529 | 0.1607 | configured |
 | switch_device_stress_tt | ≤ 1.9 | V | 1.85 |  |  |  | configured |
-| switch_device_stress_ss | ≤ 1.7 | V |  | 1.654 | 1.64 |  | configured |
+| switch_device_stress_ss | ≤ 1.7 | V |  | 1.655 | 1.64 |  | configured |
 | switch_device_stress_ff | ≤ 2.08 | V |  |  |  | 2.052 | configured |
-| clock_gap | ≥ 0.3 | ns | 1.22 | 1.89 | 1.82 | 0.99 | schematic |
-| clock_skew | ≥ 0.2 | ns | 0.45 | 0.64 | 0.69 | 0.38 | schematic |
-| clock_feedback_gap | ≥ 0.3 | ns | 1.22 | 1.87 | 1.81 | 0.98 | schematic |
+| clock_gap | ≥ 0.3 | ns | 1.23 | 1.88 | 1.83 | 0.99 | schematic |
+| clock_skew | ≥ 0.2 | ns | 0.45 | 0.64 | 0.7 | 0.38 | schematic |
+| clock_feedback_gap | ≥ 0.3 | ns | 1.22 | 1.87 | 1.81 | 0.99 | schematic |
 <!-- end of results -->
 
 In that run `signoff run signoff/ovedsm.toml` ended SIGNOFF OPEN: every row that has a bench was
@@ -102,7 +107,7 @@ Magic's full rules, an LVS match, and the settling row on the whole extracted co
 <!-- core results: written by doc/results.py -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| int1_settling | ≤ 35 | ns |  | 28.92 | 25.72 |  | layout |
+| int1_settling | ≤ 35 | ns |  | 28.88 | 25.6 |  | layout |
 <!-- end of core results -->
 
 The rows from ota1_noise down are the project's own. They guard OTA1's noise estimate and the
@@ -117,14 +122,15 @@ signoff/ovedsm.toml modulator --corner tt --samples 0`, user time, with the swit
 extracted), of which about 70 s are the block runs that fit the model for the agreement. A
 mismatch sample skips those fits, and a range run takes about 410 s. The model bench takes about
 4 minutes a corner, the sampler bench under 1 minute and the decimator's flow about 4 minutes.
-Most of a modulator run goes to loading the extracted OTA1's 391 devices. One whole CI run (`bash
-.ci/run` in a clean clone with an empty HOME, the run that made the tables above) took CI_WALL
-of wall time and CI_CPU minutes of CPU (user and system) on 8 cores. That is over the 130
-CPU-minutes aimed at, and on 2 cores about CI_TWO minutes of wall time, within CI's 120. The
-cuts made here (the sampler's step, the window from 4.5 to 3.5 µs, no model fits in mismatch
-samples, the model's planted fault on the ota1 bench, OTA1's offset no longer fitted) saved
-about 35 CPU-minutes against the 187 of the run before them, and the range bench and the larger
-noise bench added about 20. The twelve modulator runs alone take about 90 of those minutes.
+One whole CI run (`bash
+.ci/run` in a clean clone with an empty HOME, the run that made the tables above) took 28.1
+minutes of wall time and 167 minutes of CPU (user and system, /usr/bin/time) on 8 cores. That is
+over the 130 CPU-minutes aimed at, and on 2 cores it would take at least 84 minutes of wall time,
+within CI's 120. The run before the cuts made here took 187 CPU-minutes. The cuts (the sampler's
+steps and record, the window from 4.5 to 3.5 µs, no model fits in mismatch samples, the model's
+planted fault moved to the ota1 bench, OTA1's offset no longer fitted) more than paid for the
+range bench's 15 CPU-minutes. The twelve modulator runs alone take about 100 of the 167 minutes,
+and most of each goes to loading the extracted OTA1's 391 devices.
 
 ## Blocks
 
