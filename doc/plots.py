@@ -63,7 +63,7 @@ def modulator_startup():
     bottom.set_ylabel("V, end of phi1")
     bottom.legend(fontsize=8, ncol=3)
     bottom.grid(alpha=0.3)
-    top.set_title("Modulator from the supply ramp, 0.4725 of full scale, tt\n(switch and OTA1 extracted, rest schematic)")
+    top.set_title("Modulator from the supply ramp, rst_n released at 2 µs, tt, 0.4725 of full scale\n(switch and OTA1 extracted, rest schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "modulator_tt.png")
 
