@@ -548,6 +548,6 @@ Runs outside CI that a finding asks for are recorded here with the command that 
      - ``/usr/bin/time bash .ci/run`` in a clean clone with an empty HOME, before and after the
        cuts
      - 187 CPU-minutes and 33.9 minutes of wall time before, 167 and 28.1 after, on 8 cores,
-       with the range bench added. The 130 CPU-minutes aimed at are not met. The twelve
+       with the range bench added, and 149 and 26.2 in a second run of the same design. The 130 CPU-minutes aimed at are not met. The twelve
        modulator runs take about 100 minutes, most of it loading the extracted OTA1's devices,
        which the core's redraw with fewer, wider fingers is to cut.

@@ -124,9 +124,10 @@ mismatch sample skips those fits, and a range run takes about 410 s. The model b
 4 minutes a corner, the sampler bench under 1 minute and the decimator's flow about 4 minutes.
 One whole CI run (`bash
 .ci/run` in a clean clone with an empty HOME, the run that made the tables above) took 28.1
-minutes of wall time and 167 minutes of CPU (user and system, /usr/bin/time) on 8 cores. That is
-over the 130 CPU-minutes aimed at, and on 2 cores it would take at least 84 minutes of wall time,
-within CI's 120. The run before the cuts made here took 187 CPU-minutes. The cuts (the sampler's
+minutes of wall time and 167 minutes of CPU (user and system, /usr/bin/time) on 8 cores. A
+second clean-clone run, after the command benches' entry points were merged, gave every figure
+the same and took 26.2 minutes and 149 CPU-minutes. Both are over the 130 CPU-minutes aimed at,
+and on 2 cores a run would take at least 75 to 84 minutes of wall time, within CI's 120. The run before the cuts made here took 187 CPU-minutes. The cuts (the sampler's
 steps and record, the window from 4.5 to 3.5 µs, no model fits in mismatch samples, the model's
 planted fault moved to the ota1 bench, OTA1's offset no longer fitted) more than paid for the
 range bench's 15 CPU-minutes. The twelve modulator runs alone take about 100 of the 167 minutes,
