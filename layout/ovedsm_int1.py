@@ -1,5 +1,7 @@
 """Layout of the first integrator of ovedsm and of its leaf cells, drawn with klayout.db."""
 
+import json
+import math
 import os
 
 import klayout.db as db
@@ -33,8 +35,45 @@ STACK = ["li", "met1", "met2", "met3", "met4"]
 CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
 
 
+# average DC limits of the kit's technology LEF at 90 C, in mA a micrometre of
+# width or mA a cut, lowered for 125 C by Black's law with an activation energy
+# near 0.9 eV and a current exponent of 2
+LEF_LIMITS_90C = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8,
+                  "mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48}
+DERATE_125C = 0.3
+SHEET_OHMS = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
+
+# every path sized for its current, with the window in which its width or cuts
+# are measured from the written GDS (doc/current_density.py)
+SIZED_PATHS = []
+
+
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def snap_up(value):
+    return math.ceil(value / GRID - 1e-9) * GRID
+
+
+def limit_125c(layer):
+    return LEF_LIMITS_90C[layer] * DERATE_125C
+
+
+def width_for(metal, current, least):
+    """Least width of metal that carries current (mA) at 125 C, and never under least."""
+    return max(least, snap_up(current / limit_125c(metal)))
+
+
+def cuts_for(cut, current):
+    return max(1, math.ceil(current / limit_125c(cut) - 1e-9))
+
+
+def record(cell, path, net, layer, window, current, length=None):
+    """Notes a sized path: a metal's cross-section window, or a window around a cut array."""
+    SIZED_PATHS.append({"cell": cell, "path": path, "net": net, "layer": layer, "current_ma": current,
+                        "window": [window.left, window.bottom, window.right, window.top],
+                        "length_um": length})
 
 
 class Box:
@@ -1128,6 +1167,7 @@ CELLS = {"ovedsm_bootswitch": bootswitch, "ovedsm_ota1": ota1, "ovedsm_int1": co
 
 def main():
     os.makedirs(OUTPUT, exist_ok=True)
+    SIZED_PATHS.clear()
     layout = db.Layout()
     layout.dbu = 0.001
     cells = {}
@@ -1137,6 +1177,9 @@ def main():
         options = db.SaveLayoutOptions()
         options.add_cell(cell.cell_index())
         layout.write(os.path.join(OUTPUT, f"{name}.gds"), options)
+    with open(os.path.join(OUTPUT, "sized_paths.json"), "w") as handle:
+        json.dump({"derate_125c": DERATE_125C, "limits_90c": LEF_LIMITS_90C, "sheet_ohms": SHEET_OHMS,
+                   "paths": SIZED_PATHS}, handle, indent=1)
 
 
 if __name__ == "__main__":

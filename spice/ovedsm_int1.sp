@@ -1,7 +1,7 @@
 * ovedsm_int1
 
 .subckt ovedsm_int1 vinp vinn v1p v1n vrefp vrefn vcm vcmi ibias phi1 phi1b phi1e phi1eb
-+ phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b vdd vss
++ phi2 phi2b phi2e phi2eb fb1 fb1b fb0 fb0b rst_n vdd vss
 
 * input sampling switches
 xs1p vinp cs1ap phi1 phi1b vdd vss ovedsm_bootswitch
@@ -41,7 +41,7 @@ Xci1n4 sump v1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Xci1n5 sump v1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * opamp
-xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota1
+xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b rst_n vdd vss ovedsm_ota1
 
 * output straps, 100 um of metal 3 drawn as kit resistors, about 5 ohm
 * the loops testbench breaks the differential and common-mode loops here

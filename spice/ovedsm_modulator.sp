@@ -8,7 +8,7 @@ xclock clk rst_n bit bitb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb fb1 fb
 
 * first integrator
 xint1 vinp vinn v1p v1n vrefp vrefn vcm vcmi ibias1 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ fb1 fb1b fb0 fb0b vdd vss ovedsm_int1
++ fb1 fb1b fb0 fb0b rst_n vdd vss ovedsm_int1
 .include ovedsm_int1_loads.sp
 
 * second integrator
