@@ -61,8 +61,9 @@ def limit_125c(layer):
 
 
 def width_for(metal, current, least):
-    """Least width of metal that carries current (mA) at 125 C, and never under least."""
-    return max(least, snap_up(current / limit_125c(metal)))
+    """Least width of metal that carries current (mA) at 125 C, and never under least, in steps of
+    two grid points so that a centred wire stays on the grid."""
+    return max(least, 2 * snap_up(current / limit_125c(metal) / 2))
 
 
 def cuts_for(cut, current):
@@ -159,8 +160,8 @@ class Drawing:
 def mos(drawing, x, y, width, gates, kind="n", length=0.15, pads=None):
     """MOS row with one gate for each entry of gates (a net name) and a contacted strip between.
 
-    Consecutive gates on one net share a poly bar. pads gives "top" or "bottom" for each gate.
-    Returns the li strips of the sources and drains and the li pads of the gates.
+    Consecutive gates on one net share a poly bar. pads gives "top", "bottom" or "both" for
+    each gate. Returns the li strips of the sources and drains and the li pads of the gates.
     """
     count = len(gates)
     pads = pads or ["top"] * count
@@ -183,30 +184,41 @@ def mos(drawing, x, y, width, gates, kind="n", length=0.15, pads=None):
         gate_boxes.append(drawing.box("poly", left, y - 0.13, left + length, y + width + 0.13))
 
     pads_out = [None] * count
+    below_out = [None] * count
     i = 0
     while i < count:
         j = i
         while j + 1 < count and gates[j + 1] == gates[i] and pads[j + 1] == pads[i]:
             j += 1
-        first, last = gate_boxes[i], gate_boxes[j]
-        if pads[i] in ("top", "high"):
-            low = y + width + PAD_GAP + (RAISED if pads[i] == "high" else 0.0)
-            high = low + PAD
-            for gate in gate_boxes[i:j + 1]:
-                drawing.box("poly", gate.left, y + width, gate.right, low)
-        else:
-            low, high = y - PAD_GAP - PAD, y - PAD_GAP
-            for gate in gate_boxes[i:j + 1]:
-                drawing.box("poly", gate.left, high, gate.right, y)
-        drawing.box("poly", first.cx - 0.135, low, last.cx + 0.135, high)
-        for gate in gate_boxes[i:j + 1]:
-            drawing.box("licon", gate.cx - CONTACT / 2, low + 0.08, gate.cx + CONTACT / 2, high - 0.08)
-        drawing.box("npc", first.cx - 0.185, low - 0.02, last.cx + 0.185, high + 0.02)
-        pad = drawing.box("li", first.cx - 0.165, low + 0.08, last.cx + 0.165, high - 0.08)
-        for k in range(i, j + 1):
-            pads_out[k] = pad
+        sides = ["top", "bottom"] if pads[i] == "both" else [pads[i]]
+        for side in sides:
+            pad = gate_pad(drawing, gate_boxes[i:j + 1], y, width, side)
+            for k in range(i, j + 1):
+                if side == "bottom" and pads[i] == "both":
+                    below_out[k] = pad
+                else:
+                    pads_out[k] = pad
         i = j + 1
-    return {"strips": strips, "gates": pads_out, "diff": diffusion}
+    return {"strips": strips, "gates": pads_out, "gates_below": below_out, "diff": diffusion}
+
+
+def gate_pad(drawing, gate_boxes, y, width, side):
+    """Poly bar and li pad joining the gates of gate_boxes beyond one end of the diffusion."""
+    first, last = gate_boxes[0], gate_boxes[-1]
+    if side in ("top", "high"):
+        low = y + width + PAD_GAP + (RAISED if side == "high" else 0.0)
+        high = low + PAD
+        for gate in gate_boxes:
+            drawing.box("poly", gate.left, y + width, gate.right, low)
+    else:
+        low, high = y - PAD_GAP - PAD, y - PAD_GAP
+        for gate in gate_boxes:
+            drawing.box("poly", gate.left, high, gate.right, y)
+    drawing.box("poly", first.cx - 0.135, low, last.cx + 0.135, high)
+    for gate in gate_boxes:
+        drawing.box("licon", gate.cx - CONTACT / 2, low + 0.08, gate.cx + CONTACT / 2, high - 0.08)
+    drawing.box("npc", first.cx - 0.185, low - 0.02, last.cx + 0.185, high + 0.02)
+    return drawing.box("li", first.cx - 0.165, low + 0.08, last.cx + 0.165, high - 0.08)
 
 
 def cut_column(drawing, cut, area, pitch=0.34, size=0.17):
@@ -289,9 +301,10 @@ def drop(drawing, strip, target, via=True):
     return strip.cx
 
 
-def rise(drawing, pad, x, target, via=True):
+def rise(drawing, pad, x, target, via=True, contact=True):
     """Contacts a gate pad at x up to met1 and runs the met1 to height target."""
-    drawing.via(x, pad.cy, "li", "met1")
+    if contact:
+        drawing.via(x, pad.cy, "li", "met1")
     drawing.wire("met1", [(x, pad.cy), (x, target)], WIRE)
     if via:
         drawing.via(x, target, "met1", "met2")
@@ -490,6 +503,8 @@ def bootswitch(layout):
 # rows of islands and their wiring
 
 TRACK = 0.6
+# least clear space between tracks, which also clears their via pads
+TRACK_SPACE = 0.34
 
 
 def options_of(group):
@@ -499,29 +514,56 @@ def options_of(group):
     return group, {}
 
 
-def islands(drawing, x, y, width, groups, kind="n", length=1.0, pads="top", gap=0.5):
+def sides_of(side, count):
+    return [side] * count if isinstance(side, str) else list(side)
+
+
+def strip_currents(nets, gate_nets, finger_ma):
+    """Current (mA) of each strip: the fingers beside it whose two strips differ carry finger_ma of their gate."""
+    currents = [0.0] * len(nets)
+    for i, gate in enumerate(gate_nets):
+        if nets[i] != nets[i + 1]:
+            for k in (i, i + 1):
+                currents[k] += finger_ma.get(gate, 0.0)
+    return currents
+
+
+def net_currents(groups, finger_ma):
+    totals = {}
+    for group in groups:
+        group, _ = options_of(group)
+        for net, current in zip(group[0::2], strip_currents(group[0::2], group[1::2], finger_ma)):
+            totals[net] = totals.get(net, 0.0) + current
+    return totals
+
+
+def islands(drawing, x, y, width, groups, kind="n", length=1.0, pads="top", gap=0.5, finger_ma=None):
     """Diffusion islands left to right from x; each group alternates strip and gate nets.
 
-    Returns the strips, the gate pads as (net, box, side) triples, and the right end.
+    Returns the strips as (net, box, mA), the gate pads as (net, box, side) triples, each island's
+    left, right and lvt, and the right end.
     """
-    strips, gates = [], []
+    strips, gates, extents = [], [], []
     for group in groups:
         group, options = options_of(group)
         x += options.get("gap", 0.0)
         nets, gate_nets = group[0::2], group[1::2]
-        side = options.get("pads", pads)
+        sides = sides_of(options.get("pads", pads), len(gate_nets))
         row = mos(drawing, x, y, options.get("width", width), gate_nets, kind=kind,
-                  length=options.get("length", length), pads=[side] * len(gate_nets))
+                  length=options.get("length", length), pads=sides)
         if options.get("lvt"):
             drawing.box("lvtn", row["diff"].left - 0.3, y - 0.6, row["diff"].right + 0.3, row["diff"].top + 0.6)
-        strips += list(zip(nets, row["strips"]))
+        currents = strip_currents(nets, gate_nets, finger_ma or {})
+        strips += list(zip(nets, row["strips"], currents))
         seen = set()
-        for net, pad in zip(gate_nets, row["gates"]):
-            if id(pad) not in seen:
-                seen.add(id(pad))
-                gates.append((net, pad, side))
+        for net, side, pad, below in zip(gate_nets, sides, row["gates"], row["gates_below"]):
+            for placed, where in ((pad, "bottom" if side == "bottom" else "top"), (below, "bottom")):
+                if placed is not None and id(placed) not in seen:
+                    seen.add(id(placed))
+                    gates.append((net, placed, where))
+        extents.append((row["diff"].left, row["diff"].right, options.get("lvt", False)))
         x = row["diff"].right + gap
-    return strips, gates, x - gap
+    return strips, gates, extents, x - gap
 
 
 def extent(groups, length=1.0, gap=0.5):
@@ -533,47 +575,90 @@ def extent(groups, length=1.0, gap=0.5):
     return total + gap * (len(groups) - 1)
 
 
+def via_block(drawing, x, y, lower, upper, count, across, height):
+    """At least count cuts on every level from metal lower up to upper, centred at x, y, inside a
+    block whose metal pads fit across by height; returns the block of cuts."""
+    size, pitch = 0.2, 0.4
+    columns = max(1, int((across - 0.2 - size) / pitch + 1e-6) + 1)
+    rows = math.ceil(count / columns)
+    columns = math.ceil(count / rows)
+    block = Box(snap(x - ((columns - 1) * pitch + size) / 2), snap(y - ((rows - 1) * pitch + size) / 2), 0, 0)
+    block = Box(block.left, block.bottom, block.left + (columns - 1) * pitch + size, block.bottom + (rows - 1) * pitch + size)
+    if block.top - block.bottom + 0.2 > max(height, 0.4) + 1e-6:
+        raise ValueError(f"{count} cuts at ({x:.2f}, {y:.2f}) do not fit {across} by {height} um")
+    for metal in STACK[STACK.index(lower):STACK.index(upper)]:
+        drawing.cuts(CUT_ABOVE[metal], block)
+    for metal in STACK[STACK.index(lower):STACK.index(upper) + 1]:
+        drawing.rect(metal, block.grown(0.1))
+    return block
+
+
 class Wiring:
-    """Horizontal met2 tracks for each net, joined by met3 spines at the sides."""
+    """Horizontal met2 tracks for each net, joined by met3 spines at the sides.
+
+    Each track and its joint to the spine are sized for the current of the strips on it.
+    """
 
     def __init__(self, drawing):
         self.drawing = drawing
         self.contacts = {}
+        self.currents = {}
+        self.widths = {}
 
-    def add(self, net, y, x):
-        self.contacts.setdefault((net, round(y, 3)), []).append(x)
+    def add(self, net, y, x, current=0.0):
+        key = (net, round(y, 3))
+        self.contacts.setdefault(key, []).append(x)
+        self.currents[key] = self.currents.get(key, 0.0) + current
 
     def strips(self, items, tracks):
-        for net, strip in items:
+        for net, strip, current in items:
+            if cuts_for("via", current) > 1:
+                raise ValueError(f"strip of {net} carries {current:.3f} mA, more than one via")
             drop(self.drawing, strip, tracks[net])
-            self.add(net, tracks[net], strip.cx)
+            self.add(net, tracks[net], strip.cx, current)
 
-    def gates(self, items, tracks):
-        for net, pad in items:
-            x = pad.left + 0.165
-            rise(self.drawing, pad, x, tracks[net])
-            self.add(net, tracks[net], x)
+    def gates(self, items, tracks, spans=None, strapped=()):
+        """Contacts each gate pad up or down to its track; spans gives more points of a pad, and
+        a strapped pad is already contacted along its length."""
+        for net, pad, side in items:
+            for x in (spans or {}).get(id(pad), [pad.left + 0.165]):
+                rise(self.drawing, pad, x, tracks[net], contact=id(pad) not in strapped)
+                self.add(net, tracks[net], x)
 
-    def finish(self, spines):
+    def finish(self, spines, spine_widths):
         ends = {}
+        cell = self.drawing.cell.name
         for (net, y), xs in self.contacts.items():
             xs = list(xs)
+            width = self.widths.get((net, y), WIRE)
+            current = self.currents.get((net, y), 0.0)
             if net in spines:
-                xs.append(spines[net])
-                self.drawing.via(spines[net], y, "met2", "met3")
+                x = spines[net]
+                count = cuts_for("via2", current)
+                block = via_block(self.drawing, x, y, "met2", "met3", count, spine_widths[net], width + 0.1)
                 ends.setdefault(net, []).append(y)
-            track(self.drawing, y, min(xs), max(xs))
+                if current >= 0.1:
+                    record(cell, f"{net} track to spine at y = {y:.1f}", net, "via2", block.grown(0.05), current)
+                    sign = 1 if sum(xs) / len(xs) > x else -1
+                    at = x + sign * (spine_widths[net] / 2 + 0.6)
+                    record(cell, f"{net} track at y = {y:.1f}", net, "met2",
+                           Box(at - 0.05, y - width / 2 - 0.1, at + 0.05, y + width / 2 + 0.1), current)
+                xs.append(x)
+            self.drawing.wire("met2", [(min(xs), y), (max(xs), y)], width)
         for net, ys in ends.items():
-            self.drawing.wire("met3", [(spines[net], min(ys) - 0.2), (spines[net], max(ys) + 0.2)], 0.4)
+            self.drawing.wire("met3", [(spines[net], min(ys) - 0.2), (spines[net], max(ys) + 0.2)], spine_widths[net])
         return ends
 
 
-def tracks_above(top, nets, start=1.0):
-    return {net: top + start + TRACK * i for i, net in enumerate(nets)}
-
-
-def tracks_below(bottom, nets, start=1.0):
-    return {net: bottom - start - TRACK * i for i, net in enumerate(nets)}
+def track_positions(start, nets, widths, sign):
+    """Centres of tracks from start outwards (sign +1 up, -1 down), each clear of the last by TRACK_SPACE."""
+    positions, edge = {}, start - sign * WIRE / 2
+    for net in nets:
+        width = widths.get(net, WIRE)
+        centre = snap(edge + sign * (width / 2 + (TRACK_SPACE if positions else 0.0)))
+        positions[net] = centre
+        edge = centre + sign * width / 2
+    return positions
 
 
 def interleaved(pattern, first, second):
@@ -581,13 +666,17 @@ def interleaved(pattern, first, second):
     return [first if letter == "A" else second for letter in pattern]
 
 
-def shared_source(source, gate, drains, dummy=None):
-    """Two-finger units on one diffusion, drains between sources, a dummy finger at each end."""
-    dummy = dummy or source
-    group = [dummy, dummy, source]
+def shared_source(source, gate, drains):
+    """Two-finger units on one diffusion, drains between sources."""
+    group = [source]
     for drain in drains:
         group += [gate, drain, gate, source]
-    return group + [dummy, dummy]
+    return group
+
+
+def unit_islands(gate, pairs):
+    """One two-finger island a unit, its sources at both ends."""
+    return [[source, gate, drain, gate, source] for source, drain in pairs]
 
 
 def own_islands(gate, pairs):
@@ -609,26 +698,53 @@ class Rows:
         self.drawing, self.wiring, self.y = drawing, wiring, y
 
     def row(self, groups, width, kind="n", length=1.0, pads="top", above=(), below=(), lvt=False,
-            well="vss", gap=0.5, joined=None):
+            well="vss", gap=0.5, joined=None, finger_ma=None, strap=False, taps_between=False):
+        """One row; strap contacts every gate bar at its ends and middle, and straps the
+        bars below the diffusion in met1 (no strip may go down in such a row). taps_between
+        puts a tap column in every gap between islands, for fingers too tall for the taps
+        along the row's sides to reach."""
+        if taps_between:
+            gap = max(gap, 1.5)
         drawing = self.drawing
-        sides = {pads} | {options_of(group)[1].get("pads", pads) for group in groups}
+        sides = set()
+        for group in [pads] + [options_of(group)[1].get("pads", pads) for group in groups]:
+            for side in sides_of(group, 1) if isinstance(group, str) else group:
+                sides |= {"top", "bottom"} if side == "both" else {"bottom" if side == "bottom" else "top"}
         start = {"top": 1.6 if "top" in sides else 1.2, "bottom": 1.6 if "bottom" in sides else 1.2}
-        top = self.y - (start["top"] + TRACK * (len(above) - 1) + 0.6 if above else 1.4)
+        currents = net_currents(groups, finger_ma or {})
+        widths = {net: width_for("met2", current, WIRE) for net, current in currents.items()}
+
+        # track bands, nearest the row first
         if joined:
             top = min(joined.values()) - start["top"]
+        elif above:
+            probe = track_positions(0.0, above, widths, 1)
+            top = self.y - 0.6 - max(probe[net] + widths.get(net, WIRE) / 2 for net in above) - start["top"]
+        else:
+            top = self.y - 1.4
         bottom = top - width
         x = -extent(groups, length, gap) / 2
-        strips, gates, right = islands(drawing, x, bottom, width, groups, kind, length, pads, gap)
-        drawing.box("nsdm" if kind == "n" else "psdm", x - IMPLANT, bottom - IMPLANT, right + IMPLANT, top + IMPLANT)
-        up = joined or (tracks_above(top, above, start["top"]) if above else {})
-        down = tracks_below(bottom, below, start["bottom"]) if below else {}
+        strips, gates, extents, right = islands(drawing, x, bottom, width, groups, kind, length, pads, gap, finger_ma)
+        blocks = [(x, right)] if not taps_between else [(left, end) for left, end, _ in extents]
+        for left, end in blocks:
+            drawing.box("nsdm" if kind == "n" else "psdm", left - IMPLANT, bottom - IMPLANT, end + IMPLANT, top + IMPLANT)
+        up = joined or (track_positions(top + start["top"], above, widths, 1) if above else {})
+        down = track_positions(bottom - start["bottom"], below, widths, -1) if below else {}
+        for tracks in (up, down):
+            for net, y in tracks.items():
+                self.wiring.widths[(net, round(y, 3))] = widths.get(net, WIRE)
 
         # taps: a strip at each end, joined to strips along both sides
         tap_kind = "p" if kind == "n" else "n"
         high = top + (0.8 if "top" in sides else 0.4)
         low = bottom - (0.8 if "bottom" in sides else 0.4)
-        for side_x in (x - 0.75, right + 0.75):
-            strips.append((well, tap(drawing, Box(side_x - 0.205, low, side_x + 0.205, high + 0.41), tap_kind)))
+        # inner columns stop at the strips along the sides, clear of their contacts
+        columns = [(x - 0.75, high + 0.41), (right + 0.75, high + 0.41)]
+        if taps_between:
+            columns += [(snap((extents[i][1] + extents[i + 1][0]) / 2), high) for i in range(len(extents) - 1)]
+        devices = len(strips)
+        for side_x, column_top in columns:
+            strips.append((well, tap(drawing, Box(side_x - 0.205, low, side_x + 0.205, column_top), tap_kind), 0.0))
             drawing.box("li", side_x - 0.085, low - 0.29, side_x + 0.085, high + 0.29)
         for y in (low - 0.41, high):
             strip = drawing.box("tap", x - 0.955, y, right + 0.955, y + 0.41)
@@ -636,29 +752,72 @@ class Rows:
             cut_row(drawing, "licon", Box(x - 0.4, y + 0.12, right + 0.4, y + 0.29))
             drawing.box("li", x - 0.835, y + 0.12, right + 0.835, y + 0.29)
 
-        self.wiring.strips([(n, b) for n, b in strips if n in up], up)
-        self.wiring.strips([(n, b) for n, b in strips if n not in up], down)
-        self.wiring.gates([(n, b) for n, b, side in gates if side == "top"], up)
-        self.wiring.gates([(n, b) for n, b, side in gates if side == "bottom"], down)
+        self.wiring.strips([item for item in strips if item[0] in up], up)
+        self.wiring.strips([item for item in strips if item[0] not in up], down)
+        spans, strapped = {}, set()
+        if strap:
+            if any(net not in up for net, _, _ in strips[:devices]):
+                raise ValueError("a strapped row takes every strip up")
+            pitch = STRIP + length
+            for net, pad, side in gates:
+                first, last = pad.left + 0.165, pad.right - 0.165
+                count = round((last - first) / pitch) + 1
+                spans[id(pad)] = sorted({first, snap(first + pitch * ((count - 1) // 2)), last})
+                if side == "bottom":
+                    strapped.add(id(pad))
+                    drawing.box("met1", pad.left, pad.cy - 0.145, pad.right, pad.cy + 0.145)
+                    cut_row(drawing, "mcon", Box(pad.left + 0.03, pad.cy - 0.085, pad.right - 0.03, pad.cy + 0.085), pitch=0.36)
+        self.wiring.gates([(n, b, side) for n, b, side in gates if side == "top"], up, spans, strapped)
+        self.wiring.gates([(n, b, side) for n, b, side in gates if side == "bottom"], down, spans, strapped)
         if kind == "p":
             drawing.box("nwell", x - 1.4, low - 0.8, right + 1.4, high + 0.8)
         if lvt:
-            drawing.box("lvtn", x - 0.3, bottom - 0.6, right + 0.3, top + 0.6)
-        self.y = (bottom - start["bottom"] - TRACK * (len(below) - 1)) if below else low - 0.41
+            for left, end in blocks:
+                drawing.box("lvtn", left - 0.3, bottom - 0.6, end + 0.3, top + 0.6)
+        if below:
+            self.y = min(y - widths.get(net, WIRE) / 2 for net, y in down.items()) - 0.3
+        else:
+            self.y = low - 0.41
         self.y -= 0.8
         return {"top": top, "bottom": bottom, "left": x, "right": right, "above": up, "below": down,
                 "strips": strips, "gates": gates}
 
 
-SPINE_START = 65.0
-SPINE_PITCH = 0.9
+SPINE_START = 55.0
+SPINE_SPACE = 0.5
 # innermost first: the output spines take the capacitor plates' met3 from the inside
-SPINE_ORDER = {-1: ["outp", "foldp", "srcp", "tail", "pt", "ibias", "su", "vdd"],
-               1: ["outn", "foldn", "srcn", "nc", "pc", "pb", "nb", "ctrlg", "vss"]}
-SPINES = {net: sign * (SPINE_START + SPINE_PITCH * i) for sign, nets in SPINE_ORDER.items() for i, net in enumerate(nets)}
-EDGE = -(SPINE_START + SPINE_PITCH * len(SPINE_ORDER[-1]))
+# the spines next to srcp and srcn, and the nets whose tracks cross them, are
+# shared out between the sides so that both sources see the same coupling
+SPINE_ORDER = {-1: ["outp", "foldp", "srcp", "ibias", "pc", "tail", "pt", "su", "rst_n", "reset", "vdd"],
+               1: ["outn", "foldn", "srcn", "nc", "pb", "ctrlg", "vss"]}
+# largest current along each spine (mA); the supply spines are widened for their IR drop
+SPINE_MA = {"outp": 0.25, "outn": 0.25, "foldp": 0.5, "foldn": 0.5, "srcp": 0.25, "srcn": 0.25, "tail": 0.6}
+SPINE_WIDTHS = {"vdd": 2.0, "vss": 2.0, "tail": 1.6, "foldp": 1.0, "foldn": 1.0, "srcp": 1.0, "srcn": 1.0,
+                "outp": 1.0, "outn": 1.0}
+
+
+def spine_layout():
+    widths = {net: max(SPINE_WIDTHS.get(net, 0.4), width_for("met3", SPINE_MA.get(net, 0.0), 0.4))
+              for nets in SPINE_ORDER.values() for net in nets}
+    places = {}
+    for sign, nets in SPINE_ORDER.items():
+        edge = SPINE_START
+        for net in nets:
+            places[net] = sign * snap(edge + widths[net] / 2)
+            edge = abs(places[net]) + widths[net] / 2 + SPINE_SPACE
+    return places, widths
+
+
+SPINES, SPINE_WIDTH = spine_layout()
+EDGE = -(abs(SPINES["vdd"]) + SPINE_WIDTH["vdd"] / 2 + 1.0)
 CMFB_UNIT = 6.92
 LOAD_UNIT = 15.49
+
+# operating currents at rest (mA), for the widths of tracks and joints
+TAIL_MA = 0.56
+TOP_MA = 0.2
+BOTTOM_MA = 0.48
+BOOST_MA = 0.04
 
 
 def ota1(layout):
@@ -667,69 +826,92 @@ def ota1(layout):
     wiring = Wiring(drawing)
     rows = Rows(drawing, wiring, 0.0)
 
-    # input pair, a common-centroid quad: each row's halves share the middle
-    # tail strip, and its ends are dummies on the tail
-    def pair(left_drain, left_gate, right_drain, right_gate, fingers=14):
-        group = ["tail"] * 3
-        for i in range(fingers):
-            group += [left_gate, left_drain if i % 2 == 0 else "tail"]
-        for i in range(fingers):
-            group += [right_gate, right_drain if i % 2 == 0 else "tail"]
-        return [group + ["tail"] * 2]
+    # input pair, a common-centroid quad of six-finger islands with the tail at
+    # both ends of each, so every half sees the same edges. Every finger is
+    # contacted at both ends, and the bars below are strapped in met1.
+    def pair(left_drain, left_gate, right_drain, right_gate, fingers=6):
+        halves = []
+        for drain, gate in ((left_drain, left_gate), (right_drain, right_gate)):
+            group = ["tail"]
+            for i in range(fingers):
+                group += [gate, drain if i % 2 == 0 else "tail"]
+            halves.append({"nets": group, "pads": "both"})
+        return halves
 
-    pair_tracks = ["foldp", "foldn", "tail", "inn", "inp"]
-    upper = rows.row(pair("foldp", "inn", "foldn", "inp"), 20, "p", 1.2, above=pair_tracks, lvt=True, well="tail")
-    rows.y -= 1.0
-    lower = rows.row(pair("foldn", "inp", "foldp", "inn"), 20, "p", 1.2, above=pair_tracks, lvt=True, well="tail")
-    drawing.box("nwell", lower["left"] - 1.4, lower["bottom"], lower["right"] + 1.4, upper["top"])
+    pair_ma = {"inp": TAIL_MA / 2 / 12, "inn": TAIL_MA / 2 / 12}
+    placed_pair = []
+    for index, (order, gates) in enumerate(((["foldp", "foldn"], ["inn", "inp"]), (["foldn", "foldp"], ["inp", "inn"]))):
+        rows.y -= 1.0 if index else 0.0
+        sides = ("foldp", "inn", "foldn", "inp") if index == 0 else ("foldn", "inp", "foldp", "inn")
+        placed_pair.append(rows.row(pair(*sides), 46.67, "p", 1.2, above=order + ["tail"] + gates, below=gates[::-1],
+                                    lvt=True, well="tail", finger_ma=pair_ma, strap=True, taps_between=True))
+    upper, lower = placed_pair
+    drawing.box("nwell", lower["left"] - 1.4, min(lower["below"].values()), lower["right"] + 1.4, upper["top"])
 
     # the summing nodes come down on met4 to both rows' gate tracks
     for net, x in (("inn", -4.0), ("inp", 4.0)):
-        for placed in (upper, lower):
-            drawing.via(x, placed["above"][net], "met2", "met4")
-            wiring.add(net, placed["above"][net], x)
-        drawing.wire("met4", [(x, lower["above"][net]), (x, upper["above"]["inp"] + 1.0)], 1.0)
-        drawing.label("met4", net, x, upper["above"]["inp"] + 0.5)
+        ys = [placed[side][net] for placed in (upper, lower) for side in ("above", "below")]
+        for y in ys:
+            drawing.via(x, y, "met2", "met4")
+            wiring.add(net, y, x)
+        drawing.wire("met4", [(x, min(ys)), (x, max(upper["above"].values()) + 1.0)], 1.0)
+        drawing.label("met4", net, x, max(upper["above"].values()) + 0.5)
 
     # tail, its cmfb part in the middle and its mirror diode at the right end;
     # beside it the pmos cascode bias diode, its decoupling and the start-up pull-up
-    gates = ["pt"] * 14 + ["ctrlg"] * 28 + ["pt"] * 14
-    group = ["vdd"] * 3
+    gates = ["pt"] * 4 + ["ctrlg"] * 8 + ["pt"] * 4
+    group = ["vdd"]
     for i, gate in enumerate(gates):
         group += [gate, "tail" if i % 2 == 0 else "vdd"]
-    group += ["vdd", "vdd"]
-    diode = {"nets": ["vdd", "pt", "pt", "pt", "pt"], "width": 9.58}
-    aside = [diode, {"nets": ["vdd", "pc", "vdd"], "length": 10, "lvt": True, "gap": 0.5},
+    aside = [{"nets": ["vdd", "pt", "pt"], "width": 9.58},
+             {"nets": ["vdd", "pc", "vdd"], "width": 10, "length": 10, "lvt": True, "gap": 0.5},
              {"nets": ["vdd", "pc", "pc"], "width": 3.8, "length": 2, "lvt": True},
              {"nets": ["su", "vss", "vdd"], "width": 0.42, "length": 20, "gap": 1.5}]
     rows.y -= 2.0
-    rows.row([group] + aside, 10, "p", pads="bottom", above=["tail"], below=["pt", "ctrlg", "vdd", "pc", "su", "vss"],
-             well="vdd")
+    rows.row([group] + aside, 35, "p", pads="bottom", above=["tail"], below=["pt", "ctrlg", "vdd", "pc", "su", "vss"],
+             well="vdd", finger_ma={"pt": TAIL_MA / 16, "ctrlg": TAIL_MA / 16, "pc": 0.01}, taps_between=True)
 
-    # top sources, the bias diode, the nmos cascode bias source and the bottom gate driver
-    first = shared_source("vdd", "pb", interleaved("ABBAABBAAB", "srcp", "srcn"))
-    second = shared_source("vdd", "pb", interleaved("BAABBAABBA", "srcp", "srcn"))
-    bias = ["pb", "pb", "vdd", "pb", "nc"]
-    boost = ["vdd"] + [item for i in range(5) for item in ("pb", "nb" if i % 2 == 0 else "vdd")]
-    for groups in ([first], [second, bias, boost]):
+    # top sources in two rows, the order of their tracks swapped between rows
+    top_rows = []
+    for pattern, order in (("ABBA", ["srcp", "srcn"]), ("BAAB", ["srcn", "srcp"])):
         rows.y -= 1.0
-        rows.row(groups, 18.75, "p", 3.0, above=["srcp", "srcn", "pb", "vdd", "nc", "nb"], lvt=True, well="vdd")
+        halves = [shared_source("vdd", "pb", interleaved(part, "srcp", "srcn")) for part in (pattern[:2], pattern[2:])]
+        top_rows.append(rows.row(halves, 46.875, "p", 3.0, above=order + ["pb", "vdd"], lvt=True, well="vdd",
+                                 finger_ma={"pb": TOP_MA / 8}, taps_between=True))
+
+    # bias row: the top sources' mirror diode, the nmos cascode bias source, the
+    # start-up boost with its switch, and the reset inverter's pmos; the short
+    # gates are contacted below, clear of their strips
+    boost = ["boosts"] + [item for i in range(4) for item in ("pb", "ibias" if i % 2 == 0 else "boosts")]
+    bias = [{"nets": ["pb", "pb", "vdd", "pb", "nc"], "lvt": True},
+            {"nets": boost, "lvt": True, "gap": 1.0},
+            {"nets": ["vdd", "rst_n", "boosts"], "width": 2, "length": 0.15, "pads": "bottom", "gap": 1.0},
+            {"nets": ["vdd", "rst_n", "reset"], "width": 0.84, "length": 0.15, "pads": "bottom"}]
+    rows.y -= 1.0
+    rows.row(bias, 18.75, "p", 3.0, above=["pb", "vdd", "nc", "boosts", "ibias", "reset"], below=["rst_n"],
+             well="vdd", finger_ma={"pb": 0.01, "rst_n": 0.0}, taps_between=True)
 
     # pmos cascodes, one island a unit since the two sides' sources differ
     rows.y -= 1.0
-    rows.row(own_islands("pc", interleaved("ABBA" * 7, ("srcp", "outp"), ("srcn", "outn"))), 20, "p",
-             above=["srcp", "srcn", "pc", "vdd"], below=["outp", "outn"], lvt=True, well="vdd")
+    casp = unit_islands("pc", interleaved("ABBAABBA", ("srcp", "outp"), ("srcn", "outn")))
+    rows.row(casp, 70, "p", above=["srcp", "srcn", "pc", "vdd"], below=["outp", "outn"], lvt=True, well="vdd",
+             finger_ma={"pc": TOP_MA / 8}, taps_between=True)
 
-    # nmos cascodes, and beside them the nmos cascode bias diode and its
-    # decoupling and the start-up aid; the follower's gate is contacted below,
-    # clear of its short channel's strips
+    # nmos cascodes in two rows, the order of their tracks swapped between
+    # rows; beside the second the nmos cascode bias diode, its decoupling and
+    # the start-up aid, whose follower's gate is contacted below, clear of its
+    # short channel's strips
     aside = [{"nets": ["vss", "nc", "vss"], "width": 10, "length": 10, "gap": 0.5},
              {"nets": ["vss", "nc", "nc"], "width": 1, "length": 2},
-             {"nets": ["su", "nb", "vss"], "width": 0.42, "length": 4, "pads": "top"},
-             {"nets": ["nb", "su", "vdd"], "width": 4, "length": 0.5}]
-    rows.y -= 1.0
-    rows.row(own_islands("nc", interleaved(("ABBA" * 7)[:26], ("foldp", "outp"), ("foldn", "outn"))) + aside, 14,
-             length=0.7, pads="bottom", above=["outp", "outn", "nb", "vdd"], below=["foldp", "foldn", "nc", "vss", "su"])
+             {"nets": ["su", "ibias", "vss"], "width": 0.42, "length": 4, "pads": "top"},
+             {"nets": ["ibias", "su", "vdd"], "width": 4, "length": 0.5}]
+    for pattern, outs, folds, extra, more_above, more_below in (
+            ("ABBA", ["outp", "outn"], ["foldp", "foldn"], [], [], []),
+            ("BAAB", ["outn", "outp"], ["foldn", "foldp"], aside, ["ibias", "vdd"], ["su"])):
+        rows.y -= 1.0
+        rows.row(unit_islands("nc", interleaved(pattern, ("foldp", "outp"), ("foldn", "outn"))) + extra, 45.5,
+                 length=0.7, pads="bottom", above=outs + more_above, below=folds + ["nc", "vss"] + more_below,
+                 finger_ma={"nc": TOP_MA / 8}, taps_between=True)
 
     # cmfb switches: nmos over pmos, the same islands in both rows, so the strips
     # of one x meet on one track between them
@@ -815,27 +997,52 @@ def ota1(layout):
     drawing.via(line_x, top - 20.8, "met1", "met2")
     wiring.add("ctrlg", top - 20.8, line_x)
 
-    # bottom sources, interdigitated in each row, with the rows that hold three
-    # units of one side ordered to bring both sides' centroids together
+    # bottom sources, two units of each side in every row, the order of the
+    # folding nodes' tracks swapped from row to row
     rows.y = low - 1.0
-    for pattern in ("ABABA", "BABAB", "BABAB", "ABABA", "ABABA", "BABAB"):
-        group = ["vss"]
-        for letter in pattern:
-            group += ["nb", "foldp" if letter == "A" else "foldn", "nb", "vss"]
-        # the side with three units takes the track clear of nb, so both folding
-        # nodes see the same share of it
+    bottom_rows = []
+    for pattern in ("ABBA", "BAAB", "ABBA"):
+        units = unit_islands("ibias", interleaved(pattern, ("vss", "foldp"), ("vss", "foldn")))
         folds = ["foldp", "foldn"] if pattern[0] == "A" else ["foldn", "foldp"]
-        rows.row([group], 23.04, length=12.0, above=folds + ["nb", "vss"])
+        bottom_rows.append(rows.row(units, 57.6, length=12.0, above=folds + ["ibias", "vss"],
+                                    finger_ma={"ibias": BOTTOM_MA / 12}, taps_between=True))
 
-    # bottom gate driver's diode, the bias diode and its branch sinks
-    diode = ["vss"] + [item for i in range(5) for item in ("nb", "nb" if i % 2 == 0 else "vss")]
-    rows.row([diode, ["pb", "ibias", "vss", "ibias", "ibias"], ["pt", "ibias", "vss", "ibias", "pc"]], 14.4,
-             length=12.0, above=["nb", "vss", "ibias", "pb", "pt", "pc"])
+    # bias diode and its branch sinks, the boost's diode units with their
+    # switch, and the reset inverter's nmos, whose short gates are contacted below
+    diode = ["diodes", "ibias", "ibias", "ibias", "diodes"]
+    groups = [diode, diode, ["pb", "ibias", "vss", "ibias", "ibias"], ["pt", "ibias", "vss", "ibias", "pc"],
+              {"nets": ["diodes", "reset", "vss"], "width": 2, "length": 0.15, "pads": "bottom", "gap": 1.0},
+              {"nets": ["vss", "rst_n", "reset"], "width": 0.42, "length": 0.15, "pads": "bottom"}]
+    diodes = rows.row(groups, 14.4, length=12.0, above=["ibias", "vss", "diodes", "pb", "pt", "pc", "reset"],
+                      below=["reset", "rst_n"], finger_ma={"ibias": 0.01}, taps_between=True)
+    rst_y = diodes["below"]["rst_n"]
+    wiring.add("rst_n", rst_y, EDGE)
+    drawing.label("met2", "rst_n", EDGE + 0.2, rst_y)
 
-    ends = wiring.finish(SPINES)
-    for net in ("outp", "outn", "ibias", "vdd", "vss"):
+    ends = wiring.finish(SPINES, SPINE_WIDTH)
+    for net in ("outp", "outn", "ibias", "vdd"):
         drawing.label("met3", net, SPINES[net], max(ends[net]))
+    drawing.label("met3", "vss", SPINES["vss"], min(ends["vss"]))
+
+    # spines that carry the supply, the tail and the folding nodes; the supply
+    # ports sit at the ends nearest the tail and the bottom sources
+    cell = drawing.cell.name
+    for net, current in (("vdd", 1.1), ("vss", 1.1), ("tail", TAIL_MA), ("foldp", BOTTOM_MA), ("foldn", BOTTOM_MA)):
+        record(cell, f"{net} spine", net, "met3", spine_window(net, ends[net]), current)
+    for net, current, far in (("vdd", 2 * TOP_MA + BOOST_MA + 0.02, top_rows[-1]["above"]["vdd"]),
+                              ("vss", 2 * BOTTOM_MA, bottom_rows[0]["above"]["vss"])):
+        port = max(ends[net]) if net == "vdd" else min(ends[net])
+        record(cell, f"{net} spine, port to the {'top' if net == 'vdd' else 'bottom'} sources", net, "met3",
+               spine_window(net, ends[net]), current, length=abs(port - far))
     return drawing.cell
+
+
+def spine_window(net, ys):
+    """A thin window across a spine, in its longest stretch between joints."""
+    x, width = SPINES[net], SPINE_WIDTH[net]
+    ys = sorted(ys)
+    at = max((b - a, (a + b) / 2) for a, b in zip(ys, ys[1:]))[1]
+    return Box(x - width / 2 - 0.1, at - 0.05, x + width / 2 + 0.1, at + 0.05)
 
 
 # capacitor array of the first integrator
@@ -1148,7 +1355,7 @@ def core(layout, cells):
     metal, x, y = ota_ports["vss"]
     drawing.wire("met2", [(x, y), (mirrored("n", axis, -reach["vss"]), y)], WIRE)
     drawing.via(mirrored("n", axis, -reach["vss"]), y, "met2", "met3")
-    for net in ("phi2", "phi2b", "vcm", "ibias"):
+    for net in ("phi2", "phi2b", "vcm", "ibias", "rst_n"):
         metal, x, y = ota_ports[net]
         drawing.box(metal, x - 0.2, y - 0.13, x + 0.2, y + 0.13)
         drawing.label(metal, net, x, y)
