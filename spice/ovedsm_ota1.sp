@@ -70,8 +70,8 @@ Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=8 ad=40.6 as=50.7
 * lvt because a regular device needs 1.25 V of vsg at ss_cold, more than
 * vdd leaves above vcmi
 * 560/1.2 lvt, 672 um^2: flicker near 0.9 uV in band each, gm/id about 10
-* at 125 C. 12 fingers of 46.67 contacted at both ends leave about 13 ohm
-* of gate resistance a side.
+* at 125 C. 12 fingers of 46.67 contacted at both ends leave about 20 ohm
+* of gate resistance a side, with the contacts.
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=560.04 l=1.2 nf=12 ad=81.21 as=94.74 pd=563.52 ps=657.44
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560.04 l=1.2 nf=12 ad=81.21 as=94.74 pd=563.52 ps=657.44
 
