@@ -43,6 +43,10 @@ LEF_LIMITS_90C = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8,
 DERATE_125C = 0.3
 SHEET_OHMS = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
 
+# poly sheet and poly contact resistance of the kit's extraction rules
+POLY_OHMS = 48.2
+POLY_CONTACT_OHMS = 152.0
+
 # every path sized for its current, with the window in which its width or cuts
 # are measured from the written GDS (doc/current_density.py)
 SIZED_PATHS = []
@@ -68,6 +72,12 @@ def width_for(metal, current, least):
 
 def cuts_for(cut, current):
     return max(1, math.ceil(current / limit_125c(cut) - 1e-9))
+
+
+def gate_ohms(width, length, fingers):
+    """Series gate resistance of fingers in parallel, each a distributed poly line contacted at
+    both ends (a twelfth of its resistance) behind its two end contacts in parallel."""
+    return (POLY_OHMS * width / length / 12 + POLY_CONTACT_OHMS / 2) / fingers
 
 
 def record(cell, path, net, layer, window, current, length=None):
@@ -813,6 +823,11 @@ EDGE = -(abs(SPINES["vdd"]) + SPINE_WIDTH["vdd"] / 2 + 1.0)
 CMFB_UNIT = 6.92
 LOAD_UNIT = 15.49
 
+# input pair fingers, each side twelve
+PAIR_WIDTH = 46.67
+PAIR_LENGTH = 1.2
+PAIR_FINGERS = 12
+
 # operating currents at rest (mA), for the widths of tracks and joints
 TAIL_MA = 0.56
 TOP_MA = 0.2
@@ -829,7 +844,7 @@ def ota1(layout):
     # input pair, a common-centroid quad of six-finger islands with the tail at
     # both ends of each, so every half sees the same edges. Every finger is
     # contacted at both ends, and the bars below are strapped in met1.
-    def pair(left_drain, left_gate, right_drain, right_gate, fingers=6):
+    def pair(left_drain, left_gate, right_drain, right_gate, fingers=PAIR_FINGERS // 2):
         halves = []
         for drain, gate in ((left_drain, left_gate), (right_drain, right_gate)):
             group = ["tail"]
@@ -838,12 +853,12 @@ def ota1(layout):
             halves.append({"nets": group, "pads": "both"})
         return halves
 
-    pair_ma = {"inp": TAIL_MA / 2 / 12, "inn": TAIL_MA / 2 / 12}
+    pair_ma = {"inp": TAIL_MA / 2 / PAIR_FINGERS, "inn": TAIL_MA / 2 / PAIR_FINGERS}
     placed_pair = []
     for index, (order, gates) in enumerate(((["foldp", "foldn"], ["inn", "inp"]), (["foldn", "foldp"], ["inp", "inn"]))):
         rows.y -= 1.0 if index else 0.0
         sides = ("foldp", "inn", "foldn", "inp") if index == 0 else ("foldn", "inp", "foldp", "inn")
-        placed_pair.append(rows.row(pair(*sides), 46.67, "p", 1.2, above=order + ["tail"] + gates, below=gates[::-1],
+        placed_pair.append(rows.row(pair(*sides), PAIR_WIDTH, "p", PAIR_LENGTH, above=order + ["tail"] + gates, below=gates[::-1],
                                     lvt=True, well="tail", finger_ma=pair_ma, strap=True, taps_between=True))
     upper, lower = placed_pair
     drawing.box("nwell", lower["left"] - 1.4, min(lower["below"].values()), lower["right"] + 1.4, upper["top"])
