@@ -844,60 +844,120 @@ UNIT = 22.21
 GAP = 4.0
 PITCH = UNIT + GAP
 
-# Cs1 and Ci1 units by column and row, row 3 being the dummies. Each side's Cs1
-# unit lies on the centroid of its five Ci1 units, so a linear gradient of MIM
-# density moves Ci1 and Cs1 alike and leaves the integrator's gain, and the n side
-# is the p side mirrored about the core's axis.
-ARRAY = ["ppnn", "nSsp", "ppnn", "dddd"]
+# Cs1 and Ci1 units by column and row, ringed by dummies so that every active unit
+# has a unit beside it on each side and at each corner. Each side's Cs1 unit lies on
+# the centroid of its five Ci1 units, so a linear gradient of MIM density moves Ci1
+# and Cs1 alike and leaves the integrator's gain, and the n side is the p side
+# mirrored about the core's axis.
+ARRAY = ["dddddd", "dppnnd", "dnSspd", "dppnnd", "dddddd"]
 ROLE = {"p": "ci1p", "n": "ci1n", "S": "cs1p", "s": "cs1n", "d": "dummy"}
+
+# The summing nodes climb the gap at the axis on met4, 0.5 um clear of the
+# dummies' plates, since plates over 3 um wide need 0.4 um.
+SUM_LANE = 1.3
+SUM_WIDTH = 0.8
 
 
 def mim_array(drawing, x0, y0):
-    """The 4 by 4 array with its plates joined; returns its nets' points of attachment."""
+    """The array with its plates joined; returns its nets' points of attachment."""
     units = {}
     for row, line in enumerate(ARRAY):
         for column, kind in enumerate(line):
             x, y = x0 + column * PITCH, y0 + row * PITCH
             bottom, top = mim(drawing, x, y, UNIT, UNIT)
             units[column, row] = (ROLE[kind], Box(x, y, x + UNIT, y + UNIT), bottom, top)
-    axis = x0 + 2 * PITCH - GAP / 2
+    columns, rows = len(ARRAY[0]), len(ARRAY)
+    axis = x0 + columns // 2 * PITCH - GAP / 2
     half = 0.5
 
-    # neighbours of one role, joined across the gap between them
-    for (column, row), (role, capm, bottom, top) in units.items():
+    def join(first, second, metals=("met3", "met4"), sign=-1):
+        """Joins two neighbours across their gap, met3 below or beside met4."""
+        _, capm, bottom, top = units[first]
+        _, _, next_bottom, next_top = units[second]
+        if first[1] == second[1]:
+            if "met3" in metals:
+                drawing.box("met3", bottom.right, capm.cy - 4 - half, next_bottom.left, capm.cy - 4 + half)
+            if "met4" in metals:
+                drawing.box("met4", top.right, capm.cy + 4 - half, next_top.left, capm.cy + 4 + half)
+            return
+        if "met3" in metals:
+            x = capm.cx + sign * 4
+            drawing.box("met3", x - half, bottom.top, x + half, next_bottom.bottom)
+        if "met4" in metals:
+            x = capm.cx - sign * 4
+            drawing.box("met4", x - half, top.top, x + half, next_top.bottom)
+
+    # active neighbours of one role
+    for (column, row), (role, *_) in units.items():
         right = units.get((column + 1, row))
-        if right and right[0] == role:
-            drawing.box("met3", bottom.right, capm.cy - 4 - half, right[2].left, capm.cy - 4 + half)
-            drawing.box("met4", top.right, capm.cy + 4 - half, right[3].left, capm.cy + 4 + half)
+        if role != "dummy" and right and right[0] == role:
+            join((column, row), (column + 1, row))
+
+    # The dummy ring is joined on both plates, except on met4 alone where the Ci1
+    # bottom plates leave below the top row and on met3 alone where the summing
+    # nodes enter at the axis.
+    exit_row = rows - 1
+    for (column, row), (role, *_) in units.items():
+        if role != "dummy":
+            continue
+        right, up = units.get((column + 1, row)), units.get((column, row + 1))
+        if right and right[0] == "dummy":
+            at_axis = row == 0 and column + 1 == columns // 2
+            join((column, row), (column + 1, row), ("met3",) if at_axis else ("met3", "met4"))
+        if up and up[0] == "dummy":
+            sign = -1 if column < columns // 2 else 1
+            join((column, row), (column, row + 1), ("met4",) if row + 1 == exit_row else ("met3", "met4"), sign)
+
+    # dummy ties to vss outside the corners, one for each piece of the met3 ring
+    ties = {"p": [], "n": []}
+    for side, column in (("p", 0), ("n", columns - 1)):
+        for row in (0, rows - 1):
+            _, capm, bottom, top = units[column, row]
+            outward = -1 if side == "p" else 1
+            x = (capm.left if side == "p" else capm.right) + outward * GAP / 2
+            plates = (bottom.left, top.left) if side == "p" else (bottom.right, top.right)
+            for metal, edge in zip(("met3", "met4"), plates):
+                drawing.box(metal, min(x, edge), capm.cy - half, max(x, edge), capm.cy + half)
+            pad = Box(x - 0.6, capm.cy - 0.6, x + 0.6, capm.cy + 0.6)
+            for metal in ("met2", "met3", "met4"):
+                drawing.rect(metal, pad)
+            drawing.cuts("via2", pad.grown(-0.1))
+            drawing.cuts("via3", pad.grown(-0.1))
+            ties[side].append((x, capm.cy))
 
     def outline(points, metal):
         drawing.wire(metal, points, 2 * half)
 
-    # p side plates: rows 0 and 2 round the left edge, the odd unit through the gap above row 1
-    left = x0 - GAP / 2
-    low, high, odd = units[0, 0][1], units[0, 2][1], units[3, 1][1]
+    # p side plates: rows 1 and 3 round the left of the active units, the odd unit through the gap above row 2
+    left = x0 + PITCH - GAP / 2
+    low, high, odd = units[1, 1][1], units[1, 3][1], units[4, 2][1]
     for metal in ("met3", "met4"):
         outline([(low.left, low.cy), (left, low.cy), (left, high.cy), (high.left, high.cy)], metal)
     lane = odd.top + GAP / 2
-    target = units[1, 2][1]
+    target = units[2, 3][1]
     for metal in ("met3", "met4"):
         outline([(odd.left + 2, odd.top), (odd.left + 2, lane), (target.right - 2, lane), (target.right - 2, target.bottom)], metal)
 
-    # n side plates: the mirror image, the odd unit through the gap below row 1
+    # n side plates: the mirror image, the odd unit through the gap below row 2
     right = 2 * axis - left
-    low, high, odd = units[3, 0][1], units[3, 2][1], units[0, 1][1]
+    low, high, odd = units[4, 1][1], units[4, 3][1], units[1, 2][1]
     for metal in ("met3", "met4"):
         outline([(low.right, low.cy), (right, low.cy), (right, high.cy), (high.right, high.cy)], metal)
     lane = odd.bottom - GAP / 2
-    target = units[2, 0][1]
+    target = units[3, 1][1]
     for metal in ("met3", "met4"):
         outline([(odd.right - 2, odd.bottom), (odd.right - 2, lane), (target.left + 2, lane), (target.left + 2, target.top)], metal)
+
+    # Ci1 bottom plates out to the straps between the top dummy row and the row below it
+    exit_y = high.top + GAP / 2
+    for x in (left, right):
+        outline([(x, high.cy), (x, exit_y)], "met3")
 
     # Cs1 plates leave by the axis on met2, the top plates down to the plate
     # switches, the bottom plates up to the input switches
     points = {}
     for sign, name in ((-1, "p"), (1, "n")):
-        role, capm, bottom, top = units[(1, 1) if sign < 0 else (2, 1)]
+        role, capm, bottom, top = units[(2, 2) if sign < 0 else (3, 2)]
         edge = top.right if sign < 0 else top.left
         x = axis + sign * 0.35
         y = capm.bottom + 3
@@ -912,16 +972,11 @@ def mim_array(drawing, x0, y0):
         drawing.via(x, y, "met2", "met3")
         points["cs1a" + name] = (x, y)
 
-    # dummies: both plates tied, so LVS drops them
-    row = [units[column, 3] for column in range(4)]
-    tie = row[0][1].left - GAP / 2
-    drawing.wire("met4", [(row[0][3].left, row[0][1].cy), (tie, row[0][1].cy)], 1.0)
-    drawing.via(tie, row[0][1].cy, "met3", "met4")
-    drawing.wire("met3", [(row[0][2].left, row[0][1].cy + 2), (tie, row[0][1].cy + 2), (tie, row[0][1].cy)], 1.0)
-    points["dummy"] = (tie, row[0][1].cy)
-
     points["axis"] = axis
     points["units"] = units
+    points["ties"] = ties
+    points["exit"] = (left, exit_y)
+    points["box"] = Box(x0, y0, x0 + columns * PITCH - GAP, y0 + rows * PITCH - GAP)
     return points
 
 
@@ -946,38 +1001,46 @@ def strap(drawing, x, bottom, width=1.0, length=100.0):
     drawing.box("met3_res", x - width / 2, bottom, x + width / 2, bottom + length)
 
 
-def int1_devices(drawing, points):
-    """Plate and feedback switches of both sides, and the output straps."""
+def int1_devices(drawing, points, strap_x):
+    """Plate and feedback switches of both sides, and the output straps at strap_x and its mirror."""
     axis = points["axis"]
     units = points["units"]
+    array = points["box"]
+    floor, roof = array.bottom, array.top
     ends = {}
     for side in ("p", "n"):
         at = lambda x: mirrored(side, axis, x)
 
         # plate switches, to the summing node in phi2 and to vcmi in phi1
-        sum_x = units[1, 0][1].right - 2
-        top = -2.5
+        sum_x = axis - 4.0
+        top = floor - 2.5
         summing = mos_on(drawing, side, axis, sum_x - STRIP / 2, top - 10, 10, ["phi2e"], pads=["bottom"])
         common = mos_on(drawing, side, axis, sum_x - STRIP / 2 + 1.4, top - 10, 10, ["phi1e"], pads=["bottom"])
         drawing.via(at(sum_x), top - 1.5, "li", "met4")
-        drawing.wire("met4", [(at(sum_x), top - 1.5), (at(sum_x), 1.0)], 1.0)
-        plate_y = -1.2
+
+        # summing node up the gap at the axis, past the bottom dummy row, into the Ci1 unit beside it
+        entry = units[2, 1][3]
+        jog = floor - 1.0
+        drawing.wire("met4", [(at(sum_x), top - 1.5), (at(sum_x), jog), (at(axis - SUM_LANE), jog),
+                              (at(axis - SUM_LANE), entry.cy), (at(entry.right), entry.cy)], SUM_WIDTH)
+
+        plate_y = floor - 1.2
         for strip in (summing["strips"][1], common["strips"][0]):
             drop(drawing, strip, plate_y)
         plate_x = points["cs1b" + side][0]
         track(drawing, plate_y, summing["strips"][1].cx, plate_x)
         drawing.wire("met2", [(plate_x, plate_y), (plate_x, points["cs1b" + side][1])], WIRE)
-        drop(drawing, common["strips"][1], -2.0, via=False)
-        drawing.via(common["strips"][1].cx, -2.0, "met1", "met3")
+        drop(drawing, common["strips"][1], floor - 2.0, via=False)
+        drawing.via(common["strips"][1].cx, floor - 2.0, "met1", "met3")
         # phi2e is contacted clear of the summing node's met4, which passes over the pad
         pad = summing["gates"][0]
         clock_x = at(sum_x + 0.83)
         drawing.box("li", min(pad.left, clock_x - 0.165), pad.bottom, max(pad.right, clock_x + 0.165), pad.top)
-        rise(drawing, Box(clock_x - 0.165, pad.bottom, clock_x + 0.165, pad.top), clock_x, -15.0)
-        rise(drawing, common["gates"][0], common["gates"][0].cx, -15.6)
+        rise(drawing, Box(clock_x - 0.165, pad.bottom, clock_x + 0.165, pad.top), clock_x, floor - 15.0)
+        rise(drawing, common["gates"][0], common["gates"][0].cx, floor - 15.6)
         ptap = tap(drawing, Box(at(sum_x - 1.5) - 0.205, top - 10, at(sum_x - 1.5) + 0.205, top), "p")
-        drop(drawing, ptap, -16.2)
-        ends["plate_tap_" + side] = ptap.cx
+        drop(drawing, ptap, floor - 16.2)
+        ends["plate_tap_" + side] = (ptap.cx, floor - 16.2)
         ends["vcmi_" + side] = common["strips"][1].cx
         ends["phi2e_" + side] = clock_x
         ends["phi1e_" + side] = common["gates"][0].cx
@@ -985,7 +1048,7 @@ def int1_devices(drawing, points):
 
         # feedback switches, vref to the Cs1 bottom plate in phi2
         cs_x = points["cs1a" + side][0]
-        base = 104.2
+        base = roof + 3.36
         nmos = mos_on(drawing, side, axis, cs_x - 3.2, base, 5, ["fb0" if side == "p" else "fb1"] * 2)
         pmos = mos_on(drawing, side, axis, cs_x - 9.0, base, 12, ["fb1b" if side == "p" else "fb0b"] * 2,
                       kind="p", length=0.35)
@@ -994,40 +1057,43 @@ def int1_devices(drawing, points):
         drawing.rect("lvtn", pmos["diff"].grown(0.3))
         ntap = tap(drawing, Box(at(cs_x - 5.4) - 0.205, base, at(cs_x - 5.4) + 0.205, base + 12), "n")
         ptap2 = tap(drawing, Box(at(cs_x - 3.8) - 0.205, base, at(cs_x - 3.8) + 0.205, base + 5), "p")
-        drop(drawing, ntap, 101.8)
-        drop(drawing, ptap2, 101.2)
-        ends["fb_ntap_" + side] = ntap.cx
-        ends["fb_ptap_" + side] = ptap2.cx
+        drop(drawing, ntap, roof + 0.96)
+        drop(drawing, ptap2, roof + 0.36)
+        ends["fb_ntap_" + side] = (ntap.cx, roof + 0.96)
+        ends["fb_ptap_" + side] = (ptap2.cx, roof + 0.36)
         out_y = base + 13.6
         for row in (nmos, pmos):
             drop(drawing, row["strips"][1], out_y)
         track(drawing, out_y, pmos["strips"][1].cx, cs_x)
         drawing.wire("met2", [(cs_x, points["cs1a" + side][1]), (cs_x, out_y)], WIRE)
         ends["cs_top_" + side] = (cs_x, out_y)
-        for row, y in ((pmos, 102.6), (nmos, 103.4)):
+        for row, y in ((pmos, roof + 1.76), (nmos, roof + 2.56)):
             for strip in (row["strips"][0], row["strips"][2]):
                 drop(drawing, strip, y, via=False)
                 drawing.via(strip.cx, y, "met1", "met3")
         # The gates are contacted beyond the outer strips, because a 0.35 um
         # gate leaves no room for met1 between its pad and the middle strip.
         outer = []
-        for row, y, toward in ((pmos, 118.4, -1), (nmos, 119.0, 1)):
+        for row, y, toward in ((pmos, roof + 17.56, -1), (nmos, roof + 18.16, 1)):
             pad = row["gates"][0]
             x = at(cs_x - 9.4) if toward < 0 else at(cs_x - 1.6)
             drawing.box("li", min(pad.left, x - 0.165), pad.bottom, max(pad.right, x + 0.165), pad.top)
-            outer.append(rise(drawing, Box(x - 0.165, pad.bottom, x + 0.165, pad.top), x, y))
+            outer.append((rise(drawing, Box(x - 0.165, pad.bottom, x + 0.165, pad.top), x, y), y))
         ends["fb_gates_" + side] = outer
 
-        # output strap, joined to the plates at the height of row 0
-        edge = units[0, 0][1].left - GAP / 2 - 1.3
-        strap_x = at(edge)
-        join_y = units[0, 0][1].cy
-        strap(drawing, strap_x, join_y - 101)
-        drawing.wire("met3", [(strap_x, join_y), (at(units[0, 0][1].left - GAP / 2), join_y)], 1.0)
-        ends["strap_" + side] = (strap_x, join_y - 101.5)
+        # output strap beside the array, hung from the Ci1 bottom plates' exit, and
+        # met4 down from its foot
+        lane_x, exit_y = points["exit"]
+        drawing.wire("met3", [(at(lane_x), exit_y), (at(strap_x), exit_y)], 1.0)
+        bottom = exit_y + 0.5 - 101
+        strap(drawing, at(strap_x), bottom)
+        foot = Box(at(strap_x) - 0.5, bottom - 1, at(strap_x) + 0.5, bottom)
+        drawing.rect("met4", foot)
+        drawing.cuts("via3", foot.grown(-0.1))
+        ends["strap_" + side] = (at(strap_x), foot.cy)
 
     # references across the top of the array
-    for y, net in ((102.6, "vrefp"), (103.4, "vrefn")):
+    for y, net in ((roof + 1.76, "vrefp"), (roof + 2.56, "vrefn")):
         drawing.wire("met3", [(axis - 20.5, y), (axis + 20.5, y)], 0.5)
         drawing.label("met3", net, axis - 20.3, y)
     return ends
@@ -1047,118 +1113,187 @@ def labels_of(cell):
     return found
 
 
-BUSES = {"phi1": (5.0, 0.4), "phi1b": (5.8, 0.4), "vdd": (6.8, 1.0), "vss": (8.2, 1.0)}
+def clear_of(cell, origin, metal, corridor, port=None):
+    """Fails unless the metal of cell, placed at origin, inside corridor is only the shape under port."""
+    index = cell.layout().find_layer(*LAYERS[metal])
+    if index is None:
+        return
+    shapes = db.Region(cell.begin_shapes_rec(index)).merged()
+    shapes.move(db.DVector(*origin).to_itype(cell.layout().dbu))
+    if port is not None:
+        mark = region_of(Box(port[0] - 0.01, port[1] - 0.01, port[0] + 0.01, port[1] + 0.01))
+        shapes -= shapes.interacting(mark)
+    if not (shapes & region_of(corridor)).is_empty():
+        raise ValueError(f"{cell.name}: {metal} of another net lies on the way in, {corridor}")
+
+
+# buses beside the strap, innermost first: distance from the strap's centre and width
+BUSES = {"vss": (2.0, 1.0), "vdd": (3.6, 1.0), "phi1b": (4.8, 0.4), "phi1": (5.6, 0.4)}
+
+# OTA1's supply current at start-up, above its 1.05 mA once settled
+OTA1_SUPPLY_MA = 1.1
+
+
+def supply_joint(drawing, net, port, bus_x, edge, current):
+    """met3 from a bus straight into an OTA1 supply spine's top, with the core's port at the bus."""
+    _, x, y = port
+    toward = 1 if x > bus_x else -1
+    width = width_for("met3", current, 2.0)
+    end = x + toward * 0.2
+    stub = drawing.box("met3", min(bus_x, end), y + 0.2 - width, max(bus_x, end), y + 0.2)
+    drawing.label("met3", net, bus_x, stub.cy)
+    middle = (bus_x + toward * BUSES[net][1] / 2 + edge) / 2
+    window = Box(middle - 0.05, stub.bottom - 0.5, middle + 0.05, stub.top + 0.5)
+    record("ovedsm_int1", f"{net} port to OTA1", net, "met3", window, current, abs(x - bus_x))
+    return stub
 
 
 def core(layout, cells):
-    """ovedsm_int1: input switches over the array, plate switches and OTA1 below it."""
+    """ovedsm_int1: input and feedback switches over the array, plate switches and OTA1 below it."""
     drawing = Drawing(layout, "ovedsm_int1")
     points = mim_array(drawing, 0, 0)
-    axis = points["axis"]
-    ends = int1_devices(drawing, points)
-
-    # cells: the two input switches mirrored about the axis, OTA1 on it
+    axis, array = points["axis"], points["box"]
     switch, ota = cells["ovedsm_bootswitch"], cells["ovedsm_ota1"]
+
+    # OTA1 under the plate switches, its inputs either side of the axis
+    own = labels_of(ota)
+    bounds = ota.dbbox()
+    ota_x = snap(axis - (own["inn"][1] + own["inp"][1]) / 2)
+    ota_y = snap(array.bottom - 19.5 - bounds.top)
+    drawing.cell.insert(db.DCellInstArray(ota.cell_index(), db.DTrans(db.DVector(ota_x, ota_y))))
+    ota_ports = {name: (metal, ota_x + x, ota_y + y) for name, (metal, x, y) in own.items()}
+    ota_box = Box(ota_x + bounds.left, ota_y + bounds.bottom, ota_x + bounds.right, ota_y + bounds.top)
+
+    # the straps beside the array and OTA1, the buses outside them
+    reach = max(axis - min(array.left, ota_box.left), max(array.right, ota_box.right) - axis)
+    strap_x = axis - reach - 4.5
+    ends = int1_devices(drawing, points, strap_x)
+
+    # input switches mirrored about the axis
     width = switch.dbbox().right
-    switch_y = 122.0
+    switch_y = array.top + 21.16
     drawing.cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(db.DVector(axis - 1.2 - width, switch_y))))
     drawing.cell.insert(db.DCellInstArray(switch.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(axis + 1.2 + width, switch_y))))
-    ota_y = -18.5
-    drawing.cell.insert(db.DCellInstArray(ota.cell_index(), db.DTrans(db.DVector(axis, ota_y))))
-    # the buses run down outside OTA1 where it is wider than the array
-    clear = max(0.0, -ota.dbbox().left - axis + 1.5)
-    reach = {net: offset + clear for net, (offset, _) in BUSES.items()}
     switch_ports = labels_of(switch)
-    ota_ports = {name: (metal, axis + x, ota_y + y) for name, (metal, x, y) in labels_of(ota).items()}
 
-    bus_top = {"phi1": 139.5, "phi1b": 140.3, "vdd": 141.3, "vss": 142.7}
-    bus_bottom = min(ota_ports[net][2] for net in ("phi1", "phi1b", "vdd")) - 1.0
+    def bus_x(side, net):
+        return mirrored(side, axis, strap_x - BUSES[net][0])
+
+    lowest = {}
+
+    def down_to(side, net, y):
+        lowest[side, net] = min(lowest.get((side, net), y), y)
+
+    def to_bus(side, net, x, y, metal="met2"):
+        bus = bus_x(side, net)
+        drawing.wire(metal, [(x, y), (bus, y)], WIRE)
+        drawing.via(bus, y, metal, "met3")
+        down_to(side, net, y - 0.35)
+
+    edge = array.left - 3.0
     for side in ("p", "n"):
         at = lambda x: mirrored(side, axis, x)
-        sign = 1 if side == "p" else -1
-
-        # buses down each side, joined over the input switches
-        for net, (_, wide) in BUSES.items():
-            x = at(-reach[net])
-            bottom = bus_bottom if net != "vss" else min(bus_bottom, ota_ports["vss"][2] - 1.0)
-            drawing.wire("met3", [(x, bottom), (x, bus_top[net])], wide)
-        if side == "p":
-            for net, (_, wide) in BUSES.items():
-                drawing.wire("met3", [(at(-reach[net]), bus_top[net]), (mirrored("n", axis, -reach[net]), bus_top[net])], wide)
-
-        def to_bus(net, x, y, metal="met2"):
-            bus = at(-reach[net])
-            drawing.wire(metal, [(x, y), (bus, y)], WIRE)
-            drawing.via(bus, y, metal, "met3")
 
         # input switch ports
         left = at(axis - 1.2 - width)
         for net, port in (("vss", "vss"), ("phi1b", "phib"), ("vdd", "vdd"), ("phi1", "phi")):
-            to_bus(net, left, switch_y + switch_ports[port][2])
+            to_bus(side, net, left, switch_y + switch_ports[port][2])
         in_y = switch_y + switch_ports["in"][2]
-        drawing.wire("met1", [(left, in_y), (at(-3.0), in_y)], WIRE)
-        drawing.label("met1", "vinp" if side == "p" else "vinn", at(-2.8), in_y)
+        drawing.wire("met1", [(left, in_y), (at(edge), in_y)], WIRE)
+        drawing.label("met1", "vinp" if side == "p" else "vinn", at(edge + 0.2), in_y)
         cs_x, cs_y = ends["cs_top_" + side]
         out_y = switch_y + switch_ports["out"][2]
         drawing.wire("met2", [(cs_x, cs_y), (cs_x, out_y), (at(axis - 1.2 - width + switch_ports["out"][1]), out_y)], WIRE)
 
-        # taps and the dummy plates
-        to_bus("vss", ends["plate_tap_" + side], -16.2)
-        to_bus("vdd", ends["fb_ntap_" + side], 101.8)
-        to_bus("vss", ends["fb_ptap_" + side], 101.2)
-        tie_x, tie_y = points["dummy"]
-        if side == "p":
-            drawing.via(tie_x, tie_y, "met2", "met3")
-            to_bus("vss", tie_x, tie_y)
+        # taps and the dummy ties
+        to_bus(side, "vss", *ends["plate_tap_" + side])
+        to_bus(side, "vdd", *ends["fb_ntap_" + side])
+        to_bus(side, "vss", *ends["fb_ptap_" + side])
+        for x, y in points["ties"][side]:
+            to_bus(side, "vss", x, y)
 
         # feedback switch gates out to the side
-        for x, y, net in zip(ends["fb_gates_" + side], (118.4, 119.0), ("fb1b", "fb0") if side == "p" else ("fb0b", "fb1")):
-            drawing.wire("met2", [(x, y), (at(-3.0), y)], WIRE)
-            drawing.label("met2", net, at(-2.8), y)
+        for (x, y), net in zip(ends["fb_gates_" + side], ("fb1b", "fb0") if side == "p" else ("fb0b", "fb1")):
+            drawing.wire("met2", [(x, y), (at(edge), y)], WIRE)
+            drawing.label("met2", net, at(edge + 0.2), y)
 
-        # summing node on down to the OTA's gates
+        # summing node on down to the OTA's gates, across above its top edge
         sum_x = ends["sum_" + side]
-        drawing.wire("met4", [(sum_x, -4.0), (sum_x, ota_ports["inn" if side == "p" else "inp"][2])], 1.0)
+        metal, x, y = ota_ports["inn" if side == "p" else "inp"]
+        clear_of(ota, (ota_x, ota_y), "met4", Box(x - 0.8, y, x + 0.8, ota_box.top + 1.0), (x, y))
+        jog = ota_box.top + 1.1
+        drawing.wire("met4", [(sum_x, array.bottom - 4.0), (sum_x, jog), (x, jog), (x, y)], 1.0)
 
-        # OTA outputs to the straps on met4, past the OTA's other spines
-        strap_x, strap_y = ends["strap_" + side]
+        # OTA outputs from the straps' feet on met4, past the OTA's other spines
+        strap_foot, foot_y = ends["strap_" + side]
         metal, x, y = ota_ports["outp" if side == "p" else "outn"]
-        drawing.wire("met3", [(strap_x, strap_y), (strap_x, y)], 1.0)
-        drawing.via(strap_x, y, "met3", "met4")
+        side_edge = ota_box.left if side == "p" else ota_box.right
+        clear_of(ota, (ota_x, ota_y), "met4", Box(min(x, side_edge) - 0.8, y - 0.8, max(x, side_edge) + 0.8, y + 0.8))
+        drawing.wire("met4", [(strap_foot, foot_y), (strap_foot, y), (x, y)], 1.0)
         drawing.via(x, y, "met3", "met4")
-        drawing.wire("met4", [(strap_x, y), (x, y)], 1.0)
 
     # plate switch clocks and vcmi
-    track(drawing, -15.0, ends["phi2e_p"], ends["phi2e_n"])
-    track(drawing, -15.6, ends["phi1e_p"], ends["phi1e_n"])
-    drawing.wire("met3", [(ends["vcmi_p"], -2.0), (ends["vcmi_n"], -2.0)], 0.4)
-    drawing.label("met2", "phi2e", ends["phi2e_p"], -15.0)
-    drawing.label("met2", "phi1e", ends["phi1e_p"], -15.6)
-    drawing.label("met3", "vcmi", axis, -2.0)
-    for net, y in (("phi2eb", -17.0), ("phi1eb", -17.6)):
+    floor = array.bottom
+    track(drawing, floor - 15.0, ends["phi2e_p"], ends["phi2e_n"])
+    track(drawing, floor - 15.6, ends["phi1e_p"], ends["phi1e_n"])
+    drawing.wire("met3", [(ends["vcmi_p"], floor - 2.0), (ends["vcmi_n"], floor - 2.0)], 0.4)
+    drawing.label("met2", "phi2e", ends["phi2e_p"], floor - 15.0)
+    drawing.label("met2", "phi1e", ends["phi1e_p"], floor - 15.6)
+    drawing.label("met3", "vcmi", axis, floor - 2.0)
+    for net, y in (("phi2eb", floor - 17.0), ("phi1eb", floor - 17.6)):
         drawing.wire("met2", [(axis - 1.0, y), (axis + 1.0, y)], WIRE)
         drawing.label("met2", net, axis, y)
 
-    # OTA ports: clocks and power to the buses, the rest labelled where the OTA has them
-    for net in ("phi1", "phi1b", "vdd"):
+    # OTA clocks to the buses on met2
+    for net in ("phi1", "phi1b"):
         metal, x, y = ota_ports[net]
-        x = x - 0.2 if metal == "met2" else x
-        drawing.wire("met2", [(x, y), (mirrored("p", axis, -reach[net]), y)], WIRE)
-        drawing.via(-reach[net], y, "met2", "met3")
-    metal, x, y = ota_ports["vss"]
-    drawing.wire("met2", [(x, y), (mirrored("n", axis, -reach["vss"]), y)], WIRE)
-    drawing.via(mirrored("n", axis, -reach["vss"]), y, "met2", "met3")
+        side = "p" if x < axis else "n"
+        x = x - 0.2 if side == "p" else x + 0.2
+        clear_of(ota, (ota_x, ota_y), "met2", Box(min(x, bus_x(side, net)), y - 0.27, max(x, bus_x(side, net)), y + 0.27), (x, y))
+        to_bus(side, net, x, y)
+
+    # OTA supplies straight in on met3, each core port where its supply joins the bus
+    stubs = []
+    for net in ("vdd", "vss"):
+        metal, x, y = ota_ports[net]
+        side = "p" if x < axis else "n"
+        side_edge = ota_box.left if side == "p" else ota_box.right
+        bus = bus_x(side, net)
+        width = width_for("met3", OTA1_SUPPLY_MA, 2.0)
+        way = Box(min(bus, x - 0.5), y + 0.2 - width - 0.3, max(bus, x + 0.5), y + 0.5)
+        clear_of(ota, (ota_x, ota_y), "met3", way, (x, y))
+        stub = supply_joint(drawing, net, ota_ports[net], bus, side_edge, OTA1_SUPPLY_MA)
+        down_to(side, net, stub.bottom)
+        stubs.append((side, net, stub))
+
+    # A bus inside a supply's must end above that supply's joint, since the joint
+    # crosses its column on met3.
+    for side, net, stub in stubs:
+        for other, (offset, _) in BUSES.items():
+            if offset < BUSES[net][0] and lowest.get((side, other), math.inf) < stub.top + 0.3:
+                raise ValueError(f"the {other} bus on the {side} side crosses the {net} joint to OTA1")
+
+    # buses down each side, joined over the input switches
+    innermost = min(offset for offset, _ in BUSES.values())
+    crossing = {net: switch_y + switch.dbbox().top + 2.0 + offset - innermost for net, (offset, _) in BUSES.items()}
+    for net, (_, wide) in BUSES.items():
+        for side in ("p", "n"):
+            drawing.wire("met3", [(bus_x(side, net), lowest.get((side, net), crossing[net])), (bus_x(side, net), crossing[net])], wide)
+        drawing.wire("met3", [(bus_x("p", net), crossing[net]), (bus_x("n", net), crossing[net])], wide)
+    for net in ("phi1", "phi1b"):
+        drawing.label("met3", net, bus_x("p", net), crossing[net])
+
+    # remaining OTA ports labelled where the OTA has them
     for net in ("phi2", "phi2b", "vcm", "ibias"):
         metal, x, y = ota_ports[net]
         drawing.box(metal, x - 0.2, y - 0.13, x + 0.2, y + 0.13)
         drawing.label(metal, net, x, y)
 
-    # ports on the core's own metal
-    units = points["units"]
-    drawing.label("met3", "v1p", units[0, 0][1].left - GAP / 2, units[0, 1][1].cy)
-    drawing.label("met3", "v1n", mirrored("n", axis, units[0, 0][1].left - GAP / 2), units[0, 1][1].cy)
-    for net in ("phi1", "phi1b", "vdd", "vss"):
-        drawing.label("met3", net, -reach[net], bus_top[net])
+    # Ci1 bottom plates, on their lanes
+    lane_x, _ = points["exit"]
+    middle = points["units"][1, 2][1].cy
+    drawing.label("met3", "v1p", lane_x, middle)
+    drawing.label("met3", "v1n", mirrored("n", axis, lane_x), middle)
     return drawing.cell
 
 
