@@ -41,6 +41,9 @@ CUT_ABOVE = {"li": "mcon", "met1": "via", "met2": "via2", "met3": "via3"}
 LEF_LIMITS_90C = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8,
                   "mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48}
 DERATE_125C = 0.3
+# paths are sized for half again their current at rest, which covers the bias
+# spread over the corners
+MARGIN = 1.5
 SHEET_OHMS = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047}
 
 # poly sheet and poly contact resistance of the kit's extraction rules
@@ -65,13 +68,13 @@ def limit_125c(layer):
 
 
 def width_for(metal, current, least):
-    """Least width of metal that carries current (mA) at 125 C, and never under least, in steps of
-    two grid points so that a centred wire stays on the grid."""
-    return max(least, 2 * snap_up(current / limit_125c(metal) / 2))
+    """Least width of metal that carries MARGIN times current (mA) at 125 C, and never under
+    least, in steps of two grid points so that a centred wire stays on the grid."""
+    return max(least, 2 * snap_up(MARGIN * current / limit_125c(metal) / 2))
 
 
 def cuts_for(cut, current):
-    return max(1, math.ceil(current / limit_125c(cut) - 1e-9))
+    return max(1, math.ceil(MARGIN * current / limit_125c(cut) - 1e-9))
 
 
 def gate_ohms(width, length, fingers):
@@ -298,16 +301,22 @@ def mim(drawing, x, y, width, length):
 # wiring
 
 WIRE = 0.26
+VIA_PITCH = 0.32
+# paths under this current (mA) are sized but left out of the table
+RECORDED_MA = 0.2
+STRIP_METAL = 0.23
 
 
-def drop(drawing, strip, target, via=True):
-    """Contacts li strip up to met1 and runs the met1 to height target, with a via to met2 there."""
+def drop(drawing, strip, target, via=True, width=0.23, vias=1):
+    """Contacts li strip up to met1 and runs the met1 to height target, with vias to met2 there."""
     placed = cut_column(drawing, "mcon", Box(strip.left, strip.bottom, strip.right, strip.top), pitch=0.36)
-    bottom = min(placed.bottom - 0.06, target - 0.16)
-    top = max(placed.top + 0.06, target + 0.16)
-    drawing.box("met1", strip.cx - 0.115, bottom, strip.cx + 0.115, top)
+    reach = 0.16 + (vias - 1) * VIA_PITCH / 2
+    bottom = min(placed.bottom - 0.06, target - reach)
+    top = max(placed.top + 0.06, target + reach)
+    drawing.box("met1", strip.cx - width / 2, bottom, strip.cx + width / 2, top)
     if via:
-        drawing.via(strip.cx, target, "met1", "met2")
+        for k in range(vias):
+            drawing.via(strip.cx, snap(target + (k - (vias - 1) / 2) * VIA_PITCH), "met1", "met2")
     return strip.cx
 
 
@@ -538,6 +547,16 @@ def strip_currents(nets, gate_nets, finger_ma):
     return currents
 
 
+def strip_peaks(groups, finger_ma):
+    """Largest current of any one strip of each net."""
+    peaks = {}
+    for group in groups:
+        group, _ = options_of(group)
+        for net, current in zip(group[0::2], strip_currents(group[0::2], group[1::2], finger_ma)):
+            peaks[net] = max(peaks.get(net, 0.0), current)
+    return peaks
+
+
 def net_currents(groups, finger_ma):
     totals = {}
     for group in groups:
@@ -620,12 +639,30 @@ class Wiring:
         self.contacts.setdefault(key, []).append(x)
         self.currents[key] = self.currents.get(key, 0.0) + current
 
-    def strips(self, items, tracks):
+    def strips(self, items, tracks, widest=STRIP_METAL):
+        peaks = {}
         for net, strip, current in items:
-            if cuts_for("via", current) > 1:
-                raise ValueError(f"strip of {net} carries {current:.3f} mA, more than one via")
-            drop(self.drawing, strip, tracks[net])
+            width = width_for("met1", current, STRIP_METAL)
+            if width > widest:
+                raise ValueError(f"strip of {net} needs {width} um of met1, more than its {widest} um")
+            vias = cuts_for("via", current)
+            drop(self.drawing, strip, tracks[net], width=width, vias=vias)
             self.add(net, tracks[net], strip.cx, current)
+            if current > peaks.get(net, (0.0,))[0]:
+                peaks[net] = (current, strip, width, vias)
+
+        # the busiest strip of each net: its met1 just off the diffusion, and its vias
+        cell = self.drawing.cell.name
+        for net, (current, strip, width, vias) in peaks.items():
+            if current < RECORDED_MA:
+                continue
+            y = tracks[net]
+            at = strip.top + 0.3 if y > strip.top else strip.bottom - 0.3
+            record(cell, f"{net} strip to its track at y = {y:.1f}", net, "met1",
+                   Box(strip.cx - width / 2 - 0.1, at - 0.05, strip.cx + width / 2 + 0.1, at + 0.05), current)
+            reach = 0.16 + (vias - 1) * VIA_PITCH / 2
+            record(cell, f"{net} strip vias at y = {y:.1f}", net, "via",
+                   Box(strip.cx - 0.2, y - reach, strip.cx + 0.2, y + reach), current)
 
     def gates(self, items, tracks, spans=None, strapped=()):
         """Contacts each gate pad up or down to its track; spans gives more points of a pad, and
@@ -647,7 +684,7 @@ class Wiring:
                 count = cuts_for("via2", current)
                 block = via_block(self.drawing, x, y, "met2", "met3", count, spine_widths[net], width + 0.1)
                 ends.setdefault(net, []).append(y)
-                if current >= 0.1:
+                if current >= RECORDED_MA:
                     record(cell, f"{net} track to spine at y = {y:.1f}", net, "via2", block.grown(0.05), current)
                     sign = 1 if sum(xs) / len(xs) > x else -1
                     at = x + sign * (spine_widths[net] / 2 + 0.6)
@@ -723,6 +760,10 @@ class Rows:
         start = {"top": 1.6 if "top" in sides else 1.2, "bottom": 1.6 if "bottom" in sides else 1.2}
         currents = net_currents(groups, finger_ma or {})
         widths = {net: width_for("met2", current, WIRE) for net, current in currents.items()}
+        for net, current in strip_peaks(groups, finger_ma or {}).items():
+            vias = cuts_for("via", current)
+            if vias > 1:
+                widths[net] = max(widths.get(net, WIRE), snap_up((vias - 1) * VIA_PITCH + 0.32))
 
         # track bands, nearest the row first
         if joined:
@@ -762,8 +803,10 @@ class Rows:
             cut_row(drawing, "licon", Box(x - 0.4, y + 0.12, right + 0.4, y + 0.29))
             drawing.box("li", x - 0.835, y + 0.12, right + 0.835, y + 0.29)
 
-        self.wiring.strips([item for item in strips if item[0] in up], up)
-        self.wiring.strips([item for item in strips if item[0] not in up], down)
+        # a strip's met1 may widen into the gap beside it, short of a gate contact there
+        widest = max(STRIP_METAL, length - 0.25)
+        self.wiring.strips([item for item in strips if item[0] in up], up, widest)
+        self.wiring.strips([item for item in strips if item[0] not in up], down, widest)
         spans, strapped = {}, set()
         if strap:
             if any(net not in up for net, _, _ in strips[:devices]):
@@ -799,11 +842,11 @@ SPINE_SPACE = 0.5
 # the spines next to srcp and srcn, and the nets whose tracks cross them, are
 # shared out between the sides so that both sources see the same coupling
 SPINE_ORDER = {-1: ["outp", "foldp", "srcp", "ibias", "pc", "tail", "pt", "su", "rst_n", "reset", "vdd"],
-               1: ["outn", "foldn", "srcn", "nc", "pb", "ctrlg", "vss"]}
+               1: ["outn", "foldn", "srcn", "nc", "pb", "nb", "ctrlg", "vss"]}
 # largest current along each spine (mA); the supply spines are widened for their IR drop
 SPINE_MA = {"outp": 0.25, "outn": 0.25, "foldp": 0.5, "foldn": 0.5, "srcp": 0.25, "srcn": 0.25, "tail": 0.6}
-SPINE_WIDTHS = {"vdd": 2.0, "vss": 2.0, "tail": 1.6, "foldp": 1.0, "foldn": 1.0, "srcp": 1.0, "srcn": 1.0,
-                "outp": 1.0, "outn": 1.0}
+SPINE_WIDTHS = {"vdd": 2.0, "vss": 2.0, "tail": 1.6, "foldp": 1.4, "foldn": 1.4, "srcp": 1.4, "srcn": 1.4,
+                "outp": 1.4, "outn": 1.4}
 
 
 def spine_layout():
@@ -874,7 +917,7 @@ def ota1(layout):
 
     # tail, its cmfb part in the middle and its mirror diode at the right end;
     # beside it the pmos cascode bias diode, its decoupling and the start-up pull-up
-    gates = ["pt"] * 4 + ["ctrlg"] * 8 + ["pt"] * 4
+    gates = ["pt"] * 2 + ["ctrlg"] * 4 + ["pt"] * 2
     group = ["vdd"]
     for i, gate in enumerate(gates):
         group += [gate, "tail" if i % 2 == 0 else "vdd"]
@@ -883,27 +926,30 @@ def ota1(layout):
              {"nets": ["vdd", "pc", "pc"], "width": 3.8, "length": 2, "lvt": True},
              {"nets": ["su", "vss", "vdd"], "width": 0.42, "length": 20, "gap": 1.5}]
     rows.y -= 2.0
-    rows.row([group] + aside, 35, "p", pads="bottom", above=["tail"], below=["pt", "ctrlg", "vdd", "pc", "su", "vss"],
-             well="vdd", finger_ma={"pt": TAIL_MA / 16, "ctrlg": TAIL_MA / 16, "pc": 0.01}, taps_between=True)
+    rows.row([group] + aside, 70, "p", pads="bottom", above=["tail"], below=["pt", "ctrlg", "vdd", "pc", "su", "vss"],
+             well="vdd", finger_ma={"pt": TAIL_MA / 8, "ctrlg": TAIL_MA / 8, "pc": 0.01}, taps_between=True)
 
-    # top sources in two rows, the order of their tracks swapped between rows
+    # top sources in two rows of one unit a side, the order of their tracks
+    # swapped between rows
     top_rows = []
-    for pattern, order in (("ABBA", ["srcp", "srcn"]), ("BAAB", ["srcn", "srcp"])):
+    for pattern, order in (("AB", ["srcp", "srcn"]), ("BA", ["srcn", "srcp"])):
         rows.y -= 1.0
-        halves = [shared_source("vdd", "pb", interleaved(part, "srcp", "srcn")) for part in (pattern[:2], pattern[2:])]
-        top_rows.append(rows.row(halves, 46.875, "p", 3.0, above=order + ["pb", "vdd"], lvt=True, well="vdd",
-                                 finger_ma={"pb": TOP_MA / 8}, taps_between=True))
+        units = [shared_source("vdd", "pb", interleaved(pattern, "srcp", "srcn"))]
+        top_rows.append(rows.row(units, 93.75, "p", 3.0, above=order + ["pb", "vdd"], lvt=True, well="vdd",
+                                 finger_ma={"pb": TOP_MA / 4}, taps_between=True))
 
     # bias row: the top sources' mirror diode, the nmos cascode bias source, the
-    # start-up boost with its switch, and the reset inverter's pmos; the short
-    # gates are contacted below, clear of their strips
-    boost = ["boosts"] + [item for i in range(4) for item in ("pb", "ibias" if i % 2 == 0 else "boosts")]
+    # bottom gate driver's kept half unit, the start-up boost with its switch,
+    # and the reset inverter's pmos; the short gates are contacted below, clear
+    # of their strips
+    boost = ["boosts"] + [item for i in range(5) for item in ("pb", "nb" if i % 2 == 0 else "boosts")]
     bias = [{"nets": ["pb", "pb", "vdd", "pb", "nc"], "lvt": True},
+            {"nets": ["vdd", "pb", "nb"], "width": 9.375, "lvt": True},
             {"nets": boost, "lvt": True, "gap": 1.0},
             {"nets": ["vdd", "rst_n", "boosts"], "width": 2, "length": 0.15, "pads": "bottom", "gap": 1.0},
             {"nets": ["vdd", "rst_n", "reset"], "width": 0.84, "length": 0.15, "pads": "bottom"}]
     rows.y -= 1.0
-    rows.row(bias, 18.75, "p", 3.0, above=["pb", "vdd", "nc", "boosts", "ibias", "reset"], below=["rst_n"],
+    rows.row(bias, 18.75, "p", 3.0, above=["pb", "vdd", "nc", "boosts", "nb", "reset"], below=["rst_n"],
              well="vdd", finger_ma={"pb": 0.01, "rst_n": 0.0}, taps_between=True)
 
     # pmos cascodes, one island a unit since the two sides' sources differ
@@ -918,15 +964,15 @@ def ota1(layout):
     # short channel's strips
     aside = [{"nets": ["vss", "nc", "vss"], "width": 10, "length": 10, "gap": 0.5},
              {"nets": ["vss", "nc", "nc"], "width": 1, "length": 2},
-             {"nets": ["su", "ibias", "vss"], "width": 0.42, "length": 4, "pads": "top"},
-             {"nets": ["ibias", "su", "vdd"], "width": 4, "length": 0.5}]
+             {"nets": ["su", "nb", "vss"], "width": 0.42, "length": 4, "pads": "top"},
+             {"nets": ["nb", "su", "vdd"], "width": 4, "length": 0.5}]
     for pattern, outs, folds, extra, more_above, more_below in (
-            ("ABBA", ["outp", "outn"], ["foldp", "foldn"], [], [], []),
-            ("BAAB", ["outn", "outp"], ["foldn", "foldp"], aside, ["ibias", "vdd"], ["su"])):
+            ("AB", ["outp", "outn"], ["foldp", "foldn"], [], [], []),
+            ("BA", ["outn", "outp"], ["foldn", "foldp"], aside, ["nb", "vdd"], ["su"])):
         rows.y -= 1.0
-        rows.row(unit_islands("nc", interleaved(pattern, ("foldp", "outp"), ("foldn", "outn"))) + extra, 45.5,
+        rows.row(unit_islands("nc", interleaved(pattern, ("foldp", "outp"), ("foldn", "outn"))) + extra, 91,
                  length=0.7, pads="bottom", above=outs + more_above, below=folds + ["nc", "vss"] + more_below,
-                 finger_ma={"nc": TOP_MA / 8}, taps_between=True)
+                 finger_ma={"nc": TOP_MA / 4}, taps_between=True)
 
     # cmfb switches: nmos over pmos, the same islands in both rows, so the strips
     # of one x meet on one track between them
@@ -1012,24 +1058,26 @@ def ota1(layout):
     drawing.via(line_x, top - 20.8, "met1", "met2")
     wiring.add("ctrlg", top - 20.8, line_x)
 
-    # bottom sources, two units of each side in every row, the order of the
-    # folding nodes' tracks swapped from row to row
+    # bottom sources, two units of each side in each of two rows, the order of
+    # the folding nodes' tracks swapped between rows
     rows.y = low - 1.0
     bottom_rows = []
-    for pattern in ("ABBA", "BAAB", "ABBA"):
-        units = unit_islands("ibias", interleaved(pattern, ("vss", "foldp"), ("vss", "foldn")))
+    for pattern in ("ABBA", "BAAB"):
+        units = unit_islands("nb", interleaved(pattern, ("vss", "foldp"), ("vss", "foldn")))
         folds = ["foldp", "foldn"] if pattern[0] == "A" else ["foldn", "foldp"]
-        bottom_rows.append(rows.row(units, 57.6, length=12.0, above=folds + ["ibias", "vss"],
-                                    finger_ma={"ibias": BOTTOM_MA / 12}, taps_between=True))
+        bottom_rows.append(rows.row(units, 86.4, length=12.0, above=folds + ["nb", "vss"],
+                                    finger_ma={"nb": BOTTOM_MA / 8}, taps_between=True))
 
-    # bias diode and its branch sinks, the boost's diode units with their
-    # switch, and the reset inverter's nmos, whose short gates are contacted below
-    diode = ["diodes", "ibias", "ibias", "ibias", "diodes"]
-    groups = [diode, diode, ["pb", "ibias", "vss", "ibias", "ibias"], ["pt", "ibias", "vss", "ibias", "pc"],
+    # the boost's diode units with their switch, the bottom gate driver's kept
+    # half unit, the bias diode and its branch sinks, and the reset inverter's
+    # nmos, whose short gates are contacted below
+    switched = [["diodes", "nb", "nb", "nb", "diodes"], ["diodes", "nb", "nb", "nb", "diodes", "nb", "nb"]]
+    groups = switched + [{"nets": ["vss", "nb", "nb"], "width": 7.2},
+                         ["pb", "ibias", "vss", "ibias", "ibias"], ["pt", "ibias", "vss", "ibias", "pc"],
               {"nets": ["diodes", "reset", "vss"], "width": 2, "length": 0.15, "pads": "bottom", "gap": 1.0},
               {"nets": ["vss", "rst_n", "reset"], "width": 0.42, "length": 0.15, "pads": "bottom"}]
-    diodes = rows.row(groups, 14.4, length=12.0, above=["ibias", "vss", "diodes", "pb", "pt", "pc", "reset"],
-                      below=["reset", "rst_n"], finger_ma={"ibias": 0.01}, taps_between=True)
+    diodes = rows.row(groups, 14.4, length=12.0, above=["nb", "ibias", "vss", "diodes", "pb", "pt", "pc", "reset"],
+                      below=["reset", "rst_n"], finger_ma={"ibias": 0.01, "nb": 0.01}, taps_between=True)
     rst_y = diodes["below"]["rst_n"]
     wiring.add("rst_n", rst_y, EDGE)
     drawing.label("met2", "rst_n", EDGE + 0.2, rst_y)

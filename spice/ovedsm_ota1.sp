@@ -2,8 +2,8 @@
 
 .subckt ovedsm_ota1 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b rst_n vdd vss
 
-* bias diode, also the bottom sources' gate
-* 14.4/12: the bottom sources' current density at 10 uA, vdsat 0.3 V at 125 C
+* bias diode
+* 14.4/12: one unit of the bottom sources at 10 uA, vdsat 0.3 V at 125 C
 Xbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=12 ad=4.18 as=4.18 pd=29.38 ps=29.38
 
 * bias branch sinks, 10 uA each
@@ -20,27 +20,28 @@ Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=3 ad=5.44 as=5.44 pd
 * of the tail against the fixed sources
 Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=9.58 l=1 ad=2.78 as=2.78 pd=19.74 ps=19.74
 
-* start-up boost, 40 uA while rst_n is low
-* the bottom gates hold about 95 pF, which the 10 uA input alone would take
-* about 8 us to charge at power-up. Four more units of source and diode
-* charge them and are cut off at their sources once rst_n rises, so the
-* diode's current density, and with it the bottom sources' current, is the
-* same either way.
-Xboost ibias pb boosts vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=3 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+* bottom gate driver, 5 uA, and its start-up boost, 50 uA while rst_n is low
+* the bottom gates hold about 95 pF, which the driver alone would take tens of
+* us to charge at power-up. Five more units of source and diode charge them
+* and are cut off at their sources once rst_n rises. The kept half unit has
+* the same current density, so nb keeps its level.
+Xboostk nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.375 l=3 ad=2.72 as=2.72 pd=19.33 ps=19.33
+Xdiodek nb nb vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=12 ad=2.09 as=2.09 pd=14.98 ps=14.98
+Xboost nb pb boosts vdd sky130_fd_pr__pfet_01v8_lvt w=93.75 l=3 nf=5 ad=16.31 as=16.31 pd=114.24 ps=114.24
 Xboostsw boosts rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdiodeb ibias ibias diodes vss sky130_fd_pr__nfet_01v8 w=57.6 l=12 nf=4 ad=8.35 as=12.53 pd=58.76 ps=88.14
+Xdiodeb nb nb diodes vss sky130_fd_pr__nfet_01v8 w=72 l=12 nf=5 ad=12.53 as=12.53 pd=88.14 ps=88.14
 Xdiodesw diodes reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xresetp reset rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xresetn reset rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start-up aid
-* while ibias is low the weak inverter holds su high and the follower charges
-* it from vdd. Once ibias nears its level su falls, and the follower stays off
+* while nb is low the weak inverter holds su high and the follower charges
+* nb from vdd. Once nb nears its level su falls, and the follower stays off
 * by at least 0.6 V at every corner. The 0.42/20 pull-up draws well under
 * 1 uA.
 Xsuup su vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsudn su ibias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsuf vdd su ibias vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsudn su nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xsuf vdd su nb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate bias
 * 3.8/2 lvt: weak diode, top sources 50 mV over vdsat with the output at
@@ -63,8 +64,8 @@ Xdecp vdd pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.5
 * and so the current into both folding nodes. The control half must absorb
 * the mismatch of the mirrors, and half the tail keeps the output common mode
 * this costs within 20 mV.
-Xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=8 ad=40.6 as=50.75 pd=282.32 ps=352.9
-Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=8 ad=40.6 as=50.75 pd=282.32 ps=352.9
+Xtail tail pt vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=4 ad=40.6 as=60.9 pd=281.16 ps=421.74
+Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=4 ad=40.6 as=60.9 pd=281.16 ps=421.74
 
 * input pair, body on the common source
 * lvt because a regular device needs 1.25 V of vsg at ss_cold, more than
@@ -75,18 +76,18 @@ Xtailc tail ctrlg vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=1 nf=8 ad=40.6 as=50.7
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=560.04 l=1.2 nf=12 ad=81.21 as=94.74 pd=563.52 ps=657.44
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=560.04 l=1.2 nf=12 ad=81.21 as=94.74 pd=563.52 ps=657.44
 
-* bottom sources, 480 uA a side, on the bias diode's gate
-* 691.2/12, 12 fingers of 57.6: the largest noise source, so gm/id is held
+* bottom sources, 480 uA a side
+* 691.2/12, 8 fingers of 86.4: the largest noise source, so gm/id is held
 * near 6 by the 0.3 V vdsat that the headroom allows, and l = 12 because their
 * flicker current goes as the current over l squared
-Xfixp foldp ibias vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=12 ad=100.22 as=116.93 pd=694.68 ps=810.46
-Xfixn foldn ibias vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=12 ad=100.22 as=116.93 pd=694.68 ps=810.46
+Xfixp foldp nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=8 ad=100.22 as=125.28 pd=693.52 ps=866.9
+Xfixn foldn nb vss vss sky130_fd_pr__nfet_01v8 w=691.2 l=12 nf=8 ad=100.22 as=125.28 pd=693.52 ps=866.9
 
 * nmos cascodes
 * 364/0.7: vdsat 0.1 V, and short enough to keep the folding-node pole well
 * above the loop's crossover
-Xcasnp outp nc foldp vss sky130_fd_pr__nfet_01v8 w=364 l=0.7 nf=8 ad=52.78 as=65.97 pd=366.32 ps=457.9
-Xcasnn outn nc foldn vss sky130_fd_pr__nfet_01v8 w=364 l=0.7 nf=8 ad=52.78 as=65.97 pd=366.32 ps=457.9
+Xcasnp outp nc foldp vss sky130_fd_pr__nfet_01v8 w=364 l=0.7 nf=4 ad=52.78 as=79.17 pd=365.16 ps=547.74
+Xcasnn outn nc foldn vss sky130_fd_pr__nfet_01v8 w=364 l=0.7 nf=4 ad=52.78 as=79.17 pd=365.16 ps=547.74
 
 * pmos cascodes
 * 560/1 lvt: vdsat 0.15 V at 125 C, so the output reaches 1.1 V at 1.6 V
@@ -94,13 +95,13 @@ Xcaspp outp pc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=560 l=1 nf=8 ad=81.2 as=10
 Xcaspn outn pc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=560 l=1 nf=8 ad=81.2 as=101.5 pd=562.32 ps=702.9
 
 * top sources, 200 uA a side
-* 375/3 lvt, 8 fingers: l = 3 keeps their flicker small and lets pb settle
+* 375/3 lvt, 4 fingers: l = 3 keeps their flicker small and lets pb settle
 * within the start-up time
 * at 0.36 of the tail the nmos cascode on the side that takes the whole
 * tail turns off for a few ns while slewing, which the settling runs
 * include. In return the bottom sources carry 15% less current and noise.
-Xtopp srcp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=375 l=3 nf=8 ad=54.37 as=67.97 pd=377.32 ps=471.65
-Xtopn srcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=375 l=3 nf=8 ad=54.37 as=67.97 pd=377.32 ps=471.65
+Xtopp srcp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=375 l=3 nf=4 ad=54.37 as=81.56 pd=376.16 ps=564.24
+Xtopn srcn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=375 l=3 nf=4 ad=54.37 as=81.56 pd=376.16 ps=564.24
 
 * output load
 * about 1.9 pF across the outputs narrows the noise bandwidth as far as the
