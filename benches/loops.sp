@@ -28,6 +28,9 @@ rinp vinp_s vinp 100
 vinn vinn_s 0 0.8
 rinn vinn_s vinn 100
 
+* reset released, so OTA1's start-up boost is off as after power-up
+rrst vdd rst_n 1k
+
 * phases through 50 ohm
 * the clocked run opens in phi2 with bit 1 and then alternates the bit from
 * bit 0, so both integrators swing about zero
@@ -59,7 +62,7 @@ rfb0b fb0b_s fb0b 50
 
 * both integrators and the quantizer as the second one's load
 xint1 vinp vinn v1p v1n vrefp vrefn vcm vcmi ibias1 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ fb1 fb1b fb0 fb0b vdd vss ovedsm_int1
++ fb1 fb1b fb0 fb0b rst_n vdd vss ovedsm_int1
 .include $ROOT/spice/ovedsm_int1_loads.sp
 xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmi ibias2 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 + fb1 fb1b fb0 fb0b vdd vss ovedsm_int2

@@ -17,6 +17,9 @@ vcmi vcmi_s 0 0.4
 rcmi vcmi_s vcmi 10
 iib 0 ibias 10u
 
+* reset released, so the start-up boost is off as after power-up
+rrst vdd rst_n 1k
+
 * cmfb clocks through 50 ohm, phi2 high at the start and at the end
 vphi2 phi2_s 0 pulse({vdd} 0 {period/2-gap} {edge} {edge} {period/2+gap-edge} {period})
 rphi2 phi2_s phi2 50
@@ -27,7 +30,7 @@ rphi1 phi1_s phi1 50
 vphi1b phi1b_s 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-gap-edge} {period})
 rphi1b phi1b_s phi1b 50
 
-xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota1
+xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b rst_n vdd vss ovedsm_ota1
 
 * output straps of the first integrator
 Rv1p otap v1p sky130_fd_pr__res_generic_m3 w=1 l=100

@@ -8,13 +8,16 @@ vcm vcm_s 0 0.8
 rcm vcm_s vcm 10
 iib 0 ibias 10u
 
+* reset released, so the start-up boost is off as after power-up
+rrst vdd rst_n 1k
+
 * phases held in phi2
 vphi2 phi2 0 {vdd}
 vphi2b phi2b 0 0
 vphi1 phi1 0 0
 vphi1b phi1b 0 {vdd}
 
-xota sump sumn outp outn vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota1
+xota sump sumn outp outn vcm ibias phi1 phi1b phi2 phi2b rst_n vdd vss ovedsm_ota1
 
 * dc loop
 * each summing node sits halfway between the opposite output and a 0 V

@@ -14,6 +14,9 @@ vcm vcm_s 0 0.8
 rcm vcm_s vcm 10
 iib 0 ibias 10u
 
+* reset released, so the start-up boost is off as after power-up
+rrst vdd rst_n 1k
+
 * cmfb clocks through 50 ohm, phi1 high at the start and at the end
 vphi1 phi1_s 0 pulse({vdd} 0 {period/2-gap} {edge} {edge} {period/2+gap-edge} {period})
 rphi1 phi1_s phi1 50
@@ -24,7 +27,7 @@ rphi2 phi2_s phi2 50
 vphi2b phi2b_s 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-gap-edge} {period})
 rphi2b phi2b_s phi2b 50
 
-xota sump sumn outp outn vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota1
+xota sump sumn outp outn vcm ibias phi1 phi1b phi2 phi2b rst_n vdd vss ovedsm_ota1
 
 * integrator load in phi2: ci1 in feedback, cs1 from the summing node to a
 * driven plate, which also carries the ac test signal

@@ -35,6 +35,9 @@ rcmi vcmi_s vcmi 10
 iib1 0 ibias1 10u
 iib2 0 ibias2 10u
 
+* reset released, so OTA1's start-up boost is off as after power-up
+rrst vdd rst_n 1k
+
 * input, zero until the last sampling phase, then +0.5 V differential
 vinp vinp_s 0 pwl(0 0.8 {tstep} 0.8 {tstep+edge} 1.05)
 rinp vinp_s vinp 100
@@ -88,7 +91,7 @@ rfb1b fb1b_s fb1b 50
 
 * first integrator, loaded by the second
 xint1 vinp vinn v1p v1n vrefp vrefn vcm vcmi ibias1 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ fb1 fb1b fb0 fb0b vdd vss ovedsm_int1
++ fb1 fb1b fb0 fb0b rst_n vdd vss ovedsm_int1
 .include $ROOT/spice/ovedsm_int1_loads.sp
 xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmi ibias2 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
 + fb1 fb1b fb0 fb0b vdd vss ovedsm_int2

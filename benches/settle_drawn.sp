@@ -37,6 +37,9 @@ rcmi vcmi_s vcmi 10
 iib1 0 ibias1 10u
 iib2 0 ibias2 10u
 
+* reset released, so OTA1's start-up boost is off as after power-up
+rrst vdd rst_n 1k
+
 * input, zero until the last sampling phase, then +0.5 V differential
 vinp vinp_s 0 pwl(0 0.8 {tstep} 0.8 {tstep+edge} 1.05)
 rinp vinp_s vinp 100
@@ -90,7 +93,7 @@ rfb1b fb1b_s fb1b 50
 
 * first integrator, loaded by the second
 xint1 vinp vinn v1p v1n vrefp vrefn vcm vcmi ibias1 phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb
-+ fb1 fb1b fb0 fb0b vdd vss ovedsm_int1
++ fb1 fb1b fb0 fb0b rst_n vdd vss ovedsm_int1
 * The extracted core is flat and carries its own wiring, so only the p-well
 * to deep n-well junctions of the input switches, which the extraction leaves
 * out, are attached here (4.32 by 5.15 um as drawn)

@@ -419,3 +419,53 @@ def test_command_benches_fail_without_their_environment(bench, monkeypatch, caps
     monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
     assert bench.main() == 1
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+# bench decks against the cells they place
+
+PLACED = {"ovedsm_ota1": "spice/ovedsm_ota1.sp", "ovedsm_int1": "spice/ovedsm_int1.sp"}
+DECKS = sorted((power_split.ROOT / "benches").glob("*.sp"))
+
+
+def placements(text, cell):
+    """Nodes of every instance of cell in a deck, continuations folded in."""
+    found = []
+    for line in phase_loads.joined(text):
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower().startswith("x") and fields[-1] == cell:
+            found.append(fields[1:-1])
+    return found
+
+
+def test_placements_of_a_cell():
+    text = "* deck\nxa a b\n+ c cell\nxb d cell\nxc e other\n* xd f cell\n"
+    assert placements(text, "cell") == [["a", "b", "c"], ["d"]]
+    assert placements(text, "missing") == []
+
+
+@pytest.mark.parametrize("deck", DECKS, ids=lambda path: path.stem)
+def test_bench_decks_connect_every_port_of_the_first_integrator(deck):
+    text = deck.read_text()
+    placed = 0
+    for cell, path in PLACED.items():
+        names = phase_loads.ports((power_split.ROOT / path).read_text(), cell)
+        for nodes in placements(text, cell):
+            assert len(nodes) == len(names), f"{deck.name}: {cell} takes {len(names)} nodes"
+            assert nodes[names.index("rst_n")] == "rst_n"
+            assert nodes[names.index("vdd")] == "vdd"
+            placed += 1
+    if placed:
+        # every held or operating-point bench runs with the start-up boost off
+        assert "\nrrst vdd rst_n " in text
+
+
+def test_bench_decks_place_the_first_integrator():
+    placed = {deck.stem for deck in DECKS if any(placements(deck.read_text(), cell) for cell in PLACED)}
+    assert placed == {"ota1", "noise", "offset", "loops", "settle", "settle_drawn"}
+
+
+def test_a_deck_without_rst_n_is_caught():
+    names = phase_loads.ports((power_split.ROOT / "spice/ovedsm_ota1.sp").read_text(), "ovedsm_ota1")
+    old = "xota sump sumn outp outn vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota1\n"
+    (nodes,) = placements(old, "ovedsm_ota1")
+    assert len(nodes) == len(names) - 1
