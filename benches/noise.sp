@@ -30,7 +30,13 @@ rphi1 phi1_s phi1 50
 vphi1b phi1b_s 0 pulse({vdd} 0 {period/2} {edge} {edge} {period/2-gap-edge} {period})
 rphi1b phi1b_s phi1b 50
 
-xota sump sumn otap otan vcm ibias phi1 phi1b phi2 phi2b rst_n vdd vss ovedsm_ota1
+xota gatep gaten otap otan vcm ibias phi1 phi1b phi2 phi2b rst_n vdd vss ovedsm_ota1
+
+* gate resistance of the drawn pair, which the capacitance-only extraction
+* leaves out: 12 fingers a side of 46.67/1.2 poly, each contacted at both ends
+* (layout/ovedsm_int1.py, gate_ohms)
+rgatep sump gatep 19.35
+rgaten sumn gaten 19.35
 
 * output straps of the first integrator
 Rv1p otap v1p sky130_fd_pr__res_generic_m3 w=1 l=100

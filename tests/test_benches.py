@@ -1,3 +1,5 @@
+import importlib.util
+
 import numpy as np
 import pytest
 
@@ -469,3 +471,15 @@ def test_a_deck_without_rst_n_is_caught():
     old = "xota sump sumn outp outn vcm ibias phi1 phi1b phi2 phi2b vdd vss ovedsm_ota1\n"
     (nodes,) = placements(old, "ovedsm_ota1")
     assert len(nodes) == len(names) - 1
+
+
+def test_noise_bench_takes_the_drawn_pair_gate_resistance():
+    script = power_split.ROOT / "layout" / "ovedsm_int1.py"
+    spec = importlib.util.spec_from_file_location("layout_script", script)
+    layout = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(layout)
+    drawn = layout.gate_ohms(layout.PAIR_WIDTH, layout.PAIR_LENGTH, layout.PAIR_FINGERS)
+    deck = (power_split.ROOT / "benches" / "noise.sp").read_text()
+    values = [float(line.split()[3]) for line in deck.splitlines() if line.startswith("rgate")]
+    assert len(values) == 2
+    assert values == [pytest.approx(drawn, abs=0.01)] * 2
