@@ -302,8 +302,9 @@ def mim(drawing, x, y, width, length):
 
 WIRE = 0.26
 VIA_PITCH = 0.32
-# paths under this current (mA) are sized but left out of the table
-RECORDED_MA = 0.2
+# tracks and strips under these currents (mA) are sized but left out of the table
+RECORDED_MA = 0.15
+RECORDED_STRIP_MA = 0.09
 STRIP_METAL = 0.23
 
 
@@ -654,7 +655,7 @@ class Wiring:
         # the busiest strip of each net: its met1 just off the diffusion, and its vias
         cell = self.drawing.cell.name
         for net, (current, strip, width, vias) in peaks.items():
-            if current < RECORDED_MA:
+            if current < RECORDED_STRIP_MA:
                 continue
             y = tracks[net]
             at = strip.top + 0.3 if y > strip.top else strip.bottom - 0.3
