@@ -159,6 +159,33 @@ Summing nodes left off the OTA
    found the OTA1 input gates on nets of their own. The met4 now runs on down to the input pair's
    gate tracks.
 
+Contacts doubled on the strapped gate bars
+   The first redraw of the input pair strapped the gate bars below the diffusion in met1 with a
+   row of contacts, and the rises to the gate tracks placed a contact of their own at the same
+   spots. The two merged into contacts longer than 0.17 µm (ct.1_b) and closer than 0.19 µm
+   (ct.2). A rise from a strapped bar now adds no contact.
+
+Tall fingers too far from a tap
+   With fingers of 47 to 93 µm, the middle of a finger lies further than 15 µm from the taps
+   along the row's sides, and Magic's LU.2 and LU.3 flagged the top sources, the PMOS cascodes
+   and the bottom sources. Each row is now cut into islands of at most two units, with a tap
+   column in every gap, and the inner columns stop short of the side strips so that their
+   contacts keep 0.17 µm from the strips' own.
+
+Bottom gates on the bias diode
+   To remove the start-up boost's 90 µW, the bottom sources were first put on the ibias diode,
+   with four switched units of source and diode for start-up. ibias then carried the bottom
+   gates' 95 pF, so the sinks that bias the boost's own mirror came up slowly, and start-up on
+   the schematic ended at 2.91 µs at tt and 4.21 µs at ss_cold, too late for the window. The
+   bottom gates are back on their own node, driven through the hold by five switched units and
+   a kept half unit, so they charge as before and keep their level on 5 µA.
+
+Spines of unequal length
+   The first redraw took the PMOS cascodes' srcn track below their row and srcp above, so the
+   srcn spine ran 73 µm further, beside the nc spine, and srcn extracted 6.9% above srcp. Both
+   source tracks now lie above the row, and the spines next to srcp and srcn are chosen so that
+   both see the same neighbours. srcp and srcn extract within 1.6%, foldp and foldn within 1.1%.
+
 Comparator
 ----------
 
