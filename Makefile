@@ -78,9 +78,11 @@ $(PACKAGES): requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	mkdir -p $(dir $@) && touch $@
 
-# drawn cells, written by the layout script
+# drawn cells, written by the layout script, and their current-density table,
+# which fails on a path over the kit's limit at 125 C
 layout:
 	$(KLAYOUT_PYTHON) layout/ovedsm_int1.py
+	$(KLAYOUT_PYTHON) doc/current_density.py > build/gds/current_density.rst
 
 # every row with mismatch samples
 mc: layout $(PACKAGES)
