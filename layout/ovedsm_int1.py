@@ -842,7 +842,7 @@ SPINE_SPACE = 0.5
 # innermost first: the output spines take the capacitor plates' met3 from the inside
 # the spines next to srcp and srcn, and the nets whose tracks cross them, are
 # shared out between the sides so that both sources see the same coupling
-SPINE_ORDER = {-1: ["outp", "foldp", "srcp", "ibias", "pc", "tail", "pt", "su", "rst_n", "reset", "vdd"],
+SPINE_ORDER = {-1: ["outp", "foldp", "srcp", "ibias", "pc", "tail", "pt", "su", "nbx", "boostg", "rst_n", "reset", "vdd"],
                1: ["outn", "foldn", "srcn", "nc", "pb", "nb", "ctrlg", "vss"]}
 # largest current along each spine (mA); the supply spines are widened for their IR drop
 SPINE_MA = {"outp": 0.25, "outn": 0.25, "foldp": 0.5, "foldn": 0.5, "srcp": 0.25, "srcn": 0.25, "tail": 0.6}
@@ -940,18 +940,19 @@ def ota1(layout):
                                  finger_ma={"pb": TOP_MA / 4}, taps_between=True))
 
     # bias row: the top sources' mirror diode, the nmos cascode bias source, the
-    # bottom gate driver's kept half unit, the start-up boost with its switch,
-    # and the reset inverter's pmos; the short gates are contacted below, clear
-    # of their strips
-    boost = ["boosts"] + [item for i in range(5) for item in ("pb", "nb" if i % 2 == 0 else "boosts")]
+    # bottom gate driver's kept half unit, the start-up boost, and the pmos of
+    # its gate switch, of its pull-up and of the reset inverter; the short gates
+    # are contacted below, clear of their strips
+    boost = ["vdd"] + [item for i in range(5) for item in ("boostg", "nbx" if i % 2 == 0 else "vdd")]
     bias = [{"nets": ["pb", "pb", "vdd", "pb", "nc"], "lvt": True},
             {"nets": ["vdd", "pb", "nb"], "width": 9.375, "lvt": True},
             {"nets": boost, "lvt": True, "gap": 1.0},
-            {"nets": ["vdd", "rst_n", "boosts"], "width": 2, "length": 0.15, "pads": "bottom", "gap": 1.0},
+            {"nets": ["pb", "rst_n", "boostg"], "width": 0.84, "length": 0.15, "pads": "bottom"},
+            {"nets": ["boostg", "reset", "vdd"], "width": 0.84, "length": 0.15, "pads": "bottom"},
             {"nets": ["vdd", "rst_n", "reset"], "width": 0.84, "length": 0.15, "pads": "bottom"}]
     rows.y -= 1.0
-    rows.row(bias, 18.75, "p", 3.0, above=["pb", "vdd", "nc", "boosts", "nb", "reset"], below=["rst_n"],
-             well="vdd", finger_ma={"pb": 0.01, "rst_n": 0.0}, taps_between=True)
+    rows.row(bias, 18.75, "p", 3.0, above=["pb", "vdd", "nc", "nb", "nbx", "boostg", "reset"], below=["rst_n", "reset"],
+             well="vdd", finger_ma={"pb": 0.01, "boostg": 0.01}, taps_between=True)
 
     # pmos cascodes, one island a unit since the two sides' sources differ
     rows.y -= 1.0
@@ -1069,16 +1070,18 @@ def ota1(layout):
         bottom_rows.append(rows.row(units, 86.4, length=12.0, above=folds + ["nb", "vss"],
                                     finger_ma={"nb": BOTTOM_MA / 8}, taps_between=True))
 
-    # the boost's diode units with their switch, the bottom gate driver's kept
-    # half unit, the bias diode and its branch sinks, and the reset inverter's
-    # nmos, whose short gates are contacted below
-    switched = [["diodes", "nb", "nb", "nb", "diodes"], ["diodes", "nb", "nb", "nb", "diodes", "nb", "nb"]]
+    # the boost's diode units, the bottom gate driver's kept half unit, the bias
+    # diode and its branch sinks, the link from nbx to nb, the nmos of the
+    # boost's gate switch and of the reset inverter, whose short gates are
+    # contacted below
+    switched = [["vss", "nbx", "nbx", "nbx", "vss"], ["vss", "nbx", "nbx", "nbx", "vss", "nbx", "nbx"]]
     groups = switched + [{"nets": ["vss", "nb", "nb"], "width": 7.2},
                          ["pb", "ibias", "vss", "ibias", "ibias"], ["pt", "ibias", "vss", "ibias", "pc"],
-              {"nets": ["diodes", "reset", "vss"], "width": 2, "length": 0.15, "pads": "bottom", "gap": 1.0},
-              {"nets": ["vss", "rst_n", "reset"], "width": 0.42, "length": 0.15, "pads": "bottom"}]
-    diodes = rows.row(groups, 14.4, length=12.0, above=["nb", "ibias", "vss", "diodes", "pb", "pt", "pc", "reset"],
-                      below=["reset", "rst_n"], finger_ma={"ibias": 0.01, "nb": 0.01}, taps_between=True)
+                         {"nets": ["nb", "reset", "nbx"], "width": 2, "length": 0.15, "pads": "bottom", "gap": 1.0},
+                         {"nets": ["pb", "reset", "boostg"], "width": 0.42, "length": 0.15, "pads": "bottom"},
+                         {"nets": ["vss", "rst_n", "reset"], "width": 0.42, "length": 0.15, "pads": "bottom"}]
+    diodes = rows.row(groups, 14.4, length=12.0, above=["nb", "nbx", "ibias", "vss", "pb", "pt", "pc", "boostg", "reset"],
+                      below=["reset", "rst_n"], finger_ma={"ibias": 0.01, "nb": 0.01, "nbx": 0.01}, taps_between=True)
     rst_y = diodes["below"]["rst_n"]
     wiring.add("rst_n", rst_y, EDGE)
     drawing.label("met2", "rst_n", EDGE + 0.2, rst_y)
