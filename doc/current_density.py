@@ -165,6 +165,7 @@ def main(argv):
     except MeasureError as error:
         print(f"current_density: {error}", file=sys.stderr)
         return 2
+    print(".. written by doc/current_density.py from the GDS of make layout\n")
     print(table(rows))
     for line in over:
         print(f"over the limit: {line}", file=sys.stderr)

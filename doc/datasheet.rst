@@ -620,30 +620,87 @@ zero DRC errors in KLayout's deck and in Magic's full rules and matches its sche
    * - Cell
      - Size
      - Area
+     - Extracted MOS devices
      - Extracted wiring
    * - ovedsm_int1
-     - 165.1 × 588.6 µm
-     - 97,149 µm²
-     - 5131 fF
+     - 173.9 × 1166.1 µm
+     - 202,731 µm²
+     - 172
+     - 6144 fF
    * - ovedsm_ota1
-     - 144.7 × 427.8 µm
-     - 61,910 µm²
-     - 3784 fF
+     - 143.2 × 976.9 µm
+     - 139,923 µm²
+     - 126
+     - 4692 fF
    * - ovedsm_bootswitch
      - 16.6 × 15.5 µm
      - 258 µm²
+     - 16
      - 70 fF
 
-The two switch cells sit at the top, mirrored about the core's vertical axis, each main device
-in its own deep n-well with an n-tap guard ring. Cs1 and Ci1 form a 4 by 4 array of 1 pF MIM
-units. The top row holds four dummies with both plates on vss, and the three rows below hold
-each side's Ci1 units around its Cs1 unit, so that each side's Cs1 lies on the centroid of its
-five Ci1 units and the n side mirrors the p side about the axis. The summing nodes run on metal 4
-from the array down to OTA1. OTA1's input pair is a common-centroid quad of 14 fingers a quarter
-with tied dummies at the row ends, and its current-source and cascode pairs are interdigitated,
-the bottom sources in six rows whose folding tracks alternate so that both folding nodes carry
-the same wiring. The output straps (100 µm of 1 µm metal 3) and OTA1's control line (20 µm of
-0.5 µm metal 1) are drawn as the kit's metal resistors, where the loops bench breaks the loops.
+Cs1 and Ci1 are 12 active 1 pF MIM units in a 4 by 3 block inside a ring of 18 dummies, so that
+every active unit has a unit on each side and at each corner. Each side's Cs1 lies on the
+centroid of its five Ci1 units, and the n side mirrors the p side about the core's axis. Both
+plates of every dummy are tied to vss, and LVS drops them. The two switch cells sit above the
+array, mirrored about the axis, each main device in its own deep n-well with an n-tap guard ring.
+The summing nodes run on metal 4 from the plate switches into the array and down to OTA1.
+
+OTA1 is drawn with few, wide fingers, because Magic extracts every finger as a device and the
+modulator's transient spends most of its time evaluating devices. It extracts as 126 MOS devices
+where the earlier drawing, with fingers of 10 to 23 µm, gave 375. Each row is cut into islands
+of one or two units with a tap column between them, so that no diffusion lies 15 µm from a tap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Fingers of each side
+     - Arrangement
+   * - input pair, 560/1.2 lvt
+     - 12 of 46.67 µm
+     - common-centroid quad of six-finger islands in two rows, the tail at both ends of each
+   * - tail, 280/1 mirror and 280/1 cmfb
+     - 4 and 4 of 70 µm
+     - one row, the cmfb half between the halves of the mirror
+   * - top sources, 375/3 lvt
+     - 4 of 93.75 µm
+     - two rows, one unit of each side in each, the sides swapped between rows
+   * - PMOS cascodes, 560/1 lvt
+     - 8 of 70 µm
+     - one row of two-finger islands, ABBAABBA
+   * - NMOS cascodes, 364/0.7
+     - 4 of 91 µm
+     - two rows, one unit of each side in each, the sides swapped between rows
+   * - bottom sources, 691.2/12
+     - 8 of 86.4 µm
+     - two rows, ABBA and BAAB
+
+The pair's fingers are contacted at both ends, and the gate bars below the diffusion are strapped
+in metal 1 and contacted at both ends and the middle. With the kit's 48.2 Ω/sq poly and 152 Ω a
+poly contact, each side's gate resistance comes to 19.4 Ω (``gate_ohms`` in the layout script),
+against about 165 Ω through the earlier drawing's local-interconnect bar. The capacitance-only
+extraction leaves gate resistance out, so the noise bench places 19.35 Ω in series with each
+input, and ``ota1_noise`` counts its noise.
+
+Each net's tracks run in a band above or below its row and join a metal 3 spine at the side of
+the cell. The tracks of the two folding nodes and of the two top-source nodes swap their order
+from one row to the next, both source tracks of the PMOS cascodes lie on the same side of their
+row, and the spines beside the source spines are chosen so that both sides see the same
+neighbours. In OTA1's extraction the pairs of nodes carry equal wiring within 1.5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets of the extracted OTA1
+     - Wiring capacitance
+   * - folding nodes foldp, foldn
+     - 379.6 and 383.4 fF
+   * - top-source nodes srcp, srcn
+     - 230.3 and 233.5 fF
+   * - outputs outp, outn
+     - 302.9 and 300.2 fF
+   * - inputs inp, inn
+     - 95.1 and 94.6 fF
 
 .. list-table::
    :header-rows: 1
@@ -651,18 +708,42 @@ the same wiring. The output straps (100 µm of 1 µm metal 3) and OTA1's control
    * - Net of the extracted core
      - Wiring capacitance
    * - summing nodes sump, sumn
-     - 327 fF each, of which 219 fF lies across Ci1 from the array's plate wiring
+     - 343.7 and 343.3 fF
    * - opamp outputs otap, otan
-     - 302 fF each, of which 102 fF lies between them
+     - 350.3 and 354.0 fF
    * - integrator outputs v1p, v1n
-     - 276 fF each
-   * - folding nodes
-     - 370 and 382 fF
+     - 280.9 fF each
 
-The array's plate wiring raises Ci1 over Cs1 from 5.000 to 5.008 on both sides, 0.15%, which
-the fitted a3 of the modulator bench carries. The sizes and wiring figures come from ``signoff extract signoff/ovedsm_int1.toml
-ovedsm_int1`` and ``signoff extract signoff/ovedsm.toml ovedsm_ota1 ovedsm_bootswitch``, and the
-net capacitances from the capacitors on each net of the extracted core's netlist.
+The output straps (100 µm of 1 µm metal 3) and OTA1's control line (20 µm of 0.5 µm metal 1)
+are drawn as the kit's metal resistors, where the loops bench breaks the loops. The figures of
+the three tables come from the netlists that ``signoff run signoff/ovedsm_int1.toml`` extracts,
+the capacitors on each net summed, and from the GDS of ``make layout``.
+
+Magic's extraction rules add the metal 4 over metal 3 overlap under every capm to each MIM
+capacitor, about 4.3% of a unit, although the capm shields the two metals from each other. Every
+extracted MIM load therefore reads about 4.3% high. This is a property of the kit's extraction
+rules and is not corrected here. Ratios of capacitors move by about 0.16%.
+
+Current density
+~~~~~~~~~~~~~~~
+
+Every path that carries a branch current is sized for it at 125 °C by the layout script: the
+kit's average DC limits at 90 °C from its technology LEF (2.8 mA/µm of metal 1 and metal 2,
+6.8 mA/µm of metal 3 and metal 4, 0.36 mA an mcon, 0.29 mA a via, 0.48 mA a via2 or via3),
+lowered by a factor of 0.3 for 125 °C (Black's law with an activation energy near 0.9 eV and a
+current exponent of 2), with half again the path's current at rest. Strip drops carry columns
+of vias, tracks are widened, and every joint of a track to its spine is an array of via2 cuts.
+OTA1's vdd and vss spines are 2 µm of metal 3, with the cell's supply ports at the ends nearest
+the tail and the bottom sources, and the core joins them with 2 µm of metal 3 straight from its
+own ports.
+
+The table below is written by ``doc/current_density.py`` from the GDS that ``make layout`` builds
+(the layout script notes each sized path and a window across it, and the script measures the
+drawn width or counts the cuts inside the window). ``make layout`` fails when a path carries
+more than its limit. The IR drop is that of the whole current over the path's length, an upper
+bound. The capacitance-only extraction does not simulate it.
+
+.. include:: current_density.rst
 
 Each figure of a drawn cell beside its schematic figure, both at the same corner:
 
