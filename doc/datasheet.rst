@@ -2,12 +2,14 @@ ovedsm datasheet
 ================
 
 ovedsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator
-on SKY130 1.8 V devices, with a sinc3 decimator on sky130_fd_sc_hd. It converts ±1 V differential
-about 0.8 V at 12.288 MHz with an oversampling ratio of 256, and the decimator delivers 25-bit
-words at 48 kHz. The sampling switch and OTA1 are drawn, and their figures come from the
-extracted layouts (capacitance only), while the other blocks are schematics with junction areas
-and estimated wire loads. SNDR comes from a real-number model of the loop whose parameters are
-fitted from block runs at each corner. Each figure names the run that made it and its source.
+on SKY130 1.8 V devices, with a sinc3 decimator on sky130_fd_sc_hd. It runs at 12.288 MHz with an
+oversampling ratio of 256, and the decimator delivers 25-bit words at 48 kHz. Full scale, the unit
+of the bitstream mean and of the words, is ±1 V differential about 0.8 V, and the input range is
+±0.9 of full scale (section Input range). The sampling switch and OTA1 are drawn, and their
+figures come from the extracted layouts (capacitance only), while the other blocks are schematics
+with junction areas and estimated wire loads. SNDR comes from a real-number model of the loop
+whose parameters are fitted from block runs at each corner. Each figure names the run that made it
+and its source.
 
 Operation
 ---------
@@ -46,7 +48,7 @@ Pins
      - Function
    * - vinp, vinn
      - input
-     - differential input, 0.8 V common mode, ±1 V differential full scale
+     - differential input, 0.8 V common mode, ±1 V differential full scale, input range ±0.9 of full scale
    * - vrefp, vrefn
      - input
      - references, 1.3 V and 0.3 V, full scale is their difference
@@ -535,9 +537,10 @@ schematic).
 Input range
 -----------
 
-The modulator converts DC inputs up to ±0.9 of full scale (±0.9 V differential) within 0.005 of
-full scale and starts within 4 µs at 1.6 V on slow silicon. The range bench starts from the supply
-ramp at +0.9 of full scale, converts 128 cycles, steps the input to −0.9 and converts 128 more.
+The input range is ±0.9 of full scale (±0.9 V differential). Up to that level the modulator
+converts DC inputs within 0.005 of full scale and starts within 4 µs at 1.6 V on slow silicon.
+The range bench starts from the supply ramp at +0.9 of full scale, converts 128 cycles, steps the
+input to −0.9 and converts 128 more.
 In ``make test`` the estimates are within 9.6e-5 (+0.9) and 1.6e-4 (−0.9) of full
 scale at ss_cold and within 1.8e-4 and 4.3e-4 at ss_hot, and start-up ends at 2.83 µs at ss_cold
 and 3.48 µs at ss_hot, where the second integrator's outputs come off the rails last. A sweep at ss_hot (doc/range.rst, ``make range``) converted every level from 0.5 to 0.95

@@ -9,31 +9,18 @@ first half opens at a fixed time, and start-up is judged as on the modulator ben
 inside it. No model is fitted.
 """
 
-import os
 import sys
 
 import numpy as np
 
 from . import MeasureError, run_bench, simulation_setting
-from .modulator import EDGE, PERIOD, RAMP, Record, run_ngspice, startup_figures, write_deck
+from .modulator import (EDGE, PERIOD, RAMP, Record, input_level, run_ngspice, startup_figures,
+                        write_deck)
 from .waves import read_table
 
 LEVEL = 0.9
 HALF_CYCLES = 128
 WINDOW_START = 3.5e-6
-
-
-def level():
-    text = os.environ.get("SIGNOFF_INPUT_FS")
-    if text is None:
-        return LEVEL
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_INPUT_FS={text!r} is not a number") from None
-    if not 0 < value < 1:
-        raise MeasureError(f"SIGNOFF_INPUT_FS={text} must lie between 0 and full scale")
-    return value
 
 
 def clock_fall(cycle):
@@ -70,7 +57,7 @@ def figures(table, vdd, path, level_fs, step):
 
 def measure():
     folder, header, netlist, vdd = simulation_setting()
-    level_fs = level()
+    level_fs = input_level(LEVEL, lowest=0)
     step, stop = schedule()
     if step <= RAMP:
         raise MeasureError("the step must come after the supply ramp")

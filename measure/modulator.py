@@ -42,6 +42,9 @@ from .waves import column, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/ovedsm_int1.sp", "spice/ovedsm_int2.sp", "spice/ovedsm_modulator.sp"]
+SAVED = ["clk", "bit", "vdd", "vrefp", "vrefn", "vcm", "vcmi", "ibias1", "ibias2",
+         "xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n", "vvdd#branch", "vvrefp#branch",
+         "vvrefn#branch", "vvcm#branch", "vvcmi#branch", "vclk#branch"]
 
 CLOCK_HZ = 12.288e6
 PERIOD = 1 / CLOCK_HZ
@@ -117,16 +120,17 @@ def input_pwl(side, input_fs, steps=()):
     return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def input_level():
+def input_level(default=INPUT_FS, lowest=-1.0):
+    """DC input in units of full scale from SIGNOFF_INPUT_FS, above lowest and below 1, else default."""
     text = os.environ.get("SIGNOFF_INPUT_FS")
     if text is None:
-        return INPUT_FS
+        return default
     try:
         level = float(text)
     except ValueError:
         raise MeasureError(f"SIGNOFF_INPUT_FS={text!r} is not a number") from None
-    if not -1 < level < 1:
-        raise MeasureError(f"SIGNOFF_INPUT_FS={text} lies outside full scale")
+    if not lowest < level < 1:
+        raise MeasureError(f"SIGNOFF_INPUT_FS={text} must lie between {lowest:g} and 1 of full scale")
     return level
 
 
@@ -187,6 +191,22 @@ def transient(stop):
     return f"tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e} uic"
 
 
+def control(saved, stop):
+    """Start of the control block of a deck on this stimulus, up to its transient."""
+    if not saved:
+        raise MeasureError("a deck must save at least one vector")
+    return [
+        ".control",
+        "set num_threads=1",
+        "option klu",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saved),
+        *zeroed_junctions(),
+        transient(stop),
+    ]
+
+
 def write_deck(folder, header, netlist, vdd, stop, input_fs, steps=()):
     lines = [
         "* ovedsm modulator from a supply ramp",
@@ -195,17 +215,8 @@ def write_deck(folder, header, netlist, vdd, stop, input_fs, steps=()):
     ]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [""] + stimulus(vdd, stop, input_fs, steps)
+    lines += [""] + control(SAVED, stop)
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save clk bit vdd vrefp vrefn vcm vcmi ibias1 ibias2 xdut.v1p xdut.v1n xdut.v2p xdut.v2n "
-        "vvdd#branch vvrefp#branch vvrefn#branch vvcm#branch vvcmi#branch vclk#branch",
-        *zeroed_junctions(),
-        transient(stop),
         "rusage all",
         "let v1p = v(xdut.v1p)",
         "let v1n = v(xdut.v1n)",

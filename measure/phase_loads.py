@@ -115,16 +115,8 @@ def write_deck(folder, header, netlist, vdd):
     lines += modulator.stimulus(vdd, STOP, modulator.INPUT_FS)
     names = [f"v.xdut.vsense_{line}#branch" for line in LINES]
     nets = [f"xdut.{line}" for line in LINES]
+    lines += [""] + modulator.control(nets + names, STOP)
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(nets + names),
-        *modulator.zeroed_junctions(),
-        modulator.transient(STOP),
         "wrdata phase_loads.txt " + " ".join(nets + names),
         ".endc",
         ".end",

@@ -84,16 +84,8 @@ def write_deck(folder, header, netlist, vdd, stop):
     lines += [f".include {level}" for level in levels]
     lines += [""] + modulator.stimulus(vdd, stop, modulator.INPUT_FS)
     saved = ["clk", "vdd", "vrefp", "vrefn", "vcm", "vcmi", "ibias1", "ibias2"] + currents + pins
+    lines += [""] + modulator.control(saved, stop)
     lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "option klu",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(saved),
-        *modulator.zeroed_junctions(),
-        modulator.transient(stop),
         "wrdata power_split.txt " + " ".join(saved),
         ".endc",
         ".end",

@@ -269,11 +269,35 @@ def test_input_level_from_the_environment(monkeypatch):
     assert modulator.input_level() == -0.25
 
 
-@pytest.mark.parametrize("text", ["", "half", "1.5", "-1"])
+@pytest.mark.parametrize("text", ["", "half", "1.5", "-1", "nan"])
 def test_input_level_rejects_a_bad_value(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_INPUT_FS", text)
     with pytest.raises(MeasureError, match="SIGNOFF_INPUT_FS"):
         modulator.input_level()
+
+
+def test_range_level_from_the_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_INPUT_FS", raising=False)
+    assert modulator.input_level(input_range.LEVEL, lowest=0) == 0.9
+    monkeypatch.setenv("SIGNOFF_INPUT_FS", "0.95")
+    assert modulator.input_level(input_range.LEVEL, lowest=0) == 0.95
+
+
+@pytest.mark.parametrize("text", ["", "0.9x", "1", "0", "-0.5"])
+def test_range_level_rejects_a_bad_value(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_INPUT_FS", text)
+    with pytest.raises(MeasureError, match="SIGNOFF_INPUT_FS"):
+        modulator.input_level(input_range.LEVEL, lowest=0)
+
+
+def test_range_bench_fails_on_a_bad_level(tmp_path, monkeypatch, capsys):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_VDD", "1.6"),
+                        ("SIGNOFF_INPUT_FS", "-0.9")):
+        monkeypatch.setenv(name, value)
+    assert input_range.main() == 1
+    assert "SIGNOFF_INPUT_FS=-0.9" in capsys.readouterr().err
+    assert not (tmp_path / "modulator.sp").exists()
 
 
 def test_deck_carries_the_input_level(tmp_path):
@@ -281,6 +305,51 @@ def test_deck_carries_the_input_level(tmp_path):
     text = deck.read_text()
     assert "vvinp vinp_source 0 pwl(0 0 1e-06 0.925)" in text
     assert "vvinn vinn_source 0 pwl(0 0 1e-06 0.675)" in text
+
+
+def test_control_preamble_keeps_the_saved_order():
+    lines = modulator.control(["b", "a"], 1e-6)
+    assert lines[:6] == [".control", "set num_threads=1", "option klu", "set wr_singlescale",
+                         "set wr_vecnames", "save b a"]
+    assert lines[-1] == "tran 1.000e-09 1.000000e-06 0 2.000e-09 uic"
+    assert modulator.control(["a", "b"], 1e-6)[5] == "save a b"
+    with pytest.raises(MeasureError, match="save"):
+        modulator.control([], 1e-6)
+
+
+def control_block(deck):
+    lines = deck.read_text().splitlines()
+    assert lines.count(".control") == 1
+    start = lines.index(".control")
+    end = next(number for number in range(start, len(lines)) if lines[number].startswith("tran "))
+    return lines[start:end + 1], lines[end + 1]
+
+
+def test_command_decks_share_one_control_preamble(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cell_stubs())
+    stop = modulator.WINDOW_START + (modulator.WINDOW_CYCLES + 2) * modulator.PERIOD
+    for name in ("modulator", "phase_loads", "power_split"):
+        (tmp_path / name).mkdir()
+
+    deck = modulator.write_deck(tmp_path / "modulator", "header.spice", str(netlist), 1.8, stop, 0.25)
+    block, after = control_block(deck)
+    assert block == modulator.control(modulator.SAVED, stop)
+    assert after == "rusage all"
+
+    deck = phase_loads.write_deck(tmp_path / "phase_loads", "header.spice", str(netlist), 1.8)
+    block, after = control_block(deck)
+    saved = block[5].split()[1:]
+    assert block == modulator.control(saved, phase_loads.STOP)
+    assert after == "wrdata phase_loads.txt " + " ".join(saved)
+    assert len(saved) == 2 * len(phase_loads.LINES)
+
+    deck = power_split.write_deck(tmp_path / "power_split", "header.spice", str(netlist), 1.8, stop)
+    block, after = control_block(deck)
+    saved = block[5].split()[1:]
+    assert block == modulator.control(saved, stop)
+    assert after == "wrdata power_split.txt " + " ".join(saved)
+    assert "v.xdut.xint1.vsupply_ota1#branch" in saved
 
 
 # phase loads
@@ -398,16 +467,19 @@ def test_power_split_refuses_a_missing_instance_or_wrong_ports():
         power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs9"]}, SWITCH_CELL)
 
 
+def cell_stubs():
+    """Empty subcircuits with the ports of every leaf cell, as a netlist would give them."""
+    names = ["ovedsm_bootswitch", "ovedsm_bootswitch_s2", "ovedsm_ota1", "ovedsm_ota2", "ovedsm_comparator",
+             "ovedsm_clockgen"]
+    return "".join(f".subckt {name} "
+                   + " ".join(power_split.cell_ports(name, (power_split.ROOT / f"spice/{name}.sp").read_text()))
+                   + "\n.ends\n" for name in names)
+
+
 def test_power_split_levels_hold_every_block():
+    cells = cell_stubs()
     for level, path in power_split.CELLS.items():
         blocks = {block: instances for block, (where, instances) in power_split.BLOCKS.items() if where == level}
-        cells = "".join(f".subckt {name} " + " ".join(power_split.cell_ports(name, (power_split.ROOT / cell).read_text()))
-                        + "\n.ends\n" for name, cell in [("ovedsm_bootswitch", "spice/ovedsm_bootswitch.sp"),
-                                                          ("ovedsm_bootswitch_s2", "spice/ovedsm_bootswitch_s2.sp"),
-                                                          ("ovedsm_ota1", "spice/ovedsm_ota1.sp"),
-                                                          ("ovedsm_ota2", "spice/ovedsm_ota2.sp"),
-                                                          ("ovedsm_comparator", "spice/ovedsm_comparator.sp"),
-                                                          ("ovedsm_clockgen", "spice/ovedsm_clockgen.sp")])
         split = power_split.split_supplies((power_split.ROOT / path).read_text(), level, blocks, cells)
         for block in blocks:
             assert f"vsupply_{block} vdd vdd_{block} 0" in split

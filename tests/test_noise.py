@@ -55,20 +55,16 @@ def rewrite_line(path, number, old, new):
 
 # band integration
 
-def test_band_power_of_flicker_is_logarithmic():
-    coarse = np.logspace(1, 6, 11)
-    assert band_power(coarse, 3e-12 / coarse, 187.5, 24e3) == pytest.approx(3e-12 * np.log(24e3 / 187.5), rel=1e-9, abs=0)
-
-
-def test_band_power_of_white_noise_cut_between_points():
-    coarse = np.logspace(2, 9, 15)
-    assert band_power(coarse, np.full(15, 2e-16), 1.5e4, 7.7e8) == pytest.approx(2e-16 * (7.7e8 - 1.5e4), rel=1e-9)
-
-
-def test_band_power_of_a_steep_rolloff():
-    coarse = np.logspace(6, 9, 7)
-    density = 1e-3 / coarse ** 2
-    assert band_power(coarse, density, 1e6, 1e9) == pytest.approx(1e-3 * (1 / 1e6 - 1 / 1e9), rel=1e-9)
+@pytest.mark.parametrize("coarse, density, low, high, expected", [
+    pytest.param(np.logspace(1, 6, 11), lambda f: 3e-12 / f, 187.5, 24e3, 3e-12 * np.log(24e3 / 187.5),
+                 id="flicker_is_logarithmic"),
+    pytest.param(np.logspace(2, 9, 15), lambda f: np.full_like(f, 2e-16), 1.5e4, 7.7e8,
+                 2e-16 * (7.7e8 - 1.5e4), id="white_noise_cut_between_points"),
+    pytest.param(np.logspace(6, 9, 7), lambda f: 1e-3 / f ** 2, 1e6, 1e9, 1e-3 * (1 / 1e6 - 1 / 1e9),
+                 id="steep_rolloff"),
+])
+def test_band_power_of_a_known_density(coarse, density, low, high, expected):
+    assert band_power(coarse, density(coarse), low, high) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_band_power_outside_the_sweep_fails():

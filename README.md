@@ -5,8 +5,11 @@ modulator for SKY130, the telemetry converter of a power-management chip. It sam
 bootstrapped switches with bottom-plate timing, so that the on-resistance stays flat across the
 input when the supply sags to 1.6 V on slow, cold silicon, where a transmission gate would leave a
 dead zone near mid-rail. The modulator runs at 12.288 MHz with an oversampling ratio of 256 for a
-24 kHz band, and a sinc3 decimator on sky130_fd_sc_hd delivers 25-bit words at 48 kHz. Full scale
-is ±1 V differential about 0.8 V. References, bias currents and the clock come from outside.
+24 kHz band, and a sinc3 decimator on sky130_fd_sc_hd delivers 25-bit words at 48 kHz. Full scale,
+the unit of the bitstream mean and of the words, is ±1 V differential about 0.8 V. The input range
+is ±0.9 of full scale. Up to that level the range bench converts DC inputs within 0.005 of full
+scale and starts within 4 µs at 1.6 V on slow silicon. References, bias currents and the clock
+come from outside.
 
 ```
            phi1 sample, phi2 integrate               phi1 sample, phi2 integrate
@@ -161,7 +164,7 @@ klayout.db into build/gds/, and doc/layout_plot.py makes the pictures in doc/plo
 | Pin | Level | Note |
 |---|---|---|
 | vdd | 1.6 to 1.98 V | |
-| vinp, vinn | 0.8 V ± 0.5 V a side at full scale | |
+| vinp, vinn | 0.8 V ± 0.5 V a side at full scale | input range ±0.9 of full scale (0.8 V ± 0.45 V a side) |
 | vrefp, vrefn | 1.3 V and 0.3 V | |
 | vcm | 0.8 V | OTA output common mode |
 | vcmi | 0.4 V | OTA input common mode |
