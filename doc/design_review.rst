@@ -308,8 +308,8 @@ The L rows concern the drawn core and are left for its redraw. None of them is c
      - ``startup`` at every corner on the modulator bench, and own row ``range_startup`` at
        ss_cold and ss_hot on the range bench.
    * - W2
-     - The ±1 V input range was claimed but never run. At 0.9 of full scale OTA2's cascodes sat
-       up to 371 mV inside triode at ss_hot.
+     - Full scale (±1 V differential) was given as the input range but never run. At 0.9 of full
+       scale OTA2's cascodes sat up to 371 mV inside triode at ss_hot.
      - minor
      - A range bench converts +0.9 and then −0.9 of full scale at ss_cold and ss_hot from the
        supply ramp. OTA2's cascodes and top sources were widened for 0.8 ± 0.45 V with every
