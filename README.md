@@ -142,7 +142,7 @@ and most of each goes to loading the extracted OTA1's 391 devices.
 |---|---|---|
 | ovedsm_bootswitch (drawn) | spice/ovedsm_bootswitch.sp | bootstrapped NMOS switch in an isolated p-well, body tied to the boost capacitor's bottom plate while on |
 | ovedsm_bootswitch_s2 | spice/ovedsm_bootswitch_s2.sp | the same switch sized for Cs2a (2/0.15 main device, 0.1 pF boost capacitor), sampling v1 |
-| ovedsm_ota1 (drawn) | spice/ovedsm_ota1.sp | folded-cascode OTA, low-Vt PMOS input, switched-capacitor CMFB on a share of the tail, first integrator |
+| ovedsm_ota1 (drawn) | spice/ovedsm_ota1.sp | folded-cascode OTA, low-Vt PMOS input, switched-capacitor CMFB on a share of the tail, first integrator; its bottom gates charge through a start-up boost that rst_n turns off |
 | ovedsm_ota2 | spice/ovedsm_ota2.sp | the same topology sized for the second integrator, with wide cascodes and top sources for 0.8 ± 0.45 V at 1.6 V |
 | ovedsm_comparator | spice/ovedsm_comparator.sp | StrongARM latch and NAND SR latch |
 | ovedsm_clockgen | spice/ovedsm_clockgen.sp | non-overlapping phases with early copies, feedback gating, phi2e and the feedback lines held off while rst_n is low |
@@ -170,7 +170,7 @@ klayout.db into build/gds/, and doc/layout_plot.py makes the pictures in doc/plo
 | vcmi | 0.4 V | OTA input common mode |
 | ibias1, ibias2 | 10 µA each, into the pin | |
 | clk | 12.288 MHz, 50 ± 1% duty | |
-| rst_n | logic | low holds both integrators, high at least 1 µs after vdd reaches 1.6 V |
+| rst_n | logic | low holds both integrators and runs OTA1's start-up boost, high at least 1 µs after vdd reaches 1.6 V |
 | bit, bitb | logic | bit is high when the modulator's output is +1 |
 
 Every source must ramp with vdd and never stand more than 0.3 V above it. A reference that leads
@@ -186,7 +186,7 @@ typical corner with a half-scale DC input and prints the bitstream mean among it
 |---|---|
 | `make typ` | the modulator bench at tt, 1.8 V, 27 °C, at exactly half scale (`--at input_fs=0.5`), failing on any missed row but conversion_off_limit_cycle, which half scale misses by design |
 | `make corners CORNER=ss VDD=1.6 TEMP=-40` | every circuit and block bench at one corner (CORNER is tt, ss or ff) |
-| `make layout` | the layout script, which writes the drawn cells to build/gds/ |
+| `make layout` | the layout script, which writes the drawn cells to build/gds/, and the current-density table of their sized paths, failing on a path over the kit's limit at 125 °C |
 | `make core` | the layout and `signoff run signoff/ovedsm_int1.toml`: DRC, LVS, extraction and settling of the drawn core, and its planted layout fault |
 | `make crossings` | each block's shortest benches once at the five crossings of runs/crossings.toml, recorded in doc/crossings.rst |
 | `make mc` | the comparator's 100 mismatch samples at ss_cold and the modulator's 8 at tt, all with fixed seeds |
@@ -215,7 +215,7 @@ off. SIGNOFF OPEN means that every failure is on the open list in signoff/pendin
 | ota1 | benches/ota1.sp | differential DC gain with the integrator load, operating point against the clocked run |
 | settle | benches/settle.sp (benches/settle_drawn.sp for the extracted core), measure/post.py | time to settle within 0.05% of a half-scale step, final value after 200 ns of phi2 |
 | loops | benches/loops.sp, measure/post.py | lowest phase margin of the differential and common-mode loops of each integrator in phi1 and phi2 |
-| noise | benches/noise.sp, measure/noise.py | OTA1's in-band noise referred to the input and the budgeted SNR, a .noise estimate of OTA1's own devices from 10 Hz on its phi2 load as placed in the modulator |
+| noise | benches/noise.sp, measure/noise.py | OTA1's in-band noise referred to the input and the budgeted SNR, a .noise estimate of OTA1's own devices and the drawn pair's gate resistance from 10 Hz on its phi2 load as placed in the modulator |
 | offset | benches/offset.sp | OTA1's input offset and output common mode, one mismatch sample a run |
 | comparator | benches/comparator.sp | slower resolve time of ±30 mV, a wrong decision counting as the whole phase |
 | clocks | benches/clocks.sp | non-overlap, early-to-late skew, feedback gap |
