@@ -20,18 +20,20 @@ Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=3 ad=5.44 as=5.44 pd
 * of the tail against the fixed sources
 Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=9.58 l=1 ad=2.78 as=2.78 pd=19.74 ps=19.74
 
-* bottom gate driver, 5 uA, and its start-up boost, 50 uA while rst_n is low
-* the bottom gates hold about 95 pF, which the driver alone would take tens of
-* us to charge at power-up. The boost's five units of source and diode run on
+* bottom gate driver, 20 uA, and its start-up boost, 30 uA while rst_n is low
+* the bottom gates hold about 95 pF, which the driver alone would take several
+* us to charge at power-up. The boost's three units of source and diode run on
 * their own node nbx, joined to nb through a small switch while rst_n is low.
 * Both halves have one current density, so the switch carries only nb's
 * charging current, and opening it leaves nb with a few fC. The boost is
 * turned off at its gate, since a switch in its source would drop enough to
-* leave nb low through the hold.
-Xboostk nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.375 l=3 ad=2.72 as=2.72 pd=19.33 ps=19.33
-Xdiodek nb nb vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=12 ad=2.09 as=2.09 pd=14.98 ps=14.98
-Xboost nbx boostg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=93.75 l=3 nf=5 ad=16.31 as=16.31 pd=114.24 ps=114.24
-Xdiodeb nbx nbx vss vss sky130_fd_pr__nfet_01v8 w=72 l=12 nf=5 ad=12.53 as=12.53 pd=88.14 ps=88.14
+* leave nb low through the hold. Two units stay on because the bias is still
+* settling when rst_n rises at the slow corners, and a weaker driver leaves nb
+* drifting for microseconds after it.
+Xboostk nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.5 l=3 nf=2 ad=5.44 as=10.88 pd=38.08 ps=76.16
+Xdiodek nb nb vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=12 nf=2 ad=4.18 as=8.35 pd=29.38 ps=58.76
+Xboost nbx boostg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56.25 l=3 nf=3 ad=10.88 as=10.88 pd=76.16 ps=76.16
+Xdiodeb nbx nbx vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=12 nf=3 ad=8.35 as=8.35 pd=58.76 ps=58.76
 * 2/0.15: about 2 kohm, 0.2 us on the bottom gates while they charge
 Xlink nb reset nbx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpassn pb reset boostg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
