@@ -173,12 +173,29 @@ Tall fingers too far from a tap
    contacts keep 0.17 µm from the strips' own.
 
 Bottom gates on the bias diode
-   To remove the start-up boost's 90 µW, the bottom sources were first put on the ibias diode,
+   To remove the start-up boost's power, the bottom sources were first put on the ibias diode,
    with four switched units of source and diode for start-up. ibias then carried the bottom
    gates' 95 pF, so the sinks that bias the boost's own mirror came up slowly, and start-up on
    the schematic ended at 2.91 µs at tt and 4.21 µs at ss_cold, too late for the window. The
-   bottom gates are back on their own node, driven through the hold by five switched units and
-   a kept half unit, so they charge as before and keep their level on 5 µA.
+   bottom gates went back on their own node nb.
+
+Boost cut off at its sources
+   The next drive kept half a unit on nb and cut five boost units off at their sources when
+   rst_n rose. Each source switch dropped about 0.1 V at 50 µA, so nb sat about 25 mV under its
+   final level through the hold (0.745 V against 0.770 V at tt), and the kept half unit then
+   pulled it up with a time constant near 3 µs. Start-up ended at 4.82 µs at tt and 6.12 µs on
+   the range bench at ss_cold (extracted OTA1). The boost now runs on its own node nbx, joined to
+   nb by a small link switch, and is turned off at its gate, so neither switch carries a
+   current that sets nb.
+
+Half a unit left on nb
+   With the link and the gate switch, nb kept its level through the release at tt, but at
+   ss_hot and ss_cold the whole bias is still settling when rst_n rises at 2 µs, and the half
+   unit finished it with the same 3 µs time constant. Start-up ended at 7.3 µs at ss_cold and
+   ss_hot (extracted OTA1). Ten boost units instead of five changed nb at the release by only
+   3 mV. Short runs at ss_hot with 0.9 of full scale brought OTA1's output common mode within
+   20 mV of vcm by about 2.5 µs with two kept units, as with all five on, so two of the five
+   units stay on and three are switched.
 
 Spines of unequal length
    The first redraw took the PMOS cascodes' srcn track below their row and srcp above, so the
