@@ -194,8 +194,8 @@ Half a unit left on nb
    unit finished it with the same 3 µs time constant. Start-up ended at 7.3 µs at ss_cold and
    ss_hot (extracted OTA1). Ten boost units instead of five changed nb at the release by only
    3 mV. Short runs at ss_hot with 0.9 of full scale brought OTA1's output common mode within
-   20 mV of vcm by about 2.5 µs with two kept units, as with all five on, so two of the five
-   units stay on and three are switched.
+   20 mV of vcm by about 2.5 µs with two kept units, as with all five on (schematic OTA1), so
+   two of the five units stay on and three are switched.
 
 Spines of unequal length
    The first redraw took the PMOS cascodes' srcn track below their row and srcp above, so the
