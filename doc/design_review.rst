@@ -286,7 +286,7 @@ covered yet.
 Review of the signed-off single channel
 ---------------------------------------
 
-The L rows concern the drawn core and are left for its redraw. None of them is covered yet.
+The L rows concern the drawn core and are repaired in its redraw.
 
 .. list-table::
    :header-rows: 1
@@ -350,36 +350,43 @@ The L rows concern the drawn core and are left for its redraw. None of them is c
    * - N4
      - OTA1's 50 µA bottom gate driver draws 91 µW for good.
      - minor
-     - Not changed. Two units instead of five left OTA1 unbiased when rst_n rose at 2 µs at
-       ss_hot, and the start-up limit leaves no room for a later release (3.76 µs at ss_cold
-       and 0.9 of full scale). Turning the extra units off with the hold needs a new pin on the
-       drawn OTA1 and core, left for the core's redraw.
+     - Three of its five units are now switched off when rst_n rises (finding E1).
      - ``power`` and ``startup``.
    * - L1
      - OTA1's 1.05 mA passes one via2 and a 0.26 µm strip of metal 2 at each supply joint.
      - serious
-     - Left for the core's redraw.
-     - Not covered yet.
+     - The layout script sizes every strip drop, track, spine and joint for its current at
+       125 °C (the technology LEF's limits times 0.3, with half again the current at rest), with
+       via columns at the strips and via2 arrays at every spine. OTA1's supply spines are 2 µm
+       of metal 3 with the ports at their busy ends, and the core joins them with 2 µm of metal 3.
+       The busiest path uses 67% of its limit, and the largest IR drop is 4.3 mV, an upper bound
+       on OTA1's vss spine.
+     - ``make layout``, which writes the current-density table from the GDS and fails on a path
+       over its limit. The table is in the datasheet.
    * - L2
      - The MIM array has dummies only along its top row, which biases Cs1 against Ci1.
      - minor
-     - Left for the core's redraw.
-     - Not covered yet.
+     - A ring of 18 dummy units around the 12 active ones, both plates of each on vss.
+     - LVS of the core, and ``int1_a3`` at every corner.
    * - L3
      - Extraction adds the metal 4 over metal 3 overlap under every capm, about 4.3%.
      - minor
-     - To be stated in the datasheet as a property of the kit's extraction rules.
-     - Not covered yet.
+     - Stated in the datasheet as a property of the kit's extraction rules, not worked round.
+     - The datasheet, section Layout.
    * - L4
      - Each half of OTA1's input pair is contacted once through a 0.17 µm local-interconnect bar.
      - minor
-     - Left for the core's redraw.
-     - Not covered yet.
+     - Every finger of the pair is contacted at both ends, and the bars below the diffusion are
+       strapped in metal 1 and contacted at both ends and the middle: 19.4 Ω a side against
+       about 165 Ω. The noise bench places that resistance in series with each input.
+     - ``ota1_noise`` and ``noise_budget`` at every corner.
    * - L5
      - A fixed track order leaves OTA1's inner nodes unequal by up to 13 fF.
      - minor
-     - Left for the core's redraw.
-     - Not covered yet.
+     - The folding and top-source tracks swap order between rows, both PMOS-cascode source
+       tracks lie above their row, and the spines beside srcp and srcn are chosen alike.
+       foldp and foldn extract at 379.6 and 383.4 fF, srcp and srcn at 230.3 and 233.5 fF.
+     - The extracted OTA1 (datasheet, section Layout).
    * - P1
      - ota1_pair_min_length was said to move flicker noise, was caught only through OTA1's gain
        and swing at ff_hot, and reran the model at four corners.
@@ -394,6 +401,51 @@ The L rows concern the drawn core and are left for its redraw. None of them is c
        tying its body to vss in the schematic.
      - ``switch_ron_ratio`` in the fault run of ``make test`` (1.259 at ss_cold on the extracted
        switch).
+
+Review of the robust single channel
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - OTA1's start-up boost draws about 91 µW for good, 6% of the margin under the power row.
+     - minor
+     - OTA1 takes rst_n. Three of the bottom gate driver's five units run on their own node
+       through the hold and are turned off at their gate and cut from nb when rst_n rises; two
+       stay on, because the bias is still settling at the release at the slow corners (three
+       recorded attempts in doc/failures.rst). Power at tt is @@POWER mW against 2.349 mW before.
+       The 2.26 mW aimed at is not met: the whole boost is worth about 86 µW in the modulator
+       bench, so even cutting all of it would leave about 2.263 mW.
+     - ``power``, and ``startup`` and ``range_startup`` at every corner they are judged.
+   * - E2
+     - The datasheet says the modulator converts ±1 V differential, while the benches show
+       ±0.9 of full scale.
+     - minor
+     - Full scale (±1 V differential about 0.8 V) and the input range (±0.9 of full scale) are
+       given apart in the README and the datasheet.
+     - The README and the datasheet.
+   * - E3
+     - Two input-level parsers, three copies of a deck's control preamble and three same-shaped
+       noise tests.
+     - minor
+     - One parser (``measure.modulator.input_level``), one preamble (``measure.modulator.control``)
+       and one parametrised band-power test. The range and phase_loads benches printed the same
+       figures before and after, and the modulator bench wrote the same record.
+     - tests/test_benches.py and tests/test_noise.py.
+   * - E4
+     - OTA2 has no bench of its own, and after the range bench's step to −0.9 of full scale at
+       ss_hot its outputs sit within 0.1 V of a rail for about 1.6 µs.
+     - minor
+     - Open. An OTA2 bench with its gain, current, output range and offset at every corner comes
+       with the second integrator's drawing.
+     - Not covered yet.
 
 Runs
 ----
