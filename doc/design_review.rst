@@ -420,7 +420,8 @@ Review of the robust single channel
      - OTA1 takes rst_n. Three of the bottom gate driver's five units run on their own node
        through the hold and are turned off at their gate and cut from nb when rst_n rises; two
        stay on, because the bias is still settling at the release at the slow corners (three
-       recorded attempts in doc/failures.rst). Power at tt is @@POWER mW against 2.349 mW before.
+       recorded attempts in the design failures, section Drawn core). Power at tt is @@POWER mW
+       against 2.349 mW before.
        The 2.26 mW aimed at is not met: the whole boost is worth about 86 µW in the modulator
        bench, so even cutting all of it would leave about 2.263 mW.
      - ``power``, and ``startup`` and ``range_startup`` at every corner they are judged.
