@@ -1077,7 +1077,8 @@ def ota1(layout):
     switched = [["vss", "nbx", "nbx", "nbx", "vss"], ["vss", "nbx", "nbx"]]
     groups = switched + [["vss", "nb", "nb", "nb", "vss"],
                          ["pb", "ibias", "vss", "ibias", "ibias"], ["pt", "ibias", "vss", "ibias", "pc"],
-                         {"nets": ["nb", "reset", "nbx"], "width": 2, "length": 0.15, "pads": "bottom", "gap": 1.0},
+                         {"nets": ["nb", "reset", "nbx", "reset", "nb"], "width": 10, "length": 0.15, "pads": "bottom",
+                          "gap": 1.0},
                          {"nets": ["pb", "reset", "boostg"], "width": 0.42, "length": 0.15, "pads": "bottom"},
                          {"nets": ["vss", "rst_n", "reset"], "width": 0.42, "length": 0.15, "pads": "bottom"}]
     diodes = rows.row(groups, 14.4, length=12.0, above=["nb", "nbx", "ibias", "vss", "pb", "pt", "pc", "boostg", "reset"],

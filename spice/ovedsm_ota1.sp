@@ -34,8 +34,9 @@ Xboostk nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.5 l=3 nf=2 ad=5.44 as=10.
 Xdiodek nb nb vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=12 nf=2 ad=4.18 as=8.35 pd=29.38 ps=58.76
 Xboost nbx boostg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56.25 l=3 nf=3 ad=10.88 as=10.88 pd=76.16 ps=76.16
 Xdiodeb nbx nbx vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=12 nf=3 ad=8.35 as=8.35 pd=58.76 ps=58.76
-* 2/0.15: about 2 kohm, 0.2 us on the bottom gates while they charge
-Xlink nb reset nbx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 20/0.15: a few hundred ohm, so the boost's current reaches the bottom gates
+* rather than its own diodes, and about 4 fC left on nb when it opens
+Xlink nb reset nbx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 Xpassn pb reset boostg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xpassp pb rst_n boostg vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xboostoff boostg reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
