@@ -3,10 +3,13 @@ Corner crossings
 
 Each block's shortest benches were run once at the crossings of the specification's ranges that
 the four locked corners leave out. The corners are defined in ``runs/crossings.toml``, which
-includes ``signoff/ovedsm.toml``, and ``make -k -j4 crossings`` runs every bench at each of them
-and prints every figure and row. The switch and sampler benches use the drawn switch (extracted),
-every other block is the schematic, and OTA1 is the redesigned one (noise and offset repairs) in
-its schematic form. The switch bench runs at 1.6 V at every crossing, as its row asks.
+includes ``signoff/ovedsm.toml``, and ``make -k -j3 crossings`` runs every bench at each of them
+and prints every figure and row. The switch and OTA1 are the drawn cells, simulated from their
+extracted layouts. OTA1 is the redrawn core with fewer, wider fingers (126 extracted MOS devices)
+and the start-up boost that rst_n turns off. Every bench that places OTA1 holds rst_n high, so
+the boost is off as after power-up. The second integrator's switch, OTA2, the comparator and the
+clock generator are schematics, and signoff marks the rows that include them as met on the
+schematic. The switch bench runs at 1.6 V at every crossing, as its row asks.
 
 .. list-table::
    :header-rows: 1
@@ -61,53 +64,59 @@ Results
      - 1.047
      - 1.035
    * - thd_dbc
-     - −130.3
-     - −115.3
-     - −123.5
+     - −136.9
+     - −118.5
+     - −134.5
      - −130.8
-     - −129.3
+     - −124.2
    * - well_forward_v
-     - 0.165
+     - 0.162
      - 0.147
-     - 0.145
-     - 0.138
+     - 0.164
+     - 0.140
      - 0.183
    * - device_stress_v
-     - 2.026
-     - 1.645
+     - 2.021
+     - 1.646
      - 1.659
      - 1.640
      - 2.063
    * - OTA1 dc_gain_db
-     - 66.7
+     - 66.8
      - 61.4
      - 64.9
      - 63.8
-     - 62.6
+     - 62.7
+   * - OTA1 op_diff_mv
+     - 0.03
+     - 0.05
+     - 0.05
+     - 0.05
+     - 0.04
    * - settle_ns
-     - 27.6
-     - 25.5
-     - 24.4
-     - 20.4
+     - 27.5
+     - 27.0
+     - 25.3
+     - 22.7
      - 22.6
    * - int1_pm_deg
-     - 69.1
-     - 70.0
-     - 66.3
-     - 71.7
-     - 72.0
+     - 68.6
+     - 70.8
+     - 66.5
+     - 71.9
+     - 72.1
    * - int2_pm_deg
-     - 65.6
-     - 69.3
-     - 67.1
-     - 66.0
-     - 68.1
+     - 62.5
+     - 67.6
+     - 65.7
+     - 65.1
+     - 65.5
    * - loops op_diff_mv
-     - 1.89
-     - 3.44
-     - 3.92
-     - 0.75
-     - 1.02
+     - 1.60
+     - 0.53
+     - 0.70
+     - 0.58
+     - 0.84
    * - comparator resolve_ns
      - 0.61
      - 0.57
@@ -115,25 +124,37 @@ Results
      - 0.80
      - 0.46
    * - clocks gap_ns
-     - 1.06
+     - 1.05
      - 1.39
      - 1.42
      - 1.81
+     - 1.00
+   * - clocks fb_gap_ns
+     - 1.04
+     - 1.39
+     - 1.42
+     - 1.80
      - 0.99
    * - clocks skew_ns
-     - 0.37
-     - 0.50
-     - 0.46
-     - 0.67
-     - 0.37
+     - 0.38
+     - 0.51
+     - 0.47
+     - 0.69
+     - 0.39
 
-Every transistor row of the specification and every own row held at every crossing. The
-switch's largest device voltage is 2.03 V at ss_cold_high and 2.06 V at ff_passives_high against
-2.08 V, and 1.64 to 1.66 V at the 1.6 V crossings against 1.70 V. The
-lowest margins are OTA1's gain of 61.4 dB at ff_hot_low, the held operating point of the loops
-bench at 3.9 mV against 5 mV at ff_cold_low, and the first integrator's margin of 66.3° at
-ff_cold_low. The comparator was run without mismatch here.
+All seven benches ran at all five crossings, 35 runs in one invocation, and every run printed
+its figures. The modulator, range, noise, offset and model benches are not part of the crossings
+and were not run. The comparator was run without mismatch, and no row judges its figures here.
 
-The switch and sampler columns come from a second run after the switch gained its lift device
-(``make crossings CROSSING_BENCHES="switch sampler"``). The other benches were not run again,
-and their figures predate that change.
+Every transistor row of the specification and every own row was met at every crossing, except
+two rows of the switch's device stress. signoff judges each of the three stress rows at every
+crossing, and the rows written for tt (1.9 V) and for ss (1.7 V) are recorded as missed at the
+1.98 V crossings, with 2.02 V at ss_cold_high and 2.06 V at ff_passives_high. Their limits are
+the supplies of those locked corners plus 0.1 V. The ff row's limit of 2.08 V is the 1.98 V
+supply plus 0.1 V, and it was met at both. At the 1.6 V crossings the switch sees 1.64 to 1.66 V
+against 1.70 V. ``make crossings`` exits non-zero for the two missed rows.
+
+The lowest margins are OTA1's gain of 61.4 dB at ff_hot_low against 60 dB, the second
+integrator's margin of 62.5° at ss_cold_high and the first integrator's of 66.5° at ff_cold_low
+against 60°, and the settling time of 27.5 ns at ss_cold_high against 35 ns. The held operating
+points stay within 1.6 mV of their clocked runs against 5 mV.
