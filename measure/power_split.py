@@ -1,11 +1,11 @@
 """Power of the modulator by block, from its own supply current through each block.
 
 Run by sign-off as a command bench (python3 -m measure.power_split) from the project root, through
-runs/power_split.toml. It runs the modulator bench's stimulus with the supply of each block of
-BLOCKS through a 0 V source of its own, and prints each block's power from vdd and each pin's
-power, averaged over the modulator bench's window, in mW. vdd_rest_mw is what the supply gives
-to no listed block (well junctions and the feedback switches' n-wells), and total_mw matches the
-modulator bench's power_mw.
+runs/power_split.toml. It runs the modulator bench's stimulus with each block of BLOCKS on a
+supply source of its own, which ramps exactly as vdd does, and prints each block's power from
+vdd and each pin's power, averaged over the modulator bench's window, in mW. vdd_rest_mw is what
+the bench's vdd source gives to no listed block (well junctions and the feedback switches'
+n-wells), and total_mw matches the modulator bench's power_mw.
 """
 
 import sys
@@ -44,8 +44,13 @@ def cell_ports(name, text=None):
     return ports(text, name)
 
 
-def split_supplies(text, level, blocks, netlist_text):
-    """The level with the vdd pin of each listed instance through a 0 V source of its block."""
+def split_supplies(text, level, blocks, netlist_text, supply):
+    """The level with the vdd pin of each listed instance on a supply source of its block.
+
+    Each block's source runs from ground with the bench's supply waveform. A 0 V source from vdd
+    would carry the same current, but under KLU six of them hung off the one driven node stalled
+    the time step in the supply ramp.
+    """
     lines = joined(text)
     for block, instances in blocks.items():
         placed = []
@@ -64,7 +69,7 @@ def split_supplies(text, level, blocks, netlist_text):
             placed.append(index)
         if len(placed) != len(instances):
             raise MeasureError(f"{level}: found {len(placed)} of the instances {', '.join(instances)}")
-        lines.insert(max(placed) + 1, f"vsupply_{block} vdd vdd_{block} 0")
+        lines.insert(max(placed) + 1, f"vsupply_{block} vdd_{block} 0 {supply}")
     return "\n".join(lines) + "\n"
 
 
@@ -74,7 +79,8 @@ def write_deck(folder, header, netlist, vdd, stop):
     for level, path in CELLS.items():
         blocks = {block: instances for block, (where, instances) in BLOCKS.items() if where == level}
         split = folder / Path(path).name
-        split.write_text(split_supplies((ROOT / path).read_text(), level, blocks, netlist_text))
+        split.write_text(split_supplies((ROOT / path).read_text(), level, blocks, netlist_text,
+                                        modulator.ramp(vdd)))
         levels.append(split)
     # the modulator level includes the core's loads by a relative name
     (folder / "ovedsm_int1_loads.sp").write_text((ROOT / "spice/ovedsm_int1_loads.sp").read_text())
@@ -108,16 +114,16 @@ def figures(table, vdd, path):
     def mean_mw(volts, amperes):
         return average_power(times, volts, amperes, start, stop) * 1e3
 
+    # every source delivers current out of its positive node, so branch currents are negated
     result = {}
     listed = 0.0
     for block, (where, _) in BLOCKS.items():
-        current = column(table, f"v.{PATHS[where]}vsupply_{block}#branch", path)
+        current = -column(table, f"v.{PATHS[where]}vsupply_{block}#branch", path)
         result[f"{block}_mw"] = mean_mw(supply, current)
         listed += result[f"{block}_mw"]
-    # the bench's sources deliver current out of their positive node, so their branch
-    # currents are negated, while each block's 0 V source carries it from vdd inwards
-    result["vdd_mw"] = mean_mw(supply, -column(table, "vvdd#branch", path))
-    result["vdd_rest_mw"] = result["vdd_mw"] - listed
+    rest = mean_mw(supply, -column(table, "vvdd#branch", path))
+    result["vdd_mw"] = rest + listed
+    result["vdd_rest_mw"] = rest
     pins = 0.0
     for pin, source in (("vrefp", "vvrefp"), ("vrefn", "vvrefn"), ("vcm", "vvcm"), ("vcmi", "vvcmi"),
                         ("clk", "vclk")):

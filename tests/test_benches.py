@@ -448,25 +448,28 @@ def test_phase_load_figures_in_femtofarads(tmp_path, monkeypatch):
 # power by block
 
 SWITCH_CELL = ".subckt ovedsm_bootswitch in out phi phib vdd vss\n.ends\n"
+RAMP = modulator.ramp(1.8)
 
 
 def test_power_split_moves_each_listed_vdd_pin():
     text = ("* level\n.subckt ovedsm_int2 a b vdd vss\nxs2p a c phi1 phi1b vdd vss ovedsm_bootswitch\n"
             "xs2n b d phi1 phi1b vdd vss ovedsm_bootswitch\nxother a vdd vss other\n.ends\n")
-    split = power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs2p", "xs2n"]}, SWITCH_CELL)
+    split = power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs2p", "xs2n"]}, SWITCH_CELL,
+                                       RAMP)
     lines = split.splitlines()
     assert "xs2p a c phi1 phi1b vdd_second_switches vss ovedsm_bootswitch" in lines
     assert "xs2n b d phi1 phi1b vdd_second_switches vss ovedsm_bootswitch" in lines
-    assert lines.index("vsupply_second_switches vdd vdd_second_switches 0") == lines.index("xother a vdd vss other") - 1
+    source = f"vsupply_second_switches vdd_second_switches 0 {RAMP}"
+    assert lines.index(source) == lines.index("xother a vdd vss other") - 1
     assert "xother a vdd vss other" in lines
 
 
 def test_power_split_refuses_a_missing_instance_or_wrong_ports():
     text = ".subckt ovedsm_int2 a vdd vss\nxs2p a c phi1 vdd vss ovedsm_bootswitch\n.ends\n"
     with pytest.raises(MeasureError, match="ports"):
-        power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs2p"]}, SWITCH_CELL)
+        power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs2p"]}, SWITCH_CELL, RAMP)
     with pytest.raises(MeasureError, match="found 0"):
-        power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs9"]}, SWITCH_CELL)
+        power_split.split_supplies(text, "ovedsm_int2", {"second_switches": ["xs9"]}, SWITCH_CELL, RAMP)
 
 
 def cell_stubs():
@@ -482,9 +485,62 @@ def test_power_split_levels_hold_every_block():
     cells = cell_stubs()
     for level, path in power_split.CELLS.items():
         blocks = {block: instances for block, (where, instances) in power_split.BLOCKS.items() if where == level}
-        split = power_split.split_supplies((power_split.ROOT / path).read_text(), level, blocks, cells)
+        split = power_split.split_supplies((power_split.ROOT / path).read_text(), level, blocks, cells, RAMP)
         for block in blocks:
-            assert f"vsupply_{block} vdd vdd_{block} 0" in split
+            assert f"vsupply_{block} vdd_{block} 0 {RAMP}" in split
+
+
+def test_power_split_deck_hangs_no_block_off_vdd(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cell_stubs())
+    power_split.write_deck(tmp_path, "header.spice", str(netlist), 1.6, 5e-6)
+    sources = []
+    for level in power_split.CELLS.values():
+        for line in (tmp_path / level.split("/")[-1]).read_text().splitlines():
+            if line.startswith("vsupply_"):
+                sources.append(line.split())
+    assert len(sources) == len(power_split.BLOCKS)
+    for name, positive, negative, *value in sources:
+        assert positive == name.replace("vsupply_", "vdd_")
+        assert negative == "0"
+        assert " ".join(value) == modulator.ramp(1.6)
+
+
+def power_record(block_amperes, rest_amperes, vdd=1.8):
+    """A bench record with constant currents, the clock running from the start."""
+    times = np.arange(0, modulator.WINDOW_START + (modulator.WINDOW_CYCLES + 3) * modulator.PERIOD,
+                      modulator.PERIOD / 8)
+    phase = (times / modulator.PERIOD) % 1
+    table = {"time": times, "clk": np.where(phase < 0.5, vdd, 0.0), "vdd": np.full_like(times, vdd),
+             "vvdd#branch": np.full_like(times, -rest_amperes),
+             "ibias1": np.full_like(times, 0.5), "ibias2": np.full_like(times, 0.3)}
+    for pin in ("vrefp", "vrefn", "vcm", "vcmi"):
+        table[pin] = np.full_like(times, 1.0)
+        table[f"v{pin}#branch"] = np.zeros_like(times)
+    table["vclk#branch"] = np.zeros_like(times)
+    for block, (where, _) in power_split.BLOCKS.items():
+        table[f"v.{power_split.PATHS[where]}vsupply_{block}#branch"] = np.full_like(times,
+                                                                              -block_amperes[block])
+    return table
+
+
+def test_power_split_figures_add_up():
+    amperes = {block: (k + 1) * 1e-4 for k, block in enumerate(power_split.BLOCKS)}
+    result = power_split.figures(power_record(amperes, 2e-5), 1.8, "power_split.txt")
+    for block, current in amperes.items():
+        assert result[f"{block}_mw"] == pytest.approx(1.8 * current * 1e3)
+    assert result["vdd_rest_mw"] == pytest.approx(1.8 * 2e-5 * 1e3)
+    assert result["vdd_mw"] == pytest.approx(1.8 * (sum(amperes.values()) + 2e-5) * 1e3)
+    bias = 0.8 * modulator.BIAS * 1e3
+    assert result["total_mw"] == pytest.approx(result["vdd_mw"] + bias)
+
+
+def test_power_split_figures_need_every_block():
+    amperes = {block: 1e-4 for block in power_split.BLOCKS}
+    table = power_record(amperes, 0.0)
+    del table["v.xdut.xint1.vsupply_ota1#branch"]
+    with pytest.raises(MeasureError, match="vsupply_ota1"):
+        power_split.figures(table, 1.8, "power_split.txt")
 
 
 @pytest.mark.parametrize("bench", [input_range, power_split, phase_loads])
