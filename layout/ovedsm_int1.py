@@ -940,12 +940,12 @@ def ota1(layout):
                                  finger_ma={"pb": TOP_MA / 4}, taps_between=True))
 
     # bias row: the top sources' mirror diode, the nmos cascode bias source, the
-    # bottom gate driver's two kept units, the start-up boost, and the pmos of
+    # bottom gate driver's four kept units, the start-up boost, and the pmos of
     # its gate switch, of its pull-up and of the reset inverter; the short gates
     # are contacted below, clear of their strips
-    boost = ["vdd"] + [item for i in range(3) for item in ("boostg", "nbx" if i % 2 == 0 else "vdd")]
+    boost = ["vdd", "boostg", "nbx"]
     bias = [{"nets": ["pb", "pb", "vdd", "pb", "nc"], "lvt": True},
-            {"nets": ["vdd", "pb", "nb", "pb", "vdd"], "lvt": True},
+            {"nets": ["vdd", "pb", "nb", "pb", "vdd", "pb", "nb", "pb", "vdd"], "lvt": True},
             {"nets": boost, "lvt": True, "gap": 1.0},
             {"nets": ["pb", "rst_n", "boostg"], "width": 0.84, "length": 0.15, "pads": "bottom"},
             {"nets": ["boostg", "reset", "vdd"], "width": 0.84, "length": 0.15, "pads": "bottom"},
@@ -1070,12 +1070,12 @@ def ota1(layout):
         bottom_rows.append(rows.row(units, 86.4, length=12.0, above=folds + ["nb", "vss"],
                                     finger_ma={"nb": BOTTOM_MA / 8}, taps_between=True))
 
-    # the boost's diode units, the bottom gate driver's two kept units, the bias
+    # the boost's diode unit, the bottom gate driver's four kept units, the bias
     # diode and its branch sinks, the link from nbx to nb, the nmos of the
     # boost's gate switch and of the reset inverter, whose short gates are
     # contacted below
-    switched = [["vss", "nbx", "nbx", "nbx", "vss"], ["vss", "nbx", "nbx"]]
-    groups = switched + [["vss", "nb", "nb", "nb", "vss"],
+    switched = [["vss", "nbx", "nbx"]]
+    groups = switched + [["vss", "nb", "nb", "nb", "vss"], ["vss", "nb", "nb", "nb", "vss"],
                          ["pb", "ibias", "vss", "ibias", "ibias"], ["pt", "ibias", "vss", "ibias", "pc"],
                          {"nets": ["nb", "reset", "nbx", "reset", "nb"], "width": 10, "length": 0.15, "pads": "bottom",
                           "gap": 1.0},

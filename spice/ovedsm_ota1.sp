@@ -20,20 +20,19 @@ Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=3 ad=5.44 as=5.44 pd
 * of the tail against the fixed sources
 Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=9.58 l=1 ad=2.78 as=2.78 pd=19.74 ps=19.74
 
-* bottom gate driver, 20 uA, and its start-up boost, 30 uA while rst_n is low
-* the bottom gates hold about 95 pF, which the driver alone would take several
-* us to charge at power-up. The boost's three units of source and diode run on
-* their own node nbx, joined to nb through a small switch while rst_n is low.
-* Both halves have one current density, so the switch carries only nb's
-* charging current, and opening it leaves nb with a few fC. The boost is
-* turned off at its gate, since a switch in its source would drop enough to
-* leave nb low through the hold. Two units stay on because the bias is still
+* bottom gate driver, 40 uA, and its start-up boost, 10 uA while rst_n is low
+* the bottom gates hold about 95 pF, which all five units charge at power-up.
+* The boost's unit of source and diode runs on its own node nbx, joined to nb
+* through a switch while rst_n is low. Both parts have one current density, so
+* the switch carries only nb's charging current, and opening it leaves nb with
+* a few fC. The boost is turned off at its gate, since a switch in its source
+* would drop enough to leave nb low through the hold. Four units stay on because the bias is still
 * settling when rst_n rises at the slow corners, and a weaker driver leaves nb
 * drifting for microseconds after it.
-Xboostk nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=37.5 l=3 nf=2 ad=5.44 as=10.88 pd=38.08 ps=76.16
-Xdiodek nb nb vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=12 nf=2 ad=4.18 as=8.35 pd=29.38 ps=58.76
-Xboost nbx boostg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56.25 l=3 nf=3 ad=10.88 as=10.88 pd=76.16 ps=76.16
-Xdiodeb nbx nbx vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=12 nf=3 ad=8.35 as=8.35 pd=58.76 ps=58.76
+Xboostk nb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=75 l=3 nf=4 ad=10.88 as=16.31 pd=76.16 ps=114.24
+Xdiodek nb nb vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=12 nf=4 ad=8.35 as=12.53 pd=58.76 ps=88.14
+Xboost nbx boostg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=3 ad=5.44 as=5.44 pd=38.08 ps=38.08
+Xdiodeb nbx nbx vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=12 ad=4.18 as=4.18 pd=29.38 ps=29.38
 * 20/0.15: a few hundred ohm, so the boost's current reaches the bottom gates
 * rather than its own diodes, and about 4 fC left on nb when it opens
 Xlink nb reset nbx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
