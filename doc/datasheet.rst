@@ -422,7 +422,7 @@ OTAs
      - folded cascode, low-Vt PMOS input pair, switched-capacitor CMFB on part of the tail
      - the same, CMFB on part of the bottom sources
    * - Input pair
-     - 560/1.2 in 28 fingers (672 µm² a device)
+     - 560/1.2 in 12 fingers (672 µm² a device), 19.4 Ω of drawn gate resistance
      - scaled for 100 µA of tail
    * - Currents
      - 560 µA tail, 200 µA top and 480 µA bottom sources a side
@@ -430,6 +430,9 @@ OTAs
    * - Current sources
      - bottom NMOS at l = 12 and top low-Vt PMOS at l = 3, vdsat 0.3 V and 0.26 V at 125 °C
      - l = 1
+   * - Bottom gate driver
+     - five units of 10 µA while rst_n is low, four after it rises
+     - none, the bottom sources mirror ibias2
    * - Supply current
      - 1028 to 1070 µA (ota1 bench, four corners)
      - not printed by a bench
@@ -452,9 +455,9 @@ OTAs
 
 OTA2's current and gain were quoted from runs outside the project's benches in an earlier
 edition, and are left out until a bench prints them. OTA1's CMFB controls half of the tail
-(28 of 56 fingers), because the control share must absorb the current mismatch of the mirrors,
+(4 of its 8 fingers), because the control share must absorb the current mismatch of the mirrors,
 and the output common mode carries the control voltage this takes. The tail mirror diode is
-narrower than a tail finger (9.58 µm against 10 µm), so that the nominal output common mode
+narrower than 10 µm of tail for each 10 µA (9.58 µm), so that the nominal output common mode
 rests within 0.3 mV of vcm on the offset bench (``signoff sim signoff/ovedsm.toml offset
 --corner tt --samples 30`` for the mismatch figures). The first integrator settles from a half-scale step (0.3 V
 differential) to 0.05% in 28.6 ns at ss_cold and 25.5 ns at ss_hot with the switches and OTA1
@@ -631,10 +634,10 @@ zero DRC errors in KLayout's deck and in Magic's full rules and matches its sche
      - 172
      - 6144 fF
    * - ovedsm_ota1
-     - 143.2 × 976.9 µm
-     - 139,923 µm²
-     - 126
-     - 4692 fF
+     - 139.4 × 976.9 µm
+     - 136,211 µm²
+     - 127
+     - 4672 fF
    * - ovedsm_bootswitch
      - 16.6 × 15.5 µm
      - 258 µm²
@@ -649,7 +652,7 @@ array, mirrored about the axis, each main device in its own deep n-well with an 
 The summing nodes run on metal 4 from the plate switches into the array and down to OTA1.
 
 OTA1 is drawn with few, wide fingers, because Magic extracts every finger as a device and the
-modulator's transient spends most of its time evaluating devices. It extracts as 126 MOS devices
+modulator's transient spends most of its time evaluating devices. It extracts as 127 MOS devices
 where the earlier drawing, with fingers of 10 to 23 µm, gave 375. Each row is cut into islands
 of one or two units with a tap column between them, so that no diffusion lies 15 µm from a tap.
 
@@ -932,7 +935,8 @@ and OTA1 extracted and the rest schematic).
 A negative figure is a pin that takes power back from the circuit.
 
 OTA1 takes four fifths of the power, because its bottom current sources set half its noise and so
-its load (Design review, section Review of the signed-off single channel, N3), and its 50 µA bottom gate driver serves start-up as well.
+its load (Design review, section Review of the signed-off single channel, N3). Its bottom gate
+driver draws 50 µA while rst_n is low and 40 µA after it rises.
 
 Limitations
 -----------
@@ -943,6 +947,9 @@ from .noise, and clock jitter is not modelled. Offset is not trimmed. Only the f
 is drawn, and the second integrator, the comparator and the clock generator are schematics with
 estimated wire loads. The 94 dB stretch SNDR is out of reach at Cs1 = 1 pF, where kT/C of Cs1 sets
 the floor (without it the model gives 96.5 dB at tt). Above 0.9 of full scale the second
-integrator's swing limits the input range (section Input range). OTA1's 50 µA bottom gate
-driver draws its current for good, because two units instead of five left OTA1 unbiased when
-rst_n was released at 2 µs at ss_hot.
+integrator's swing limits the input range (section Input range). Four of the five units of
+OTA1's bottom gate driver (40 µA) stay on after rst_n rises, because OTA1's bias is still
+settling at the release at the slow corners, and with fewer units nb settled too late for the
+start-up limit. The driver could be cut further only by a later release or a detector of the
+bias, which the design does not have. OTA1 is drawn with fingers of 47 to 93 µm to keep the
+extracted device count down, so the core is tall and narrow (173.9 × 1166.1 µm).

@@ -350,7 +350,7 @@ The L rows concern the drawn core and are repaired in its redraw.
    * - N4
      - OTA1's 50 µA bottom gate driver draws 91 µW for good.
      - minor
-     - Three of its five units are now switched off when rst_n rises (finding E1).
+     - One of its five units is now switched off when rst_n rises (finding E1).
      - ``power`` and ``startup``.
    * - L1
      - OTA1's 1.05 mA passes one via2 and a 0.26 µm strip of metal 2 at each supply joint.
@@ -417,13 +417,14 @@ Review of the robust single channel
    * - E1
      - OTA1's start-up boost draws about 91 µW for good, 6% of the margin under the power row.
      - minor
-     - OTA1 takes rst_n. Three of the bottom gate driver's five units run on their own node
-       through the hold and are turned off at their gate and cut from nb when rst_n rises; two
-       stay on, because the bias is still settling at the release at the slow corners (three
-       recorded attempts in the design failures, section Drawn core). Power at tt is @@POWER mW
-       against 2.349 mW before.
-       The 2.26 mW aimed at is not met: the whole boost is worth about 86 µW in the modulator
-       bench, so even cutting all of it would leave about 2.263 mW.
+     - Not met. OTA1 takes rst_n, and one of the bottom gate driver's five units runs on its
+       own node through the hold and is turned off at its gate and cut from nb when rst_n rises.
+       The bias is still settling when rst_n rises at the slow corners, and with fewer than four
+       units left on, nb settles too late after the release: four attempts with fewer units
+       are recorded in the design failures, section Drawn core. Power at tt is @@POWER mW
+       against 2.349 mW before. The 2.26 mW aimed at is not met, and it cannot be met by the
+       boost alone: with two units kept the modulator took 2.300 mW at tt, so the whole boost
+       is worth about 85 µW here.
      - ``power``, and ``startup`` and ``range_startup`` at every corner they are judged.
    * - E2
      - The datasheet says the modulator converts ±1 V differential, while the benches show
@@ -597,6 +598,24 @@ Runs outside CI that a finding asks for are recorded here with the command that 
      - A sample no longer fits the model, which took 72 s of a 517 s run at tt. The model fault
        reran the model at four corners, about 22 CPU-minutes, and now reruns the ota1 bench at
        ss_hot, about 1 minute.
+   * - L5, fewer fingers
+     - ``/usr/bin/time signoff sim signoff/ovedsm.toml modulator --corner tt`` on the design
+       before the redraw (a checkout of its own) and after it, the two started together on the
+       shared 8-core machine
+     - 1494 s of CPU before and 899 s after, 0.60, with the transient's analysis 1575 s and 954 s
+       and its matrix load 1239 s and 744 s. OTA1 extracts as 375 MOS devices before and 126
+       after (127 in the final drive). error_fs 1.11e-5 and 1.44e-5, startup_us 2.14 and 2.18,
+       int1_a3 0.1997 in both, power 2.349 and 2.272 mW with a half unit of bottom gate driver
+       kept in that run (extracted OTA1).
+   * - E1
+     - ``signoff sim signoff/ovedsm.toml modulator --corner CORNER`` and ``range --corner
+       CORNER`` at the slow corners, for each drive of the bottom gates, and short decks at
+       ss_hot with OTA1's schematic, its kept units varied
+     - With half a unit kept, start-up ended at 7.3 µs at ss_cold and ss_hot. With two kept,
+       at 3.40 µs at ss_cold on the modulator bench, against the 3.06 µs its window allows.
+       With four kept, 2.91 µs at ss_cold and 2.83 µs at ss_hot on the modulator bench and
+       3.85 µs at ss_cold on the range bench. Power at tt 2.272 mW with half a unit kept and
+       2.300 mW with two (extracted OTA1).
    * - CPU budget
      - ``/usr/bin/time bash .ci/run`` in a clean clone with an empty HOME, before and after the
        cuts

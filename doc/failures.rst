@@ -194,8 +194,17 @@ Half a unit left on nb
    unit finished it with the same 3 µs time constant. Start-up ended at 7.3 µs at ss_cold and
    ss_hot (extracted OTA1). Ten boost units instead of five changed nb at the release by only
    3 mV. Short runs at ss_hot with 0.9 of full scale brought OTA1's output common mode within
-   20 mV of vcm by about 2.5 µs with two kept units, as with all five on (schematic OTA1), so
-   two of the five units stay on and three are switched.
+   20 mV of vcm by about 2.5 µs with two kept units, as with all five on (schematic OTA1).
+
+Two units left on nb
+   With two of the five units kept, the range bench started within 2.34 µs at ss_hot and
+   3.32 µs at ss_cold, but at ss_cold on the modulator bench OTA1's output common mode was still
+   at 1.45 V when rst_n rose and came within 20 mV of vcm only at 3.40 µs, later than the bench
+   allows before its window (extracted OTA1). A link switch of 2/0.15 also starved nb through
+   the hold, because the boost's own diodes took its current first. With the link at 20/0.15
+   the modulator bench still ended start-up at 3.40 µs at ss_cold. Four units now stay on and
+   one is switched: start-up ends at 2.91 µs at ss_cold and 2.83 µs at ss_hot on the modulator
+   bench, and at 3.85 µs at ss_cold on the range bench.
 
 Spines of unequal length
    The first redraw took the PMOS cascodes' srcn track below their row and srcp above, so the
