@@ -548,23 +548,15 @@ def strip_currents(nets, gate_nets, finger_ma):
     return currents
 
 
-def strip_peaks(groups, finger_ma):
-    """Largest current of any one strip of each net."""
-    peaks = {}
-    for group in groups:
-        group, _ = options_of(group)
-        for net, current in zip(group[0::2], strip_currents(group[0::2], group[1::2], finger_ma)):
-            peaks[net] = max(peaks.get(net, 0.0), current)
-    return peaks
-
-
 def net_currents(groups, finger_ma):
-    totals = {}
+    """Total current of each net's strips in a row, and the largest of any one strip."""
+    totals, peaks = {}, {}
     for group in groups:
         group, _ = options_of(group)
         for net, current in zip(group[0::2], strip_currents(group[0::2], group[1::2], finger_ma)):
             totals[net] = totals.get(net, 0.0) + current
-    return totals
+            peaks[net] = max(peaks.get(net, 0.0), current)
+    return totals, peaks
 
 
 def islands(drawing, x, y, width, groups, kind="n", length=1.0, pads="top", gap=0.5, finger_ma=None):
@@ -759,9 +751,9 @@ class Rows:
             for side in sides_of(group, 1) if isinstance(group, str) else group:
                 sides |= {"top", "bottom"} if side == "both" else {"bottom" if side == "bottom" else "top"}
         start = {"top": 1.6 if "top" in sides else 1.2, "bottom": 1.6 if "bottom" in sides else 1.2}
-        currents = net_currents(groups, finger_ma or {})
+        currents, peaks = net_currents(groups, finger_ma or {})
         widths = {net: width_for("met2", current, WIRE) for net, current in currents.items()}
-        for net, current in strip_peaks(groups, finger_ma or {}).items():
+        for net, current in peaks.items():
             vias = cuts_for("via", current)
             if vias > 1:
                 widths[net] = max(widths.get(net, WIRE), snap_up((vias - 1) * VIA_PITCH + 0.32))
