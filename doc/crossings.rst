@@ -5,11 +5,12 @@ Each block's shortest benches were run once at the crossings of the specificatio
 the four locked corners leave out. The corners are defined in ``runs/crossings.toml``, which
 includes ``signoff/ovedsm.toml``, and ``make -k -j3 crossings`` runs every bench at each of them
 and prints every figure and row. The switch and OTA1 are the drawn cells, simulated from their
-extracted layouts. OTA1 is the redrawn core with fewer, wider fingers (126 extracted MOS devices)
-and the start-up boost that rst_n turns off. Every bench that places OTA1 holds rst_n high, so
-the boost is off as after power-up. The second integrator's switch, OTA2, the comparator and the
-clock generator are schematics, and signoff marks the rows that include them as met on the
-schematic. The switch bench runs at 1.6 V at every crossing, as its row asks.
+extracted layouts. OTA1 is the redrawn core with fewer, wider fingers and the start-up boost
+that rst_n turns off, including its wide link switch (127 extracted MOS devices). Every bench
+that places OTA1 holds rst_n high, so the boost is off as after power-up. The second
+integrator's switch, OTA2, the comparator and the clock generator are schematics, and signoff
+marks the rows that include them as met on the schematic. The switch bench runs at 1.6 V at
+every crossing, as its row asks.
 
 .. list-table::
    :header-rows: 1
@@ -142,9 +143,12 @@ Results
      - 0.69
      - 0.39
 
-All seven benches ran at all five crossings, 35 runs in one invocation, and every run printed
-its figures. The modulator, range, noise, offset and model benches are not part of the crossings
-and were not run. The comparator was run without mismatch, and no row judges its figures here.
+All seven benches ran at all five crossings, and every one of the 35 runs printed its figures.
+The ota1, settle and loops benches were run a second time at every crossing after the link
+switch was widened, and the table gives those runs. Their figures moved by less than the digits
+shown. The other four benches do not place OTA1, and their runs were kept. The modulator, range,
+noise, offset and model benches are not part of the crossings and were not run. The comparator
+was run without mismatch, and no row judges its figures here.
 
 Every transistor row of the specification and every own row was met at every crossing, except
 two rows of the switch's device stress. signoff judges each of the three stress rows at every
