@@ -6,11 +6,11 @@ the four locked corners leave out. The corners are defined in ``runs/crossings.t
 includes ``signoff/ovedsm.toml``, and ``make -k -j3 crossings`` runs every bench at each of them
 and prints every figure and row. The switch and OTA1 are the drawn cells, simulated from their
 extracted layouts. OTA1 is the redrawn core with fewer, wider fingers and the start-up boost
-that rst_n turns off, including its wide link switch (127 extracted MOS devices). Every bench
-that places OTA1 holds rst_n high, so the boost is off as after power-up. The second
-integrator's switch, OTA2, the comparator and the clock generator are schematics, and signoff
-marks the rows that include them as met on the schematic. The switch bench runs at 1.6 V at
-every crossing, as its row asks.
+that rst_n turns off, including its wide link switch and the four units of the bottom gate
+driver that stay on (127 extracted MOS devices). Every bench that places OTA1 holds rst_n high,
+so the boost is off as after power-up. The second integrator's switch, OTA2, the comparator and
+the clock generator are schematics, and signoff marks the rows that include them as met on the
+schematic. The switch bench runs at 1.6 V at every crossing, as its row asks.
 
 .. list-table::
    :header-rows: 1
@@ -83,13 +83,13 @@ Results
      - 1.640
      - 2.063
    * - OTA1 dc_gain_db
-     - 66.8
+     - 66.7
      - 61.4
      - 64.9
      - 63.8
      - 62.7
    * - OTA1 op_diff_mv
-     - 0.03
+     - 0.02
      - 0.05
      - 0.05
      - 0.05
@@ -101,7 +101,7 @@ Results
      - 22.7
      - 22.6
    * - int1_pm_deg
-     - 68.6
+     - 68.9
      - 70.8
      - 66.5
      - 71.9
@@ -113,7 +113,7 @@ Results
      - 65.1
      - 65.5
    * - loops op_diff_mv
-     - 1.60
+     - 1.56
      - 0.53
      - 0.70
      - 0.58
@@ -145,10 +145,13 @@ Results
 
 All seven benches ran at all five crossings, and every one of the 35 runs printed its figures.
 The ota1, settle and loops benches were run a second time at every crossing after the link
-switch was widened, and the table gives those runs. Their figures moved by less than the digits
-shown. The other four benches do not place OTA1, and their runs were kept. The modulator, range,
-noise, offset and model benches are not part of the crossings and were not run. The comparator
-was run without mismatch, and no row judges its figures here.
+switch was widened and four units of the bottom gate driver were left on, and the table gives
+those runs. Only the ss_cold_high column moved beyond the digits shown. There OTA1's gain fell
+from 66.8 to 66.7 dB, the first integrator's margin rose from 68.6° to 68.9° and the loops
+bench's operating point fell from 1.60 to 1.56 mV. The other four benches do not place OTA1, and
+their runs were kept. The modulator, range, noise, offset and model benches are not part of the
+crossings and were not run. The comparator was run without mismatch, and no row judges its
+figures here.
 
 Every transistor row of the specification and every own row was met at every crossing, except
 two rows of the switch's device stress. signoff judges each of the three stress rows at every
