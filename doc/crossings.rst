@@ -95,7 +95,7 @@ Results
      - 0.05
      - 0.04
    * - settle_ns
-     - 27.5
+     - 27.4
      - 27.0
      - 25.3
      - 22.7
@@ -147,11 +147,11 @@ All seven benches ran at all five crossings, and every one of the 35 runs printe
 The ota1, settle and loops benches were run a second time at every crossing after the link
 switch was widened and four units of the bottom gate driver were left on, and the table gives
 those runs. Only the ss_cold_high column moved beyond the digits shown. There OTA1's gain fell
-from 66.8 to 66.7 dB, the first integrator's margin rose from 68.6° to 68.9° and the loops
-bench's operating point fell from 1.60 to 1.56 mV. The other four benches do not place OTA1, and
-their runs were kept. The modulator, range, noise, offset and model benches are not part of the
-crossings and were not run. The comparator was run without mismatch, and no row judges its
-figures here.
+from 66.8 to 66.7 dB, the first integrator's margin rose from 68.6° to 68.9°, the settling time
+fell from 27.5 to 27.4 ns and the loops bench's operating point fell from 1.60 to 1.56 mV. The
+other four benches do not place OTA1, and their runs were kept. The modulator, range, noise,
+offset and model benches are not part of the crossings and were not run. The comparator was run
+without mismatch, and no row judges its figures here.
 
 Every transistor row of the specification and every own row was met at every crossing, except
 two rows of the switch's device stress. signoff judges each of the three stress rows at every
@@ -163,5 +163,5 @@ against 1.70 V. ``make crossings`` exits non-zero for the two missed rows.
 
 The lowest margins are OTA1's gain of 61.4 dB at ff_hot_low against 60 dB, the second
 integrator's margin of 62.5° at ss_cold_high and the first integrator's of 66.5° at ff_cold_low
-against 60°, and the settling time of 27.5 ns at ss_cold_high against 35 ns. The held operating
+against 60°, and the settling time of 27.4 ns at ss_cold_high against 35 ns. The held operating
 points stay within 1.6 mV of their clocked runs against 5 mV.
