@@ -914,7 +914,7 @@ def ota1(layout):
     group = ["vdd"]
     for i, gate in enumerate(gates):
         group += [gate, "tail" if i % 2 == 0 else "vdd"]
-    aside = [{"nets": ["vdd", "pt", "pt"], "width": 9.58},
+    aside = [{"nets": ["vdd", "pt", "pt"], "width": 9.06},
              {"nets": ["vdd", "pc", "vdd"], "width": 10, "length": 10, "lvt": True, "gap": 0.5},
              {"nets": ["vdd", "pc", "pc"], "width": 3.8, "length": 2, "lvt": True},
              {"nets": ["su", "vss", "vdd"], "width": 0.42, "length": 20, "gap": 1.5}]

@@ -15,10 +15,11 @@ Xsinkc pc ibias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=12 ad=4.18 as=4.18 pd=2
 * 18.75/3 lvt: one unit of the top sources, vdsat 0.26 V at 125 C
 * a regular device would need about 1.45 V of vsg at ss_cold
 Xdiodep pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.75 l=3 ad=5.44 as=5.44 pd=38.08 ps=38.08
-* 9.58/1 against 10 um of the tail for each 10 uA: the mirror gives 4% more,
+* 9.06/1 against 10 um of the tail for each 10 uA: the mirror gives 10% more,
 * so the cmfb rests with the outputs at vcm instead of making up the shortfall
-* of the tail against the fixed sources
-Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=9.58 l=1 ad=2.78 as=2.78 pd=19.74 ps=19.74
+* of the tail against the fixed sources (nominal output common mode -14.9 mV
+* at 9.58 and +1.8 mV at 9.0 on the offset bench, extracted OTA1)
+Xdiodet pt pt vdd vdd sky130_fd_pr__pfet_01v8 w=9.06 l=1 ad=2.63 as=2.63 pd=18.7 ps=18.7
 
 * bottom gate driver, 40 uA, and its start-up boost, 10 uA while rst_n is low
 * the bottom gates hold about 95 pF, which all five units charge at power-up.
