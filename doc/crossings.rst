@@ -151,7 +151,10 @@ from 66.8 to 66.7 dB, the first integrator's margin rose from 68.6° to 68.9°, 
 fell from 27.5 to 27.4 ns and the loops bench's operating point fell from 1.60 to 1.56 mV. The
 other four benches do not place OTA1, and their runs were kept. The modulator, range, noise,
 offset and model benches are not part of the crossings and were not run. The comparator was run
-without mismatch, and no row judges its figures here.
+without mismatch, and no row judges its figures here. These runs were made before OTA1's tail
+mirror diode was narrowed from 9.58 to 9.06 µm to centre its output common mode, which raises
+the mirror's share of the tail by about 6% and leaves the tail's total to the CMFB. The ota1,
+settle and loops figures at the crossings were not run again after that change.
 
 Every transistor row of the specification and every own row was met at every crossing, except
 two rows of the switch's device stress. signoff judges each of the three stress rows at every
