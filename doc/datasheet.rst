@@ -900,11 +900,11 @@ both corners use the one nominal extraction. The flow takes about 2 minutes.
 Power
 -----
 
-The modulator takes 2.35 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
+The modulator takes 2.34 mW at tt, 1.8 V and 27 °C from vdd, the references, vcm, vcmi, the
 bias currents and the clock, averaged over the 256-cycle window (modulator bench in ``make
-test``). The table splits it by block, each block's supply current through a 0 V source of its
-own, averaged over the same window (``make power``, the power_split bench at tt, with the switch
-and OTA1 extracted and the rest schematic).
+test``). The table splits it by block, each block on a supply source of its own that carries the
+bench's vdd ramp, averaged over the same window (``make power``, the power_split bench at tt, with
+the switch and OTA1 extracted and the rest schematic).
 
 .. list-table::
    :header-rows: 1
@@ -912,7 +912,7 @@ and OTA1 extracted and the rest schematic).
    * - Block
      - Power (µW)
    * - OTA1 with its CMFB and bias
-     - 1894
+     - 1881
    * - OTA2 with its CMFB and bias
      - 371
    * - clock generator
@@ -930,7 +930,7 @@ and OTA1 extracted and the rest schematic).
    * - vcm, vcmi and clk
      - under 0.1 each
    * - total
-     - 2349
+     - 2336
 
 A negative figure is a pin that takes power back from the circuit.
 
