@@ -434,23 +434,23 @@ OTAs
      - five units of 10 µA while rst_n is low, four after it rises
      - none, the bottom sources mirror ibias2
    * - Supply current
-     - 1028 to 1070 µA (ota1 bench, four corners)
+     - 1023 to 1058 µA (ota1 bench, four corners, extracted)
      - not printed by a bench
    * - Load and CMFB capacitors
      - 1.9 pF across the outputs, 0.4 pF and 0.2 pF a side
      - 0.1 pF and 0.1 pF a side, 0.2 pF output compensation a side
    * - DC gain
      - 63.8 dB at ss_hot, 62.9 to 65.6 dB at the other corners (ota1 bench, extracted),
-       61.4 dB at the ff, 1.6 V, 125 °C crossing (schematic)
+       61.4 dB at the ff, 1.6 V, 125 °C crossing (extracted)
      - not printed by a bench
    * - Lowest phase margin
-     - 68.0° (ss_cold, differential in phi1)
-     - 63.3° (ss_cold, common mode in phi1)
+     - 69.2° (ss_cold)
+     - 63.4° (ss_cold, common mode in phi1)
    * - Input offset
-     - 0.56 mV sigma over 30 mismatch samples at tt (offset bench, extracted)
+     - 0.41 mV sigma over 30 mismatch samples at tt (offset bench, extracted)
      - not measured
    * - Output common mode under mismatch
-     - −15.1 to +15.9 mV from vcm over the same 30 samples
+     - −11.6 to +15.0 mV from vcm over the same 30 samples
      - not measured
 
 OTA2's current and gain were quoted from runs outside the project's benches in an earlier
@@ -460,9 +460,9 @@ and the output common mode carries the control voltage this takes. The tail mirr
 narrower than 10 µm of tail for each 10 µA (9.58 µm), so that the nominal output common mode
 rests within 0.3 mV of vcm on the offset bench (``signoff sim signoff/ovedsm.toml offset
 --corner tt --samples 30`` for the mismatch figures). The first integrator settles from a half-scale step (0.3 V
-differential) to 0.05% in 28.6 ns at ss_cold and 25.5 ns at ss_hot with the switches and OTA1
+differential) to 0.05% in 27.3 ns at ss_cold and 25.1 ns at ss_hot with the switches and OTA1
 extracted in the schematic level (``signoff sim signoff/ovedsm.toml settle --corner ss_cold``),
-and in 28.9 ns at ss_cold and 25.7 ns at ss_hot on the whole extracted core (``signoff sim signoff/ovedsm_int1.toml
+and in 27.8 ns at ss_cold and 24.7 ns at ss_hot on the whole extracted core (``signoff sim signoff/ovedsm_int1.toml
 settle --corner ss_cold``). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged on the schematic
 (25.74 ns, ``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49`` and
 ``duty=0.51``). The step on the whole extracted core is shown below (``make test``, core
@@ -779,11 +779,11 @@ Each figure of a drawn cell beside its schematic figure, both at the same corner
    * - OTA1 noise
      - ff_hot
      - 4.56 µV
-     - 4.44 µV
+     - 4.75 µV, with the drawn pair's gate resistance
    * - settling
      - ss_cold, ss_hot
      - 27.5, 25.8 ns
-     - 28.9, 25.7 ns (whole core)
+     - 27.8, 24.7 ns (whole core)
 
 The switch's figures come from ``signoff sim CONFIG BENCH --corner CORNER`` on the present switch,
 with CONFIG signoff/ovedsm.toml for the extracted column and, for the schematic column, a copy of

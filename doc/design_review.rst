@@ -421,7 +421,7 @@ Review of the robust single channel
        own node through the hold and is turned off at its gate and cut from nb when rst_n rises.
        The bias is still settling when rst_n rises at the slow corners, and with fewer than four
        units left on, nb settles too late after the release: four attempts with fewer units
-       are recorded in the design failures, section Drawn core. Power at tt is @@POWER mW
+       are recorded in the design failures, section Drawn core. Power at tt is 2.336 mW
        against 2.349 mW before. The 2.26 mW aimed at is not met, and it cannot be met by the
        boost alone: with two units kept the modulator took 2.300 mW at tt, so the whole boost
        is worth about 85 µW here.
