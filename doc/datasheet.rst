@@ -125,12 +125,12 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - sampler (ovedsm)
    * - ota1_dc_gain
      - ≥ 60 dB
-     - 63.79 dB (ss_hot)
+     - 63.76 dB (ss_hot)
      - extracted drawn cells, schematic levels
      - ota1 (ovedsm)
    * - int1_settling
      - ≤ 35 ns
-     - 28.55 ns (ss_cold)
+     - 27.33 ns (ss_cold)
      - schematic
      - settle (ovedsm)
    * - comparator_resolve
@@ -140,52 +140,52 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - comparator (ovedsm)
    * - sndr
      - ≥ 88 dB
-     - 89.95 dB (ff_hot)
+     - 89.81 dB (ff_hot)
      - model
      - model (ovedsm)
    * - sndr_stretch (stretch)
      - ≥ 94 dB
-     - 89.95 dB (ff_hot)
+     - 89.81 dB (ff_hot)
      - model
      - model (ovedsm)
    * - power
      - ≤ 2.5 mW
-     - 2.349 mW (tt)
+     - 2.336 mW (tt)
      - schematic
      - modulator (ovedsm)
    * - conversion_typ
      - ≤ 0.002
-     - 1.11e-05 (tt)
+     - 1.448e-05 (tt)
      - schematic
      - modulator (ovedsm)
    * - conversion
      - ≤ 0.005
-     - 9.269e-05 (ss_hot)
+     - 9.436e-05 (ss_hot)
      - schematic
      - modulator (ovedsm)
    * - conversion_mismatch
      - ≤ 0.005
-     - 0.0007147 (tt)
+     - 0.001163 (tt)
      - schematic
      - modulator (ovedsm)
    * - startup
      - ≤ 4 us
-     - 2.747 us (ss_cold)
+     - 2.706 us (ss_cold)
      - schematic
      - modulator (ovedsm)
    * - int1_phase_margin
      - ≥ 60 deg
-     - 67.99 deg (ss_cold)
+     - 69.2 deg (ss_cold)
      - schematic
      - loops (ovedsm)
    * - int2_phase_margin
      - ≥ 60 deg
-     - 63.34 deg (ss_cold)
+     - 63.36 deg (ss_cold)
      - schematic
      - loops (ovedsm)
    * - model_agreement
      - ≤ 0.005
-     - 0.0002101 (ff_hot)
+     - 0.0001981 (ff_hot)
      - schematic
      - modulator (ovedsm)
    * - dual_conversion_typ
@@ -240,37 +240,37 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - sinc_flow (ovedsm)
    * - ota1_operating_point
      - ≤ 5 mV
-     - 0.05142 mV (ss_hot)
+     - 0.06533 mV (tt)
      - extracted drawn cells, schematic levels
      - ota1 (ovedsm)
    * - loops_operating_point
      - ≤ 5 mV
-     - 1.486 mV (ss_cold)
+     - 1.432 mV (ss_cold)
      - schematic
      - loops (ovedsm)
    * - ota1_noise
      - ≤ 5 uV
-     - 4.747 uV (ff_hot)
+     - 4.745 uV (ff_hot)
      - schematic
      - noise (ovedsm)
    * - noise_budget
      - ≥ 89 dB
-     - 89.5 dB (ff_hot)
+     - 89.51 dB (ff_hot)
      - schematic
      - noise (ovedsm)
    * - noise_operating_point
      - ≤ 5 mV
-     - 0.06947 mV (ff_hot)
+     - 0.105 mV (tt)
      - schematic
      - noise (ovedsm)
    * - ota1_offset_sigma
      - ≤ 1.2 mV
-     - 0.5636 mV (tt)
+     - 0.4051 mV (tt)
      - extracted drawn cells, schematic levels
      - offset (ovedsm)
    * - ota1_output_cm
      - ≥ -20 and ≤ 20 mV
-     - 15.94 mV (tt)
+     - 15.01 mV (tt)
      - extracted drawn cells, schematic levels
      - offset (ovedsm)
    * - int1_a3
@@ -280,12 +280,12 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - modulator (ovedsm)
    * - int1_leakage
      - ≤ 0.005
-     - 0.0001324 (ss_cold)
+     - 0.0001264 (ss_cold)
      - schematic
      - modulator (ovedsm)
    * - int1_residual
      - ≤ 0.005
-     - 2.125e-05 (ss_hot)
+     - 2.481e-05 (ss_hot)
      - schematic
      - modulator (ovedsm)
    * - conversion_off_limit_cycle
@@ -295,17 +295,17 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - modulator (ovedsm)
    * - range_startup
      - ≤ 4 us
-     - 3.479 us (ss_hot)
+     - 3.845 us (ss_cold)
      - schematic
      - range (ovedsm)
    * - range_conversion_positive
      - ≤ 0.005
-     - 0.0001778 (ss_hot)
+     - 0.0001767 (ss_hot)
      - schematic
      - range (ovedsm)
    * - range_conversion_negative
      - ≤ 0.005
-     - 0.0004314 (ss_hot)
+     - 0.0004293 (ss_hot)
      - schematic
      - range (ovedsm)
    * - int2_a2
@@ -320,12 +320,12 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - modulator (ovedsm)
    * - int2_leakage
      - ≤ 0.005
-     - 0.0006147 (ff_hot)
+     - 0.0006336 (ff_hot)
      - schematic
      - modulator (ovedsm)
    * - int2_residual
      - ≤ 0.005
-     - 9.138e-06 (ff_hot)
+     - 7.825e-06 (ss_cold)
      - schematic
      - modulator (ovedsm)
    * - switch_well_forward
@@ -365,7 +365,7 @@ netlists that a run saw. The README gives the same runs corner by corner.
      - clocks (ovedsm)
    * - int1_settling
      - ≤ 35 ns
-     - 28.88 ns (ss_cold)
+     - 27.72 ns (ss_cold)
      - extracted core
      - settle (ovedsm_int1)
 
@@ -631,8 +631,8 @@ zero DRC errors in KLayout's deck and in Magic's full rules and matches its sche
    * - ovedsm_int1
      - 173.9 × 1166.1 µm
      - 202,731 µm²
-     - 172
-     - 6144 fF
+     - 171
+     - 6124 fF
    * - ovedsm_ota1
      - 139.4 × 976.9 µm
      - 136,211 µm²

@@ -47,19 +47,19 @@ conversion_mismatch), and an empty cell is a corner where the row does not apply
 | switch_ron_ratio | ≤ 1.25 |  | 1.042 | 1.04 | 1.036 | 1.046 | configured |
 | switch_thd | ≤ -84 | dBc | -147.2 | -140.7 | -132.6 | -123.7 | configured |
 | switch_thd_stretch (stretch) | ≤ -92 | dBc | -147.2 | -140.7 | -132.6 | -123.7 | configured |
-| ota1_dc_gain | ≥ 60 | dB |  |  | 63.79 |  | configured |
-| int1_settling | ≤ 35 | ns |  | 28.55 | 25.26 |  | schematic |
+| ota1_dc_gain | ≥ 60 | dB |  |  | 63.76 |  | configured |
+| int1_settling | ≤ 35 | ns |  | 27.33 | 25.1 |  | schematic |
 | comparator_resolve | ≤ 10 | ns |  | 0.8623 |  |  | schematic |
-| sndr | ≥ 88 | dB | 91.23 | 92.77 | 90.7 | 89.95 | model |
-| sndr_stretch (stretch) | ≥ 94 | dB | 91.23 | 92.77 | 90.7 | 89.95 | model |
-| power | ≤ 2.5 | mW | 2.349 |  |  |  | schematic |
-| conversion_typ | ≤ 0.002 |  | 1.11e-05 |  |  |  | schematic |
-| conversion | ≤ 0.005 |  | 1.11e-05 | 7.405e-05 | 9.269e-05 | 7.636e-05 | schematic |
-| conversion_mismatch | ≤ 0.005 |  | 0.0007147 |  |  |  | schematic |
-| startup | ≤ 4 | us | 2.136 | 2.747 | 2.503 | 2.096 | schematic |
-| int1_phase_margin | ≥ 60 | deg | 69.81 | 67.99 | 72.59 | 69.39 | schematic |
-| int2_phase_margin | ≥ 60 | deg | 63.99 | 63.34 | 64.43 | 67.18 | schematic |
-| model_agreement | ≤ 0.005 |  | 0.0001091 | 2.373e-05 | 2.842e-05 | 0.0002101 | schematic |
+| sndr | ≥ 88 | dB | 91.69 | 92.67 | 90.73 | 89.81 | model |
+| sndr_stretch (stretch) | ≥ 94 | dB | 91.69 | 92.67 | 90.73 | 89.81 | model |
+| power | ≤ 2.5 | mW | 2.336 |  |  |  | schematic |
+| conversion_typ | ≤ 0.002 |  | 1.448e-05 |  |  |  | schematic |
+| conversion | ≤ 0.005 |  | 1.448e-05 | 7.696e-05 | 9.436e-05 | 5.786e-05 | schematic |
+| conversion_mismatch | ≤ 0.005 |  | 0.001163 |  |  |  | schematic |
+| startup | ≤ 4 | us | 2.136 | 2.706 | 2.584 | 2.014 | schematic |
+| int1_phase_margin | ≥ 60 | deg | 70.82 | 69.2 | 73.81 | 70.19 | schematic |
+| int2_phase_margin | ≥ 60 | deg | 63.99 | 63.36 | 64.36 | 67.18 | schematic |
+| model_agreement | ≤ 0.005 |  | 0.0001126 | 2.113e-05 | 3.321e-05 | 0.0001981 | schematic |
 | dual_conversion_typ | ≤ 0.002 |  |  |  |  |  | not measured yet |
 | dual_conversion | ≤ 0.005 |  |  |  |  |  | not measured yet |
 | sinc_bench_failures | ≤ 0 |  | 0 |  |  |  | RTL in Icarus |
@@ -70,24 +70,24 @@ conversion_mismatch), and an empty cell is a corner where the row does not apply
 | sinc_setup_fast | ≥ 0 | ns | 59.95 |  |  |  | routed layout |
 | sinc_hold_fast | ≥ 0 | ns | 0.14 |  |  |  | routed layout |
 | sinc_route_violations | ≤ 0 |  | 0 |  |  |  | routed layout |
-| ota1_operating_point | ≤ 5 | mV | 0.04645 | 0.03976 | 0.05142 | 0.05025 | configured |
-| loops_operating_point | ≤ 5 | mV | 0.9039 | 1.486 | 0.9705 | 0.6169 | schematic |
-| ota1_noise | ≤ 5 | uV | 4.096 | 3.574 | 4.485 | 4.747 | schematic |
-| noise_budget | ≥ 89 | dB | 90.89 | 92.06 | 90.3 | 89.5 | schematic |
-| noise_operating_point | ≤ 5 | mV | 0.067 | 0.06859 | 0.06322 | 0.06947 | schematic |
-| ota1_offset_sigma | ≤ 1.2 | mV | 0.5636 |  |  |  | configured |
-| ota1_output_cm | ≥ -20 and ≤ 20 | mV | 15.94 |  |  |  | configured |
+| ota1_operating_point | ≤ 5 | mV | 0.06533 | 0.04281 | 0.05808 | 0.04243 | configured |
+| loops_operating_point | ≤ 5 | mV | 0.8604 | 1.432 | 0.9234 | 0.5903 | schematic |
+| ota1_noise | ≤ 5 | uV | 4.096 | 3.577 | 4.482 | 4.745 | schematic |
+| noise_budget | ≥ 89 | dB | 90.89 | 92.06 | 90.3 | 89.51 | schematic |
+| noise_operating_point | ≤ 5 | mV | 0.105 | 0.08031 | 0.0916 | 0.0286 | schematic |
+| ota1_offset_sigma | ≤ 1.2 | mV | 0.4051 |  |  |  | configured |
+| ota1_output_cm | ≥ -20 and ≤ 20 | mV | 15.01 |  |  |  | configured |
 | int1_a3 | ≥ 0.19 and ≤ 0.21 |  | 0.1997 | 0.1998 | 0.1997 | 0.1996 | schematic |
-| int1_leakage | ≤ 0.005 |  | 0.0001043 | 0.0001324 | 0.0001079 | 0.00012 | schematic |
-| int1_residual | ≤ 0.005 |  | 4.64e-06 | 9.61e-06 | 2.125e-05 | 9.132e-06 | schematic |
+| int1_leakage | ≤ 0.005 |  | 0.0001013 | 0.0001264 | 0.000108 | 0.0001191 | schematic |
+| int1_residual | ≤ 0.005 |  | 4.083e-06 | 9.711e-06 | 2.481e-05 | 8.749e-06 | schematic |
 | conversion_off_limit_cycle | ≤ 0 |  | 0 | 0 | 0 | 0 | schematic |
-| range_startup | ≤ 4 | us |  | 2.828 | 3.479 |  | schematic |
-| range_conversion_positive | ≤ 0.005 |  |  | 9.56e-05 | 0.0001778 |  | schematic |
-| range_conversion_negative | ≤ 0.005 |  |  | 0.0001593 | 0.0004314 |  | schematic |
+| range_startup | ≤ 4 | us |  | 3.845 | 2.584 |  | schematic |
+| range_conversion_positive | ≤ 0.005 |  |  | 9.593e-05 | 0.0001767 |  | schematic |
+| range_conversion_negative | ≤ 0.005 |  |  | 0.0001568 | 0.0004293 |  | schematic |
 | int2_a2 | ≥ 0.475 and ≤ 0.525 |  | 0.4993 | 0.4989 | 0.4989 | 0.4991 | schematic |
 | int2_a4 | ≥ 0.19 and ≤ 0.21 |  | 0.1996 | 0.1996 | 0.1996 | 0.1995 | schematic |
-| int2_leakage | ≤ 0.005 |  | 0.0005272 | 0.0005174 | 0.0005549 | 0.0006147 | schematic |
-| int2_residual | ≤ 0.005 |  | 9.589e-07 | 4.92e-06 | 2.628e-06 | 9.138e-06 | schematic |
+| int2_leakage | ≤ 0.005 |  | 0.0005296 | 0.0005132 | 0.0005583 | 0.0006336 | schematic |
+| int2_residual | ≤ 0.005 |  | 1.123e-06 | 7.825e-06 | 2.804e-06 | 7.763e-06 | schematic |
 | switch_well_forward | ≤ 0.3 | V | 0.1596 | 0.1152 | 0.1529 | 0.1607 | configured |
 | switch_device_stress_tt | ≤ 1.9 | V | 1.85 |  |  |  | configured |
 | switch_device_stress_ss | ≤ 1.7 | V |  | 1.655 | 1.64 |  | configured |
@@ -110,7 +110,7 @@ Magic's full rules, an LVS match, and the settling row on the whole extracted co
 <!-- core results: written by doc/results.py -->
 | Row | Limit | Unit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|---|
-| int1_settling | ≤ 35 | ns |  | 28.88 | 25.6 |  | layout |
+| int1_settling | ≤ 35 | ns |  | 27.72 | 25.2 |  | layout |
 <!-- end of core results -->
 
 The rows from ota1_noise down are the project's own. They guard OTA1's noise estimate and the
@@ -120,21 +120,31 @@ integrators as built (fitted over the modulator's own 256 cycles), the start-up 
 device stress, the held-phase operating points of the ota1, noise and loops benches, and the
 clock generator's timing. Open items, with their reasons, are listed in signoff/pending.
 
-One modulator run at tt takes about 440 s of CPU on one thread (`/usr/bin/time signoff sim
-signoff/ovedsm.toml modulator --corner tt --samples 0`, user time, with the switches and OTA1
-extracted), of which about 70 s are the block runs that fit the model for the agreement. A
-mismatch sample skips those fits, and a range run takes about 410 s. The model bench takes about
-4 minutes a corner, the sampler bench under 1 minute and the decimator's flow about 4 minutes.
-One whole CI run (`bash
-.ci/run` in a clean clone with an empty HOME, the run that made the tables above) took 28.1
-minutes of wall time and 167 minutes of CPU (user and system, /usr/bin/time) on 8 cores. A
-second clean-clone run, after the command benches' entry points were merged, gave every figure
-the same and took 26.2 minutes and 149 CPU-minutes. Both are over the 130 CPU-minutes aimed at,
-and on 2 cores a run would take at least 75 to 84 minutes of wall time, within CI's 120. The run before the cuts made here took 187 CPU-minutes. The cuts (the sampler's
-steps and record, the window from 4.5 to 3.5 µs, no model fits in mismatch samples, the model's
-planted fault moved to the ota1 bench, OTA1's offset no longer fitted) more than paid for the
-range bench's 15 CPU-minutes. The twelve modulator runs alone take about 100 of the 167 minutes,
-and most of each goes to loading the extracted OTA1's 391 devices.
+OTA1 is drawn with few, wide fingers, because Magic extracts every finger as a device and the
+modulator's transient spends most of its time evaluating devices: it extracts as 127 MOS devices
+where the earlier drawing gave 375. The modulator bench at tt took 899 s of CPU on the redrawn
+core against 1494 s on the earlier one, the two started together on the same 8-core machine
+while other simulations shared it (`/usr/bin/time signoff sim signoff/ovedsm.toml modulator
+--corner tt --samples 0`, user time, with the switches and OTA1 extracted). The transient's
+analysis took 954 s against 1575 s, of which the matrix load took 744 s against 1239 s. The
+earlier core's bench was measured at about 440 s on a quiet machine before the redraw, so the
+ratio of 0.60 puts the redrawn core near 265 s there, against the 250 s aimed at. That is an estimate
+from the ratio, not a run. OTA1's bottom gate driver now switches one of its five units off
+when rst_n rises, and the modulator takes 2.336 mW at tt in the run above, against 2.349 mW
+before. The 2.26 mW aimed at is not met (Design review, section Review of the robust single
+channel, E1).
+
+One whole CI run (`bash .ci/run` in a clean clone with an empty HOME, the run that made the
+tables above) took 44.7 minutes of wall time and 270 CPU-minutes (user and system,
+/usr/bin/time) on 8 cores. That is over the 100 CPU-minutes aimed at and over the plan's
+150-minute stop rule, and on 2 cores it would take at least 135 minutes, over CI's 120. On
+this machine each modulator transient took about 1000 s of analysis inside CI, twice the 490 s
+that the earlier core's transients took inside an earlier clean-clone run (149 to 167
+CPU-minutes in all), although the redrawn core's run takes 0.60 of the earlier one's CPU side by
+side. The machine ran about three times slower under load than when that run was made (the
+earlier core's bench took 1494 s here against about 440 s then), so the two CI totals were not
+measured on comparable machines, and no CI of the earlier core was run here. What costs what in this run: the twelve modulator transients (four corners and eight mismatch samples at tt) about 175 CPU-minutes, the two range runs about 23, and everything else (the model at four corners, the sampler, the comparator's 100 samples, the other decks, the core's checks, the decimator and the faults) about 72. A further cut must come from the modulator runs, for instance a cheaper clock generator, whose schematic
+holds 160 of the modulator's MOS devices.
 
 ## Blocks
 
