@@ -622,4 +622,7 @@ Runs outside CI that a finding asks for are recorded here with the command that 
      - 187 CPU-minutes and 33.9 minutes of wall time before, 167 and 28.1 after, on 8 cores,
        with the range bench added, and 149 and 26.2 in a second run of the same design. The 130 CPU-minutes aimed at are not met. The twelve
        modulator runs take about 100 minutes, most of it loading the extracted OTA1's devices,
-       which the core's redraw with fewer, wider fingers is to cut.
+       which the core's redraw with fewer, wider fingers is to cut. After the redraw a clean
+       clone took 44.7 minutes of wall time and 270 CPU-minutes on this session's machine, whose
+       runs were about three times slower under load (README, section Results); the 100
+       CPU-minutes aimed at are not met.
