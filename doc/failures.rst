@@ -206,6 +206,14 @@ Two units left on nb
    one is switched: start-up ends at 2.91 µs at ss_cold and 2.83 µs at ss_hot on the modulator
    bench, and at 3.85 µs at ss_cold on the range bench.
 
+Output common mode off vcm after the redraw
+   On the redrawn OTA1 the nominal output common mode rested 14.9 mV under vcm, and five of the
+   offset bench's thirty mismatch samples fell outside 20 mV (down to −26.0 mV). The tail's
+   fingers are now 70 µm wide against the 9.58 µm mirror diode, and the bottom sources' 86.4 µm
+   against their 14.4 µm diode units, so the mirrors' ratios moved. The tail mirror diode is now
+   9.06 µm, which gives +1.8 mV at 9.0 µm and −0.05 mV at 9.06 µm on the offset bench, and the
+   thirty samples span −11.6 to +15.0 mV (extracted OTA1).
+
 Spines of unequal length
    The first redraw took the PMOS cascodes' srcn track below their row and srcp above, so the
    srcn spine ran 73 µm further, beside the nc spine, and srcn extracted 6.9% above srcp. Both
