@@ -604,8 +604,9 @@ def via_block(drawing, x, y, lower, upper, count, across, height):
     columns = max(1, int((across - 0.2 - size) / pitch + 1e-6) + 1)
     rows = math.ceil(count / columns)
     columns = math.ceil(count / rows)
-    block = Box(snap(x - ((columns - 1) * pitch + size) / 2), snap(y - ((rows - 1) * pitch + size) / 2), 0, 0)
-    block = Box(block.left, block.bottom, block.left + (columns - 1) * pitch + size, block.bottom + (rows - 1) * pitch + size)
+    left = snap(x - ((columns - 1) * pitch + size) / 2)
+    bottom = snap(y - ((rows - 1) * pitch + size) / 2)
+    block = Box(left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size)
     if block.top - block.bottom + 0.2 > max(height, 0.4) + 1e-6:
         raise ValueError(f"{count} cuts at ({x:.2f}, {y:.2f}) do not fit {across} by {height} um")
     for metal in STACK[STACK.index(lower):STACK.index(upper)]:
