@@ -126,25 +126,24 @@ where the earlier drawing gave 375. The modulator bench at tt took 899 s of CPU 
 core against 1494 s on the earlier one, the two started together on the same 8-core machine
 while other simulations shared it (`/usr/bin/time signoff sim signoff/ovedsm.toml modulator
 --corner tt --samples 0`, user time, with the switches and OTA1 extracted). The transient's
-analysis took 954 s against 1575 s, of which the matrix load took 744 s against 1239 s. The
-earlier core's bench was measured at about 440 s on a quiet machine before the redraw, so the
-ratio of 0.60 puts the redrawn core near 265 s there, against the 250 s aimed at. That is an estimate
-from the ratio, not a run. OTA1's bottom gate driver now switches one of its five units off
-when rst_n rises, and the modulator takes 2.336 mW at tt in the run above, against 2.349 mW
-before. The 2.26 mW aimed at is not met (Design review, section Review of the robust single
-channel, E1).
+analysis took 954 s against 1575 s, of which the matrix load took 744 s against 1239 s. In the
+clean-clone run below, ngspice's analysis of each of the twelve modulator transients took 265 to
+300 s (299 s at tt), against the 250 s aimed at and the 490 s that the earlier core's
+transients took inside an earlier clean-clone run. OTA1's bottom gate driver now switches one of
+its five units off when rst_n rises, and the modulator takes 2.336 mW at tt in the run above,
+against 2.349 mW before. The 2.26 mW aimed at is not met (Design review, section Review of the
+robust single channel, E1).
 
 One whole CI run (`bash .ci/run` in a clean clone with an empty HOME, the run that made the
-tables above) took 44.7 minutes of wall time and 270 CPU-minutes (user and system,
-/usr/bin/time) on 8 cores. That is over the 100 CPU-minutes aimed at and over the plan's
-150-minute stop rule, and on 2 cores it would take at least 135 minutes, over CI's 120. On
-this machine each modulator transient took about 1000 s of analysis inside CI, twice the 490 s
-that the earlier core's transients took inside an earlier clean-clone run (149 to 167
-CPU-minutes in all), although the redrawn core's run takes 0.60 of the earlier one's CPU side by
-side. The machine ran about three times slower under load than when that run was made (the
-earlier core's bench took 1494 s here against about 440 s then), so the two CI totals were not
-measured on comparable machines, and no CI of the earlier core was run here. What costs what in this run: the twelve modulator transients (four corners and eight mismatch samples at tt) about 175 CPU-minutes, the two range runs about 23, and everything else (the model at four corners, the sampler, the comparator's 100 samples, the other decks, the core's checks, the decimator and the faults) about 72. A further cut must come from the modulator runs, for instance a cheaper clock generator, whose schematic
-holds 160 of the modulator's MOS devices.
+tables above) took 18.0 minutes of wall time and 106.7 CPU-minutes (user and system,
+/usr/bin/time) on 8 cores of an otherwise quiet machine. That is over the 100 CPU-minutes aimed
+at and under the plan's 150-minute stop rule, and on 2 cores it would take at least 53 minutes,
+within CI's 120. What costs what in this run, from ngspice's analysis times: the twelve modulator
+transients (four corners and eight mismatch samples at tt) 57 CPU-minutes, the two range runs 9,
+and everything else (the model at four corners, the modulator bench's model fits, the sampler,
+the comparator's 100 samples, the other decks, the core's checks, the decimator, the tests and
+the faults) about 41. A further cut must come from the modulator runs, for instance a cheaper
+clock generator, whose schematic holds 160 of the modulator's MOS devices.
 
 ## Blocks
 
@@ -166,8 +165,24 @@ The drawn cells hold kit devices only. OTA1's control line and the core's two ou
 drawn as kit metal resistors, across which the loops bench breaks the loops. The estimated wiring
 of the core's own nets and the switches' p-well to deep n-well junctions, which a
 capacitance-only extraction does not give, are attached beside each instance by
-spice/ovedsm_int1_loads.sp and the benches. layout/ovedsm_int1.py draws the three cells with
-klayout.db into build/gds/, and doc/layout_plot.py makes the pictures in doc/plots/.
+spice/ovedsm_int1_loads.sp and the benches, and ovedsm_int2 places the junctions of its own
+switches. layout/ovedsm_int1.py draws the three cells with klayout.db into build/gds/, and
+doc/layout_plot.py makes the pictures in doc/plots/.
+
+The junctions are the kit's sky130_fd_pr__model__parasitic__diode_pw2dn, placed with the area in
+µm² and the perimeter in µm. The kit's model takes its series resistance per square metre, so it
+gives about 1e-11 Ω here, which stalls ngspice's time step ("Timestep too small") early in a
+transient. A deck that places ovedsm_int2 or ovedsm_modulator, or includes
+spice/ovedsm_int1_loads.sp, must therefore set rs=0 on each junction's diode model in its control
+block, as the benches do. The benches load the kit's models from libs.tech/combined
+(sky130.lib.spice), where the junction is a subcircuit around a diode model named diodeint. For a
+modulator placed as xdut:
+
+```
+foreach model xdut.xint1wellp xdut.xint1welln xdut.xint2.xwellp xdut.xint2.xwelln
+  altermod $model:diodeint rs=0
+end
+```
 
 ## Pins
 
