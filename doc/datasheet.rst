@@ -29,11 +29,11 @@ while OTA1 charges its 95 pF of bottom-source gates and the common-mode loops se
 phases run, because the opamps' CMFB needs them. The benches release rst_n at 2 µs. Start-up ends
 when both output common modes are within 20 mV of vcm, every integrator output is at least 0.1 V
 from either rail, and no run of equal bits is longer than the ideal loop makes at the same input.
-Start-up ends 2.14 µs after the ramp starts at tt and 2.10 to 2.75 µs across the four corners,
-set by the common modes. At 0.4725 of full scale the 256-cycle estimate is within 9.3e-5 of full
+Start-up ends 2.14 µs after the ramp starts at tt and 2.01 to 2.71 µs across the four corners,
+set by the common modes. At 0.4725 of full scale the 256-cycle estimate is within 9.4e-5 of full
 scale at every corner. In 8 mismatch samples at tt the estimate less the input spreads from
-−5.7e-4 to +7.2e-4 of full scale (mean +8.6e-5, sigma 4.8e-4), which is the untrimmed offset of
-the whole modulator, chiefly OTA1's. The model takes no offset by default, and ``--at
+−9.9e-4 to +1.16e-3 of full scale, with a mean of +7.2e-5 and a sigma of 6.5e-4. This is the
+untrimmed offset of the whole modulator. The model takes no offset by default, and ``--at
 ota1_offset_fs=X`` on the model or modulator bench sets one. These figures come from the
 modulator bench in ``make test``, with the switches and OTA1 extracted and the rest schematic.
 
@@ -400,7 +400,7 @@ varies by at most 4.6% across 0.3 to 1.3 V (switch bench in ``make test``, 11 le
 charge of a full-scale 20 kHz tone, with every phi1 starting from vrefp or vrefn, has THD of
 −147.2 dBc at tt, −140.7 dBc at ss_cold, −132.6 dBc at ss_hot and −123.7 dBc at ff_hot (sampler bench, harmonics 2 to 9, fitted over one tone period after a 2 µs lead-in).
 At these levels the fitted harmonics are mostly the integration error of the simulator: a run at
-tt with reltol ten times tighter read −146.9 dBc. The well junctions forward-bias by at most 0.16 V (tt). The largest voltage across any
+tt with reltol ten times tighter read −146.9 dBc. The well junctions forward-bias by at most 0.16 V (ff_hot). The largest voltage across any
 device of the switch is 1.85 V at tt, 1.65 V at ss_cold, 1.64 V at ss_hot and 2.05 V at ff_hot
 (``signoff sim signoff/ovedsm.toml sampler --corner CORNER``, extracted), within vdd plus 0.1 V.
 The gate pull-down is cascoded twice, the upper cascode's gate on the boost capacitor's top
@@ -457,12 +457,12 @@ OTA2's current and gain were quoted from runs outside the project's benches in a
 edition, and are left out until a bench prints them. OTA1's CMFB controls half of the tail
 (4 of its 8 fingers), because the control share must absorb the current mismatch of the mirrors,
 and the output common mode carries the control voltage this takes. The tail mirror diode is
-narrower than 10 µm of tail for each 10 µA (9.58 µm), so that the nominal output common mode
-rests within 0.3 mV of vcm on the offset bench (``signoff sim signoff/ovedsm.toml offset
+narrower than 10 µm of tail for each 10 µA (9.06 µm), so that the nominal output common mode
+rests within 0.1 mV of vcm on the offset bench (``signoff sim signoff/ovedsm.toml offset
 --corner tt --samples 30`` for the mismatch figures). The first integrator settles from a half-scale step (0.3 V
 differential) to 0.05% in 27.3 ns at ss_cold and 25.1 ns at ss_hot with the switches and OTA1
 extracted in the schematic level (``signoff sim signoff/ovedsm.toml settle --corner ss_cold``),
-and in 27.8 ns at ss_cold and 24.7 ns at ss_hot on the whole extracted core (``signoff sim signoff/ovedsm_int1.toml
+and in 27.7 ns at ss_cold and 25.2 ns at ss_hot on the whole extracted core (``signoff sim signoff/ovedsm_int1.toml
 settle --corner ss_cold``). A clock of 49% or 51% duty leaves the settling time at ss_hot unchanged on the schematic
 (25.74 ns, ``signoff sim signoff/ovedsm.toml settle --corner ss_hot --at duty=0.49`` and
 ``duty=0.51``). The step on the whole extracted core is shown below (``make test``, core
@@ -501,15 +501,15 @@ the corner's temperature and capacitance and 4.5 µV of quantization against a �
      - 8.05 µV
      - 90.9 dB
    * - ss_cold
-     - 2.95 µV
-     - 2.02 µV
-     - 3.57 µV
+     - 2.96 µV
+     - 2.01 µV
+     - 3.58 µV
      - 6.69 µV
      - 92.1 dB
    * - ss_hot
      - 3.87 µV
      - 2.26 µV
-     - 4.49 µV
+     - 4.48 µV
      - 8.74 µV
      - 90.3 dB
    * - ff_hot
@@ -533,9 +533,8 @@ fall about 0.5 ns ahead, and gates phi2 with the bit for the feedback lines. Eve
 driver ends in a 4/8 inverter, for the 30 to 110 fF that each phase line carries in the modulator
 (phase_loads bench, largest edge charge over the swing at the four corners). The clocks bench
 loads each line with that charge as a MIM unit. The least non-overlap is 0.99 ns (ff_hot) and
-the early lead at least 0.38 ns. The generator draws 30 µA at tt, 28 to 30 µA at the slow
-corners and 52 µA at ff_hot (``signoff sim signoff/ovedsm.toml clocks --corner CORNER``,
-schematic).
+the early lead at least 0.38 ns. The generator draws 31 µA at tt, 29 to 31 µA at the slow
+corners and 54 µA at ff_hot (clocks bench in ``make test``, schematic).
 
 Input range
 -----------
@@ -545,8 +544,10 @@ converts DC inputs within 0.005 of full scale and starts within 4 µs at 1.6 V o
 The range bench starts from the supply ramp at +0.9 of full scale, converts 128 cycles, steps the
 input to −0.9 and converts 128 more.
 In ``make test`` the estimates are within 9.6e-5 (+0.9) and 1.6e-4 (−0.9) of full
-scale at ss_cold and within 1.8e-4 and 4.3e-4 at ss_hot, and start-up ends at 2.83 µs at ss_cold
-and 3.48 µs at ss_hot, where the second integrator's outputs come off the rails last. A sweep at ss_hot (doc/range.rst, ``make range``) converted every level from 0.5 to 0.95
+scale at ss_cold and within 1.8e-4 and 4.3e-4 at ss_hot. Start-up ends at 3.85 µs at ss_cold,
+where the second integrator's outputs come off the rails last, and at 2.58 µs at ss_hot, where
+the common modes set it as on the modulator bench. A sweep at ss_hot on the earlier drawing of
+OTA1 (doc/range.rst, ``make range``) converted every level from 0.5 to 0.95
 of full scale of both signs within 1.5e-3, but at 0.95 the second integrator held an output within
 0.1 V of a rail until 4.82 µs, past the start-up limit. At 0.9 the loop asks the second integrator
 for about ±0.65 V a side, more than its 0.8 ± 0.45 V with every device saturated, so for a few
@@ -572,20 +573,20 @@ Kaiser window of β = 20 before the FFT.
      - Lowest and highest record
      - Noise budget (.noise estimate)
    * - tt
-     - 91.2 dB
-     - 89.4 and 92.7 dB
+     - 91.7 dB
+     - 90.3 and 93.8 dB
      - 90.9 dB
    * - ss_cold
-     - 92.8 dB
-     - 90.5 and 93.9 dB
+     - 92.7 dB
+     - 91.5 and 94.7 dB
      - 92.1 dB
    * - ss_hot
      - 90.7 dB
-     - 89.0 and 92.5 dB
+     - 89.4 and 92.0 dB
      - 90.3 dB
    * - ff_hot
-     - 89.9 dB
-     - 88.3 and 91.0 dB
+     - 89.8 dB
+     - 88.3 and 91.4 dB
      - 89.5 dB
 
 The means are the sndr row's (model bench in ``make test``), the SNDR of the mean noise power of
@@ -606,10 +607,9 @@ at −5 dBFS and the overload at 0 dBFS alike.
 .. image:: plots/model_levels.png
 
 The 256-cycle DC estimates of the model and of the transistors at 0.4725 of full scale differ by
-1.1e-4, 2.4e-5, 2.8e-5 and 2.1e-4 of full scale at tt, ss_cold, ss_hot and ff_hot (modulator
-bench in ``make test``). With offsets untrimmed, the transistor estimate stays within 7.2e-4 of
-the input in each of 8 mismatch samples at tt (section Operation gives the spread), and OTA1's
-input offset has a sigma of 0.56 mV over 30 mismatch samples (offset bench, extracted OTA1).
+1.1e-4, 2.1e-5, 3.3e-5 and 2.0e-4 of full scale at tt, ss_cold, ss_hot and ff_hot (modulator
+bench in ``make test``). The untrimmed offset of the whole modulator over 8 mismatch samples at
+tt is given in section Operation.
 
 Layout
 ------
@@ -783,7 +783,7 @@ Each figure of a drawn cell beside its schematic figure, both at the same corner
    * - settling
      - ss_cold, ss_hot
      - 27.5, 25.8 ns
-     - 27.8, 24.7 ns (whole core)
+     - 27.7, 25.2 ns (whole core)
 
 The switch's figures come from ``signoff sim CONFIG BENCH --corner CORNER`` on the present switch,
 with CONFIG signoff/ovedsm.toml for the extracted column and, for the schematic column, a copy of

@@ -120,31 +120,31 @@ from the extracted switch and OTA1 with the rest schematic, and the SNDR from th
      - leak1
      - leak2
    * - tt
-     - 91.2
-     - 89.4, 92.7 (91.5)
+     - 91.7
+     - 90.3, 93.8 (91.8)
      - 128.8
      - 65.5
      - 1.05e-4
      - 5.41e-4
    * - ss_cold
-     - 92.8
-     - 90.5, 93.9 (93.2)
+     - 92.7
+     - 91.5, 94.7 (92.4)
      - 107.0
      - 57.2
      - 1.05e-4
      - 5.26e-4
    * - ss_hot
      - 90.7
-     - 89.0, 92.5 (90.8)
+     - 89.4, 92.0 (90.7)
      - 139.8
-     - 71.8
-     - 1.29e-4
+     - 71.7
+     - 1.30e-4
      - 5.77e-4
    * - ff_hot
-     - 89.9
-     - 88.3, 91.0 (90.3)
+     - 89.8
+     - 88.3, 91.4 (90.3)
      - 157.9
-     - 76.0
+     - 75.9
      - 1.44e-4
      - 6.53e-4
 
@@ -174,7 +174,7 @@ comes from the modulator bench in the same ``make test`` run.
    * - estimate
      - 0.47251
      - 0.47240
-     - 0.47243
+     - 0.47242
      - 0.47240
    * - int1_a3
      - 0.1997
@@ -182,9 +182,9 @@ comes from the modulator bench in the same ``make test`` run.
      - 0.1998
      - 0.1999
    * - int1_leak
-     - 1.04e-4
+     - 1.01e-4
      - 1.05e-4
-     - 1.32e-4
+     - 1.26e-4
      - 1.05e-4
    * - int2_a2
      - 0.4993
@@ -197,12 +197,12 @@ comes from the modulator bench in the same ``make test`` run.
      - 0.1996
      - 0.1997
    * - int2_leak
-     - 5.27e-4
+     - 5.30e-4
      - 5.41e-4
-     - 5.17e-4
+     - 5.13e-4
      - 5.26e-4
 
-difference_fs is 1.1e-4 at tt, 2.4e-5 at ss_cold, 2.8e-5 at ss_hot and 2.1e-4 at ff_hot against
+difference_fs is 1.1e-4 at tt, 2.1e-5 at ss_cold, 3.3e-5 at ss_hot and 2.0e-4 at ff_hot against
 the specification's 0.005 (modulator bench in ``make test``, the switches and OTA1 extracted, the
 rest schematic). At tt the model's own finite-gain residue is −1.0e-4. A mismatch sample fits
 no model and prints no difference_fs, because each block deck would draw its own mismatch, so
