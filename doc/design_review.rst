@@ -448,6 +448,11 @@ Review of the robust single channel
      - Open. An OTA2 bench with its gain, current, output range and offset at every corner comes
        with the second integrator's drawing.
      - Not covered yet.
+   * - E5
+     - The datasheet's untrimmed offset, OTA1 offset and range start-up came from runs older than its rows table.
+     - minor
+     - Prose figures retaken from the run the rows table records.
+     - The rows table (doc/results.py).
 
 Runs
 ----
@@ -623,6 +628,7 @@ Runs outside CI that a finding asks for are recorded here with the command that 
        with the range bench added, and 149 and 26.2 in a second run of the same design. The 130 CPU-minutes aimed at are not met. The twelve
        modulator runs take about 100 minutes, most of it loading the extracted OTA1's devices,
        which the core's redraw with fewer, wider fingers is to cut. After the redraw a clean
-       clone took 44.7 minutes of wall time and 270 CPU-minutes on this session's machine, whose
-       runs were about three times slower under load (README, section Results); the 100
-       CPU-minutes aimed at are not met.
+       clone took 44.7 minutes of wall time and 270 CPU-minutes on a machine shared with other
+       simulations, and a later clean clone of the same circuits 18.0 minutes and 106.7
+       CPU-minutes on a quiet one (README, section Results). The 100 CPU-minutes aimed at are
+       not met.
