@@ -400,7 +400,8 @@ varies by at most 4.6% across 0.3 to 1.3 V (switch bench in ``make test``, 11 le
 charge of a full-scale 20 kHz tone, with every phi1 starting from vrefp or vrefn, has THD of
 −147.2 dBc at tt, −140.7 dBc at ss_cold, −132.6 dBc at ss_hot and −123.7 dBc at ff_hot (sampler bench, harmonics 2 to 9, fitted over one tone period after a 2 µs lead-in).
 At these levels the fitted harmonics are mostly the integration error of the simulator: a run at
-tt with reltol ten times tighter read −146.9 dBc. The well junctions forward-bias by at most 0.16 V (ff_hot). The largest voltage across any
+tt with reltol ten times tighter read −146.9 dBc. The well junctions forward-bias by at most 0.16 V (ff_hot, sampler bench in ``make test``,
+extracted). The largest voltage across any
 device of the switch is 1.85 V at tt, 1.65 V at ss_cold, 1.64 V at ss_hot and 2.05 V at ff_hot
 (``signoff sim signoff/ovedsm.toml sampler --corner CORNER``, extracted), within vdd plus 0.1 V.
 The gate pull-down is cascoded twice, the upper cascode's gate on the boost capacitor's top
@@ -543,7 +544,8 @@ The input range is ±0.9 of full scale (±0.9 V differential). Up to that level 
 converts DC inputs within 0.005 of full scale and starts within 4 µs at 1.6 V on slow silicon.
 The range bench starts from the supply ramp at +0.9 of full scale, converts 128 cycles, steps the
 input to −0.9 and converts 128 more.
-In ``make test`` the estimates are within 9.6e-5 (+0.9) and 1.6e-4 (−0.9) of full
+In ``make test`` (range bench, the switches and OTA1 extracted, the rest schematic) the
+estimates are within 9.6e-5 (+0.9) and 1.6e-4 (−0.9) of full
 scale at ss_cold and within 1.8e-4 and 4.3e-4 at ss_hot. Start-up ends at 3.85 µs at ss_cold,
 where the second integrator's outputs come off the rails last, and at 2.58 µs at ss_hot, where
 the common modes set it as on the modulator bench. A sweep at ss_hot on the earlier drawing of
