@@ -629,6 +629,6 @@ Runs outside CI that a finding asks for are recorded here with the command that 
        modulator runs take about 100 minutes, most of it loading the extracted OTA1's devices,
        which the core's redraw with fewer, wider fingers is to cut. After the redraw a clean
        clone took 44.7 minutes of wall time and 270 CPU-minutes on a machine shared with other
-       simulations, and a later clean clone of the same circuits 18.0 minutes and 106.7
+       simulations, and a later clean clone of the same circuits 17.5 minutes and 105.0
        CPU-minutes on a quiet one (README, section Results). The 100 CPU-minutes aimed at are
        not met.

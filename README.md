@@ -127,19 +127,19 @@ core against 1494 s on the earlier one, the two started together on the same 8-c
 while other simulations shared it (`/usr/bin/time signoff sim signoff/ovedsm.toml modulator
 --corner tt --samples 0`, user time, with the switches and OTA1 extracted). The transient's
 analysis took 954 s against 1575 s, of which the matrix load took 744 s against 1239 s. In the
-clean-clone run below, ngspice's analysis of each of the twelve modulator transients took 265 to
-300 s (299 s at tt), against the 250 s aimed at and the 490 s that the earlier core's
+clean-clone run below, ngspice's analysis of each of the twelve modulator transients took 250 to
+300 s (282 s at tt), against the 250 s aimed at and the 490 s that the earlier core's
 transients took inside an earlier clean-clone run. OTA1's bottom gate driver now switches one of
 its five units off when rst_n rises, and the modulator takes 2.336 mW at tt in the run above,
 against 2.349 mW before. The 2.26 mW aimed at is not met (Design review, section Review of the
 robust single channel, E1).
 
 One whole CI run (`bash .ci/run` in a clean clone with an empty HOME, the run that made the
-tables above) took 18.0 minutes of wall time and 106.7 CPU-minutes (user and system,
+tables above) took 17.5 minutes of wall time and 105.0 CPU-minutes (user and system,
 /usr/bin/time) on 8 cores of an otherwise quiet machine. That is over the 100 CPU-minutes aimed
 at and under the plan's 150-minute stop rule, and on 2 cores it would take at least 53 minutes,
 within CI's 120. What costs what in this run, from ngspice's analysis times: the twelve modulator
-transients (four corners and eight mismatch samples at tt) 57 CPU-minutes, the two range runs 9,
+transients (four corners and eight mismatch samples at tt) 55 CPU-minutes, the two range runs 9,
 and everything else (the model at four corners, the modulator bench's model fits, the sampler,
 the comparator's 100 samples, the other decks, the core's checks, the decimator, the tests and
 the faults) about 41. A further cut must come from the modulator runs, for instance a cheaper
